@@ -1,0 +1,102 @@
+alltap, active power of the analog blocks at 10 MS/s
+
+.include "../spice/alltap_afe.spice"
+
+* supplies
+VDDA VDDA 0 {vdd}
+VDDD VDDD 0 {vdd}
+VSS VSS 0 0
+
+* reference through 100 ohm
+VREFS REFS 0 {vref}
+RREF REFS VREF 100
+
+* input cycling through the centres of codes 2, 32 and 61, through 1 kohm
+VINS INS 0 PWL(0 {vref+-29.5*0.009375} 95n {vref+-29.5*0.009375} 95.5n {vref+0.5*0.009375} 195n {vref+0.5*0.009375} 195.5n {vref+29.5*0.009375} 295n {vref+29.5*0.009375} 295.5n {vref+-29.5*0.009375} 395n {vref+-29.5*0.009375} 395.5n {vref+0.5*0.009375} 495n {vref+0.5*0.009375} 495.5n {vref+29.5*0.009375} 595n {vref+29.5*0.009375} 595.5n {vref+-29.5*0.009375} 695n {vref+-29.5*0.009375} 695.5n {vref+0.5*0.009375} 795n {vref+0.5*0.009375} 795.5n {vref+29.5*0.009375} 895n {vref+29.5*0.009375} 895.5n {vref+-29.5*0.009375} 995n {vref+-29.5*0.009375} 995.5n {vref+0.5*0.009375})
+RIN INS VIN 1k
+
+* clock and power-down through kit buffers
+VCLKS CLKS 0 PULSE(0 {vdd} 20n 100p 100p 50n 100n)
+XCLKB CLKS VSS VSS VDDD VDDD CLK sky130_fd_sc_hd__buf_2
+VPDS PDS 0 0
+XPDB PDS VSS VSS VDDD VDDD PD sky130_fd_sc_hd__buf_2
+
+XAFE VDDA VDDD VSS VIN VREF CLK PD T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 T33 T34 T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47 T48 T49 T50 T51 T52 T53 T54 T55 T56 T57 T58 T59 T60 T61 T62 T63 alltap_afe
+
+* capture register
+XF1 CLK T1 VSS VSS VDDD VDDD Q1 sky130_fd_sc_hd__dfxtp_1
+XF2 CLK T2 VSS VSS VDDD VDDD Q2 sky130_fd_sc_hd__dfxtp_1
+XF3 CLK T3 VSS VSS VDDD VDDD Q3 sky130_fd_sc_hd__dfxtp_1
+XF4 CLK T4 VSS VSS VDDD VDDD Q4 sky130_fd_sc_hd__dfxtp_1
+XF5 CLK T5 VSS VSS VDDD VDDD Q5 sky130_fd_sc_hd__dfxtp_1
+XF6 CLK T6 VSS VSS VDDD VDDD Q6 sky130_fd_sc_hd__dfxtp_1
+XF7 CLK T7 VSS VSS VDDD VDDD Q7 sky130_fd_sc_hd__dfxtp_1
+XF8 CLK T8 VSS VSS VDDD VDDD Q8 sky130_fd_sc_hd__dfxtp_1
+XF9 CLK T9 VSS VSS VDDD VDDD Q9 sky130_fd_sc_hd__dfxtp_1
+XF10 CLK T10 VSS VSS VDDD VDDD Q10 sky130_fd_sc_hd__dfxtp_1
+XF11 CLK T11 VSS VSS VDDD VDDD Q11 sky130_fd_sc_hd__dfxtp_1
+XF12 CLK T12 VSS VSS VDDD VDDD Q12 sky130_fd_sc_hd__dfxtp_1
+XF13 CLK T13 VSS VSS VDDD VDDD Q13 sky130_fd_sc_hd__dfxtp_1
+XF14 CLK T14 VSS VSS VDDD VDDD Q14 sky130_fd_sc_hd__dfxtp_1
+XF15 CLK T15 VSS VSS VDDD VDDD Q15 sky130_fd_sc_hd__dfxtp_1
+XF16 CLK T16 VSS VSS VDDD VDDD Q16 sky130_fd_sc_hd__dfxtp_1
+XF17 CLK T17 VSS VSS VDDD VDDD Q17 sky130_fd_sc_hd__dfxtp_1
+XF18 CLK T18 VSS VSS VDDD VDDD Q18 sky130_fd_sc_hd__dfxtp_1
+XF19 CLK T19 VSS VSS VDDD VDDD Q19 sky130_fd_sc_hd__dfxtp_1
+XF20 CLK T20 VSS VSS VDDD VDDD Q20 sky130_fd_sc_hd__dfxtp_1
+XF21 CLK T21 VSS VSS VDDD VDDD Q21 sky130_fd_sc_hd__dfxtp_1
+XF22 CLK T22 VSS VSS VDDD VDDD Q22 sky130_fd_sc_hd__dfxtp_1
+XF23 CLK T23 VSS VSS VDDD VDDD Q23 sky130_fd_sc_hd__dfxtp_1
+XF24 CLK T24 VSS VSS VDDD VDDD Q24 sky130_fd_sc_hd__dfxtp_1
+XF25 CLK T25 VSS VSS VDDD VDDD Q25 sky130_fd_sc_hd__dfxtp_1
+XF26 CLK T26 VSS VSS VDDD VDDD Q26 sky130_fd_sc_hd__dfxtp_1
+XF27 CLK T27 VSS VSS VDDD VDDD Q27 sky130_fd_sc_hd__dfxtp_1
+XF28 CLK T28 VSS VSS VDDD VDDD Q28 sky130_fd_sc_hd__dfxtp_1
+XF29 CLK T29 VSS VSS VDDD VDDD Q29 sky130_fd_sc_hd__dfxtp_1
+XF30 CLK T30 VSS VSS VDDD VDDD Q30 sky130_fd_sc_hd__dfxtp_1
+XF31 CLK T31 VSS VSS VDDD VDDD Q31 sky130_fd_sc_hd__dfxtp_1
+XF32 CLK T32 VSS VSS VDDD VDDD Q32 sky130_fd_sc_hd__dfxtp_1
+XF33 CLK T33 VSS VSS VDDD VDDD Q33 sky130_fd_sc_hd__dfxtp_1
+XF34 CLK T34 VSS VSS VDDD VDDD Q34 sky130_fd_sc_hd__dfxtp_1
+XF35 CLK T35 VSS VSS VDDD VDDD Q35 sky130_fd_sc_hd__dfxtp_1
+XF36 CLK T36 VSS VSS VDDD VDDD Q36 sky130_fd_sc_hd__dfxtp_1
+XF37 CLK T37 VSS VSS VDDD VDDD Q37 sky130_fd_sc_hd__dfxtp_1
+XF38 CLK T38 VSS VSS VDDD VDDD Q38 sky130_fd_sc_hd__dfxtp_1
+XF39 CLK T39 VSS VSS VDDD VDDD Q39 sky130_fd_sc_hd__dfxtp_1
+XF40 CLK T40 VSS VSS VDDD VDDD Q40 sky130_fd_sc_hd__dfxtp_1
+XF41 CLK T41 VSS VSS VDDD VDDD Q41 sky130_fd_sc_hd__dfxtp_1
+XF42 CLK T42 VSS VSS VDDD VDDD Q42 sky130_fd_sc_hd__dfxtp_1
+XF43 CLK T43 VSS VSS VDDD VDDD Q43 sky130_fd_sc_hd__dfxtp_1
+XF44 CLK T44 VSS VSS VDDD VDDD Q44 sky130_fd_sc_hd__dfxtp_1
+XF45 CLK T45 VSS VSS VDDD VDDD Q45 sky130_fd_sc_hd__dfxtp_1
+XF46 CLK T46 VSS VSS VDDD VDDD Q46 sky130_fd_sc_hd__dfxtp_1
+XF47 CLK T47 VSS VSS VDDD VDDD Q47 sky130_fd_sc_hd__dfxtp_1
+XF48 CLK T48 VSS VSS VDDD VDDD Q48 sky130_fd_sc_hd__dfxtp_1
+XF49 CLK T49 VSS VSS VDDD VDDD Q49 sky130_fd_sc_hd__dfxtp_1
+XF50 CLK T50 VSS VSS VDDD VDDD Q50 sky130_fd_sc_hd__dfxtp_1
+XF51 CLK T51 VSS VSS VDDD VDDD Q51 sky130_fd_sc_hd__dfxtp_1
+XF52 CLK T52 VSS VSS VDDD VDDD Q52 sky130_fd_sc_hd__dfxtp_1
+XF53 CLK T53 VSS VSS VDDD VDDD Q53 sky130_fd_sc_hd__dfxtp_1
+XF54 CLK T54 VSS VSS VDDD VDDD Q54 sky130_fd_sc_hd__dfxtp_1
+XF55 CLK T55 VSS VSS VDDD VDDD Q55 sky130_fd_sc_hd__dfxtp_1
+XF56 CLK T56 VSS VSS VDDD VDDD Q56 sky130_fd_sc_hd__dfxtp_1
+XF57 CLK T57 VSS VSS VDDD VDDD Q57 sky130_fd_sc_hd__dfxtp_1
+XF58 CLK T58 VSS VSS VDDD VDDD Q58 sky130_fd_sc_hd__dfxtp_1
+XF59 CLK T59 VSS VSS VDDD VDDD Q59 sky130_fd_sc_hd__dfxtp_1
+XF60 CLK T60 VSS VSS VDDD VDDD Q60 sky130_fd_sc_hd__dfxtp_1
+XF61 CLK T61 VSS VSS VDDD VDDD Q61 sky130_fd_sc_hd__dfxtp_1
+XF62 CLK T62 VSS VSS VDDD VDDD Q62 sky130_fd_sc_hd__dfxtp_1
+XF63 CLK T63 VSS VSS VDDD VDDD Q63 sky130_fd_sc_hd__dfxtp_1
+
+.control
+set num_threads=1
+save i(VDDA) i(VREFS) v(vdda) v(refs)
+tran 20p 1120n
+let pva = -v(vdda) * i(VDDA)
+let pvr = -v(refs) * i(VREFS)
+meas tran pa avg pva from=120n to=1120n
+meas tran pr avg pvr from=120n to=1120n
+let p_active_uw = (pa + pr) * 1e6
+echo "p_active_uw = $&p_active_uw"
+.endc
+.end
