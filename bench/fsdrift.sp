@@ -1,17 +1,17 @@
 alltap, full-scale code position at the centre of code 63, against 1.8 V and 27 C
+* written by scripts/benches.py
 
 .include "../spice/alltap_afe.spice"
+.option klu trtol=1
 
 * supplies
 VDDA VDDA 0 {vdd}
 VDDD VDDD 0 {vdd}
 VSS VSS 0 0
 
-* reference through 100 ohm
+* reference through 100 ohm, input through 1 kohm
 VREFS REFS 0 {vref}
 RREF REFS VREF 100
-
-* centre of code 63 through 1 kohm
 VINS INS 0 {vref+31.5*0.009375}
 RIN INS VIN 1k
 
@@ -100,7 +100,7 @@ foreach condition row nominal
     alter VDDD dc=1.8
     alter @VCLKS[pulse] = [ 0 1.8 20n 100p 100p 50n 100n ]
   end
-  tran 20p 130n
+  tran 100p 130n
   meas tran vddv find v(vdda) at=1n
   let h = vddv / 2
   let qsum = (v(q1) gt h) + (v(q2) gt h) + (v(q3) gt h) + (v(q4) gt h) + (v(q5) gt h) + (v(q6) gt h) + (v(q7) gt h) + (v(q8) gt h) + (v(q9) gt h) + (v(q10) gt h) + (v(q11) gt h) + (v(q12) gt h) + (v(q13) gt h) + (v(q14) gt h) + (v(q15) gt h) + (v(q16) gt h) + (v(q17) gt h) + (v(q18) gt h) + (v(q19) gt h) + (v(q20) gt h) + (v(q21) gt h) + (v(q22) gt h) + (v(q23) gt h) + (v(q24) gt h) + (v(q25) gt h) + (v(q26) gt h) + (v(q27) gt h) + (v(q28) gt h) + (v(q29) gt h) + (v(q30) gt h) + (v(q31) gt h) + (v(q32) gt h) + (v(q33) gt h) + (v(q34) gt h) + (v(q35) gt h) + (v(q36) gt h) + (v(q37) gt h) + (v(q38) gt h) + (v(q39) gt h) + (v(q40) gt h) + (v(q41) gt h) + (v(q42) gt h) + (v(q43) gt h) + (v(q44) gt h) + (v(q45) gt h) + (v(q46) gt h) + (v(q47) gt h) + (v(q48) gt h) + (v(q49) gt h) + (v(q50) gt h) + (v(q51) gt h) + (v(q52) gt h) + (v(q53) gt h) + (v(q54) gt h) + (v(q55) gt h) + (v(q56) gt h) + (v(q57) gt h) + (v(q58) gt h) + (v(q59) gt h) + (v(q60) gt h) + (v(q61) gt h) + (v(q62) gt h) + (v(q63) gt h)

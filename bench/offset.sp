@@ -1,6 +1,8 @@
 alltap, input-referred offset of the mid-scale path by bisection of the 31 to 32 transition
 
 .include "../spice/alltap_core.spice"
+.include "../spice/alltap_arb.spice"
+.option klu trtol=1
 
 * supplies
 VDDA VDDA 0 {vdd}
@@ -36,19 +38,19 @@ XIF1 VDDA VSS OUTI IF1 VREF NBU NBC VSS alltap_vdc
 XRSAN RSJ OUTR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRSAP RSJ OUTR VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XRSBN RSK RSJ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRSBP RSK RSJ VREF VREF sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XRSBP RSK RSJ VREF VREF sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRFAN RFJ OUTR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRFAP RFJ OUTR VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XRFBN RFK RFJ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRFBP RFK RFJ VREF VREF sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XRFBP RFK RFJ VREF VREF sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XISAN ISJ OUTI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XISAP ISJ OUTI VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XISBN ISK ISJ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XISBP ISK ISJ VREF VREF sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XISBP ISK ISJ VREF VREF sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XIFAN IFJ OUTI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIFAP IFJ OUTI VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XIFBN IFK IFJ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIFBP IFK IFJ VREF VREF sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIFBP IFK IFJ VREF VREF sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * the arbiters of the other 62 stages on the reset line
 CRST RST VSS 120f
@@ -65,7 +67,7 @@ while step < 8
   let mid = (low + high) / 2
   let vin = 1.0 + mid * 0.009375
   alter VINS dc = $&vin
-  tran 20p 130n
+  tran 100p 130n
   meas tran vddv find v(vdda) at=1n
   meas tran vref find v(refs) at=1n
   meas tran q find v(q32) at=125n

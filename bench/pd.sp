@@ -1,21 +1,21 @@
 alltap, power-down current of the analog blocks with the clock running
+* written by scripts/benches.py
 
 .include "../spice/alltap_afe.spice"
+.option klu trtol=1
 
 * supplies
 VDDA VDDA 0 {vdd}
 VDDD VDDD 0 {vdd}
 VSS VSS 0 0
 
-* reference through 100 ohm
+* reference through 100 ohm, input through 1 kohm
 VREFS REFS 0 {vref}
 RREF REFS VREF 100
-
-* input at mid-scale through 1 kohm
 VINS INS 0 {vref}
 RIN INS VIN 1k
 
-* clock and power-down through kit buffers, power-down asserted throughout
+* clock and power-down through kit buffers
 VCLKS CLKS 0 PULSE(0 {vdd} 20n 100p 100p 50n 100n)
 XCLKB CLKS VSS VSS VDDD VDDD CLK sky130_fd_sc_hd__buf_2
 VPDS PDS 0 {vdd}
@@ -91,7 +91,7 @@ XF63 CLK T63 VSS VSS VDDD VDDD Q63 sky130_fd_sc_hd__dfxtp_1
 .control
 set num_threads=1
 save i(VDDA) i(VREFS)
-tran 50p 420n
+tran 1n 420n
 meas tran ia avg i(VDDA) from=120n to=420n
 meas tran ir avg i(VREFS) from=120n to=420n
 let i_pd_ua = (abs(ia) + abs(ir)) * 1e6

@@ -1,17 +1,17 @@
-alltap, active power of the analog blocks at 10 MS/s
+alltap, active power of the analog blocks at 10 MS/s, ten conversions
+* written by scripts/benches.py
 
 .include "../spice/alltap_afe.spice"
+.option klu trtol=1
 
 * supplies
 VDDA VDDA 0 {vdd}
 VDDD VDDD 0 {vdd}
 VSS VSS 0 0
 
-* reference through 100 ohm
+* reference through 100 ohm, input through 1 kohm
 VREFS REFS 0 {vref}
 RREF REFS VREF 100
-
-* input cycling through the centres of codes 2, 32 and 61, through 1 kohm
 VINS INS 0 PWL(0 {vref+-29.5*0.009375} 95n {vref+-29.5*0.009375} 95.5n {vref+0.5*0.009375} 195n {vref+0.5*0.009375} 195.5n {vref+29.5*0.009375} 295n {vref+29.5*0.009375} 295.5n {vref+-29.5*0.009375} 395n {vref+-29.5*0.009375} 395.5n {vref+0.5*0.009375} 495n {vref+0.5*0.009375} 495.5n {vref+29.5*0.009375} 595n {vref+29.5*0.009375} 595.5n {vref+-29.5*0.009375} 695n {vref+-29.5*0.009375} 695.5n {vref+0.5*0.009375} 795n {vref+0.5*0.009375} 795.5n {vref+29.5*0.009375} 895n {vref+29.5*0.009375} 895.5n {vref+-29.5*0.009375} 995n {vref+-29.5*0.009375} 995.5n {vref+0.5*0.009375})
 RIN INS VIN 1k
 
@@ -91,7 +91,7 @@ XF63 CLK T63 VSS VSS VDDD VDDD Q63 sky130_fd_sc_hd__dfxtp_1
 .control
 set num_threads=1
 save i(VDDA) i(VREFS) v(vdda) v(refs)
-tran 20p 1120n
+tran 100p 1120n
 let pva = -v(vdda) * i(VDDA)
 let pvr = -v(refs) * i(VREFS)
 meas tran pa avg pva from=120n to=1120n

@@ -1,24 +1,24 @@
 alltap, power-down release at the centre of code 61 and 25 conversions
+* written by scripts/benches.py
 
 .include "../spice/alltap_afe.spice"
+.option klu trtol=1
 
 * supplies
 VDDA VDDA 0 {vdd}
 VDDD VDDD 0 {vdd}
 VSS VSS 0 0
 
-* reference through 100 ohm
+* reference through 100 ohm, input through 1 kohm
 VREFS REFS 0 {vref}
 RREF REFS VREF 100
-
-* centre of code 61 through 1 kohm
 VINS INS 0 {vref+29.5*0.009375}
 RIN INS VIN 1k
 
-* clock and power-down through kit buffers, power-down released at 80 ns
+* clock and power-down through kit buffers
 VCLKS CLKS 0 PULSE(0 {vdd} 20n 100p 100p 50n 100n)
 XCLKB CLKS VSS VSS VDDD VDDD CLK sky130_fd_sc_hd__buf_2
-VPDS PDS 0 PWL(0 {vdd} 80n {vdd} 80.2n 0)
+VPDS PDS 0 PWL(0 0 10u 0)
 XPDB PDS VSS VSS VDDD VDDD PD sky130_fd_sc_hd__buf_2
 
 XAFE VDDA VDDD VSS VIN VREF CLK PD T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 T33 T34 T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47 T48 T49 T50 T51 T52 T53 T54 T55 T56 T57 T58 T59 T60 T61 T62 T63 alltap_afe
@@ -92,28 +92,70 @@ XF63 CLK T63 VSS VSS VDDD VDDD Q63 sky130_fd_sc_hd__dfxtp_1
 set num_threads=1
 save v(clk) v(vdda) v(pd) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(q32) v(q33) v(q34) v(q35) v(q36) v(q37) v(q38) v(q39) v(q40) v(q41) v(q42) v(q43) v(q44) v(q45) v(q46) v(q47) v(q48) v(q49) v(q50) v(q51) v(q52) v(q53) v(q54) v(q55) v(q56) v(q57) v(q58) v(q59) v(q60) v(q61) v(q62) v(q63)
 
-* settled code: power-down held low from the start, clock stopped until the first edge
-alter @VPDS[pwl] = [ 0 0 1u 0 ]
-tran 20p 230n
+* settled code, from the operating point with PD low
+tran 100p 130n
 meas tran vddv find v(vdda) at=1n
 let h = vddv / 2
 let qsum = (v(q1) gt h) + (v(q2) gt h) + (v(q3) gt h) + (v(q4) gt h) + (v(q5) gt h) + (v(q6) gt h) + (v(q7) gt h) + (v(q8) gt h) + (v(q9) gt h) + (v(q10) gt h) + (v(q11) gt h) + (v(q12) gt h) + (v(q13) gt h) + (v(q14) gt h) + (v(q15) gt h) + (v(q16) gt h) + (v(q17) gt h) + (v(q18) gt h) + (v(q19) gt h) + (v(q20) gt h) + (v(q21) gt h) + (v(q22) gt h) + (v(q23) gt h) + (v(q24) gt h) + (v(q25) gt h) + (v(q26) gt h) + (v(q27) gt h) + (v(q28) gt h) + (v(q29) gt h) + (v(q30) gt h) + (v(q31) gt h) + (v(q32) gt h) + (v(q33) gt h) + (v(q34) gt h) + (v(q35) gt h) + (v(q36) gt h) + (v(q37) gt h) + (v(q38) gt h) + (v(q39) gt h) + (v(q40) gt h) + (v(q41) gt h) + (v(q42) gt h) + (v(q43) gt h) + (v(q44) gt h) + (v(q45) gt h) + (v(q46) gt h) + (v(q47) gt h) + (v(q48) gt h) + (v(q49) gt h) + (v(q50) gt h) + (v(q51) gt h) + (v(q52) gt h) + (v(q53) gt h) + (v(q54) gt h) + (v(q55) gt h) + (v(q56) gt h) + (v(q57) gt h) + (v(q58) gt h) + (v(q59) gt h) + (v(q60) gt h) + (v(q61) gt h) + (v(q62) gt h) + (v(q63) gt h)
-meas tran settled find qsum at=225n
+meas tran settled find qsum at=125n
 echo "wake settled $&settled"
 destroy all
 
-* release from power-down
+* power-down from the operating point, released between the first two clock edges
 alter @VPDS[pwl] = [ 0 $&vddv 80n $&vddv 80.2n 0 ]
-tran 20p 2625n
+tran 100p 2630n
 let qsum = (v(q1) gt h) + (v(q2) gt h) + (v(q3) gt h) + (v(q4) gt h) + (v(q5) gt h) + (v(q6) gt h) + (v(q7) gt h) + (v(q8) gt h) + (v(q9) gt h) + (v(q10) gt h) + (v(q11) gt h) + (v(q12) gt h) + (v(q13) gt h) + (v(q14) gt h) + (v(q15) gt h) + (v(q16) gt h) + (v(q17) gt h) + (v(q18) gt h) + (v(q19) gt h) + (v(q20) gt h) + (v(q21) gt h) + (v(q22) gt h) + (v(q23) gt h) + (v(q24) gt h) + (v(q25) gt h) + (v(q26) gt h) + (v(q27) gt h) + (v(q28) gt h) + (v(q29) gt h) + (v(q30) gt h) + (v(q31) gt h) + (v(q32) gt h) + (v(q33) gt h) + (v(q34) gt h) + (v(q35) gt h) + (v(q36) gt h) + (v(q37) gt h) + (v(q38) gt h) + (v(q39) gt h) + (v(q40) gt h) + (v(q41) gt h) + (v(q42) gt h) + (v(q43) gt h) + (v(q44) gt h) + (v(q45) gt h) + (v(q46) gt h) + (v(q47) gt h) + (v(q48) gt h) + (v(q49) gt h) + (v(q50) gt h) + (v(q51) gt h) + (v(q52) gt h) + (v(q53) gt h) + (v(q54) gt h) + (v(q55) gt h) + (v(q56) gt h) + (v(q57) gt h) + (v(q58) gt h) + (v(q59) gt h) + (v(q60) gt h) + (v(q61) gt h) + (v(q62) gt h) + (v(q63) gt h)
 meas tran release when v(pd)=$&h fall=1
 echo "wake release $&release"
-let k = 1
-while k <= 25
-  let at = 20n + (k + 1) * 100n + 5n
-  meas tran code find qsum at=$&at
-  echo "wake code $&k $&code"
-  let k = k + 1
-end
+meas tran code1 find qsum at=225n
+echo "wake code 1 $&code1 220e-9"
+meas tran code2 find qsum at=325n
+echo "wake code 2 $&code2 320e-9"
+meas tran code3 find qsum at=425n
+echo "wake code 3 $&code3 420e-9"
+meas tran code4 find qsum at=525n
+echo "wake code 4 $&code4 520e-9"
+meas tran code5 find qsum at=625n
+echo "wake code 5 $&code5 620e-9"
+meas tran code6 find qsum at=725n
+echo "wake code 6 $&code6 720e-9"
+meas tran code7 find qsum at=825n
+echo "wake code 7 $&code7 820e-9"
+meas tran code8 find qsum at=925n
+echo "wake code 8 $&code8 920e-9"
+meas tran code9 find qsum at=1025n
+echo "wake code 9 $&code9 1020e-9"
+meas tran code10 find qsum at=1125n
+echo "wake code 10 $&code10 1120e-9"
+meas tran code11 find qsum at=1225n
+echo "wake code 11 $&code11 1220e-9"
+meas tran code12 find qsum at=1325n
+echo "wake code 12 $&code12 1320e-9"
+meas tran code13 find qsum at=1425n
+echo "wake code 13 $&code13 1420e-9"
+meas tran code14 find qsum at=1525n
+echo "wake code 14 $&code14 1520e-9"
+meas tran code15 find qsum at=1625n
+echo "wake code 15 $&code15 1620e-9"
+meas tran code16 find qsum at=1725n
+echo "wake code 16 $&code16 1720e-9"
+meas tran code17 find qsum at=1825n
+echo "wake code 17 $&code17 1820e-9"
+meas tran code18 find qsum at=1925n
+echo "wake code 18 $&code18 1920e-9"
+meas tran code19 find qsum at=2025n
+echo "wake code 19 $&code19 2020e-9"
+meas tran code20 find qsum at=2125n
+echo "wake code 20 $&code20 2120e-9"
+meas tran code21 find qsum at=2225n
+echo "wake code 21 $&code21 2220e-9"
+meas tran code22 find qsum at=2325n
+echo "wake code 22 $&code22 2320e-9"
+meas tran code23 find qsum at=2425n
+echo "wake code 23 $&code23 2420e-9"
+meas tran code24 find qsum at=2525n
+echo "wake code 24 $&code24 2520e-9"
+meas tran code25 find qsum at=2625n
+echo "wake code 25 $&code25 2620e-9"
 .endc
 .end

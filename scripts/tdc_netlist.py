@@ -1,5 +1,8 @@
 """Write spice/alltap_tdc.spice: four 31-cell Vernier chains and 63 arbiters.
 
+The kick pull-up is an lvt pfet because its gate drive is only VREF; an hvt one took
+half a nanosecond to lift K, after the cell had already crossed its threshold.
+
 Arbiter 32 + k compares the reference slow chain with the input fast chain at stage k,
 arbiter 32 - k the reference fast chain with the input slow chain, and arbiter 32 the
 two line outputs. Slow chains are kicked up by CK VREF as each cell starts; fast chains
@@ -12,6 +15,7 @@ STAGES = 31
 CHAINS = {"RS": ("OUTR", True), "RF": ("OUTR", False), "IS": ("OUTI", True), "IF": ("OUTI", False)}
 NMOS = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42"
 PMOS = "sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26"
+KICK = "sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58"
 
 
 def arbiter_inputs(j):
@@ -45,7 +49,7 @@ def netlist():
             out.append(f"X{chain}{k}AN {chain}J{k} {a} VSS VSS {NMOS}")
             out.append(f"X{chain}{k}AP {chain}J{k} {a} VDDA VDDA {PMOS}")
             out.append(f"X{chain}{k}BN {chain}K{k} {chain}J{k} VSS VSS {NMOS}")
-            out.append(f"X{chain}{k}BP {chain}K{k} {chain}J{k} VREF VREF {PMOS}")
+            out.append(f"X{chain}{k}BP {chain}K{k} {chain}J{k} VREF VREF {KICK}")
             out.append(f"CW{chain}{k} {chain}{k} VSS 2f")
     out += ["", "* arbiters"]
     for j in range(1, 2 * STAGES + 2):

@@ -1,37 +1,42 @@
 """Wake-up time from the codes that the wake deck prints.
 
-Conversion k (k = 1, 2, ...) is sampled at the clock edge 20 ns + k 100 ns and captured
-one period later. The wake-up time runs from the power-down release to the capture of
-the first conversion from which every later one lies within 1 LSB of the settled code.
+The deck prints the power-down release time, the settled code and, for each conversion
+after the release, its code and the clock edge that captured it. The wake-up time runs
+from the release to the capture of the first conversion from which every later one lies
+within 1 LSB of the settled code.
 """
 
 import os
 import sys
 
-FIRST_EDGE = 20e-9
-PERIOD = 100e-9
 
+def wake_time(release, conversions, settled, tolerance=1):
+    """Seconds from release to the capture of the first conversion that stays settled.
 
-def wake_time(release, codes, settled, tolerance=1):
-    """Seconds from release to the capture of the first conversion that stays settled."""
-    if not codes:
-        raise ValueError("no codes")
-    numbers = sorted(codes)
+    conversions maps the conversion number (1 to N) to (code, capture time). Where the
+    last conversion is still off, the figure runs to its capture, as a lower bound.
+    """
+    if not conversions:
+        raise ValueError("no conversions")
+    numbers = sorted(conversions)
     if numbers != list(range(1, len(numbers) + 1)):
         raise ValueError("conversions must be numbered 1 to N without gaps")
-    last_bad = 0
+    times = [conversions[k][1] for k in numbers]
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise ValueError("capture times must rise with the conversion number")
+    first_good = 1
     for k in numbers:
-        if abs(codes[k] - settled) > tolerance:
-            last_bad = k
-    if last_bad == numbers[-1]:
-        return FIRST_EDGE + (numbers[-1] + 1) * PERIOD - release
-    return max(FIRST_EDGE + (last_bad + 2) * PERIOD - release, 0.0)
+        if abs(conversions[k][0] - settled) > tolerance:
+            first_good = k + 1
+    if first_good > numbers[-1]:
+        return conversions[numbers[-1]][1] - release
+    return max(conversions[first_good][1] - release, 0.0)
 
 
 def parse(text):
-    """Release time, settled code and {conversion: code} from the 'wake ...' lines."""
+    """Release time, settled code and {conversion: (code, capture time)} from the 'wake ...' lines."""
     release = settled = None
-    codes = {}
+    conversions = {}
     for line in text.splitlines():
         fields = line.split()
         if not fields or fields[0] != "wake":
@@ -41,23 +46,24 @@ def parse(text):
                 release = float(fields[2])
             elif fields[1] == "settled" and len(fields) == 3:
                 settled = round(float(fields[2]))
-            elif fields[1] == "code" and len(fields) == 4:
-                codes[int(float(fields[2]))] = round(float(fields[3]))
+            elif fields[1] == "code" and len(fields) == 5:
+                conversions[int(fields[2])] = (round(float(fields[3])), float(fields[4]))
             else:
                 raise ValueError
         except ValueError:
             raise ValueError(f"unparsed line: {line!r}") from None
-    if release is None or settled is None or not codes:
+    if release is None or settled is None or not conversions:
         raise ValueError("the log lacks the release time, the settled code or the codes")
-    return release, settled, codes
+    return release, settled, conversions
 
 
 def main(argv=None):
     path = (argv or sys.argv[1:] or [os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")])[0]
     with open(path) as handle:
-        release, settled, codes = parse(handle.read())
-    print(f"settled code {settled}; codes after release: " + " ".join(str(codes[k]) for k in sorted(codes)))
-    print(f"t_wake_us = {wake_time(release, codes, settled) * 1e6:.4g}")
+        release, settled, conversions = parse(handle.read())
+    codes = " ".join(str(conversions[k][0]) for k in sorted(conversions))
+    print(f"settled code {settled}; codes after release: {codes}")
+    print(f"t_wake_us = {wake_time(release, conversions, settled) * 1e6:.4g}")
     return 0
 
 

@@ -1,14 +1,14 @@
-* alltap control: track one-shot, reset, start delay and power-down gating
+* alltap_ctl track, reset and start timing
 
 .subckt alltap_ctl VDDD VSS CLK PD CK CKB START RST
 
 * clock gating
-* PD reaches the gate only while CLK is low, so a PD edge while CLK is high never cuts the chain input short
+* pd reaches the gate only while clk is low. a pd edge while clk is high therefore never shortens the chain input, and no runt track pulse can form.
 XPDL PD CLK VSS VSS VDDD VDDD PDL sky130_fd_sc_hd__dlxtn_1
 XGATE PDL CLK VSS VSS VDDD VDDD CLKG sky130_fd_sc_hd__and2b_1
 
-* track one-shot, 37 delay cells of about 0.37 ns
-XOS0 CLKG VSS VSS VDDD VDDD OS1 sky130_fd_sc_hd__clkdlybuf4s50_1
+* track one-shot
+XOS0 CLKG VSS VSS VDDD VDDD OS1 sky130_fd_sc_hd__clkdlybuf4s50_1 $ 0.37 ns a stage at tt, 37 stages for 14 ns
 XOS1 OS1 VSS VSS VDDD VDDD OS2 sky130_fd_sc_hd__clkdlybuf4s50_1
 XOS2 OS2 VSS VSS VDDD VDDD OS3 sky130_fd_sc_hd__clkdlybuf4s50_1
 XOS3 OS3 VSS VSS VDDD VDDD OS4 sky130_fd_sc_hd__clkdlybuf4s50_1
@@ -51,9 +51,9 @@ XPULSE CLKD CLKG VSS VSS VDDD VDDD PULSE sky130_fd_sc_hd__and2b_1
 XTRACK PULSE PD VSS VSS VDDD VDDD TRACK sky130_fd_sc_hd__or2_1
 CWTRACK TRACK VSS 5f $ wire estimate
 
-* track switch drivers
-XCKP TRACK VSS VSS VDDD VDDD CKP sky130_fd_sc_hd__clkbuf_2
-XCK0 CKP VSS VSS VDDD VDDD CK sky130_fd_sc_hd__clkbuf_16
+* switch drivers
+XCKP TRACK VSS VSS VDDD VDDD CKP sky130_fd_sc_hd__clkbuf_2 $ against the clkinv_1 below, ck and ckb cross within 42 ps at tt
+XCK0 CKP VSS VSS VDDD VDDD CK sky130_fd_sc_hd__clkbuf_16 $ four in parallel for 125 ps edges into 400 fF
 XCK1 CKP VSS VSS VDDD VDDD CK sky130_fd_sc_hd__clkbuf_16
 XCK2 CKP VSS VSS VDDD VDDD CK sky130_fd_sc_hd__clkbuf_16
 XCK3 CKP VSS VSS VDDD VDDD CK sky130_fd_sc_hd__clkbuf_16
@@ -69,10 +69,17 @@ XTD1 TD1 VSS VSS VDDD VDDD TD2 sky130_fd_sc_hd__clkdlybuf4s50_1
 XTD2 TD2 VSS VSS VDDD VDDD TD3 sky130_fd_sc_hd__clkdlybuf4s50_1
 XTD3 TD3 VSS VSS VDDD VDDD TD4 sky130_fd_sc_hd__clkdlybuf4s50_1
 XTD4 TD4 VSS VSS VDDD VDDD TD5 sky130_fd_sc_hd__clkdlybuf4s50_1
-XRSTP TRACK TD3 VSS VSS VDDD VDDD RSTP sky130_fd_sc_hd__and2_1
-XRST0 RSTP VSS VSS VDDD VDDD RST sky130_fd_sc_hd__clkbuf_16
+XRSTP TRACK TD3 VSS VSS VDDD VDDD RSTP sky130_fd_sc_hd__and2_1 $ rst rises three stages after track, 1.48 ns after clk at ff_hot
+XRST0 RSTP VSS VSS VDDD VDDD RST sky130_fd_sc_hd__clkbuf_16 $ two in parallel for 132 ps edges into 200 fF
 XRST1 RSTP VSS VSS VDDD VDDD RST sky130_fd_sc_hd__clkbuf_16
-XSTARTP TRACK TD5 VSS VSS VDDD VDDD STARTP sky130_fd_sc_hd__or2_1
-XSTART STARTP VSS VSS VDDD VDDD START sky130_fd_sc_hd__clkinv_4
+XSTARTP TRACK TD5 VSS VSS VDDD VDDD STARTP sky130_fd_sc_hd__or2_1 $ start rises five stages, 1.5 ns, after ck falls
+XSTARTG STARTP ARMED VSS VSS VDDD VDDD STARTG sky130_fd_sc_hd__and2b_1
+XSTART STARTG VSS VSS VDDD VDDD START sky130_fd_sc_hd__clkbuf_4
+
+* start armed by the first track pulse after power-down
+* the lines stay reset from the PD release to the end of the first track pulse, so the bias settles
+* with every cell idle and the first conversion after a release is a normal one
+XPDB PD VSS VSS VDDD VDDD PDB sky130_fd_sc_hd__inv_1
+XARM PULSE VDDD PDB VSS VSS VDDD VDDD ARMED sky130_fd_sc_hd__dfrtn_1
 
 .ends

@@ -18,8 +18,8 @@ XTGP X IN VC VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2
 XDP D IN VC VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * metering and kick capacitors
-XCX X VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 35 fF, about 48 fF on X with the devices
-XCK X K sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ 5.4 fF, ck/cx 0.1125 sets the lsb
+XCX X VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 35 fF, linear bulk of the 65 fF on X
+XCK X K sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58 $ 6.0 fF, sets the lsb against about 65 fF on X
 
 * starved source, switched below the cascode
 XMC X NBC D VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow, its source junction is nonlinear charge on X

@@ -1,0 +1,38 @@
+# alltap build, main job and tests
+
+PYTHON ?= python3
+CORNER ?= tt
+
+.PHONY: all setup netlists tables convert dc fsdrift offset power wake test clean
+
+all: netlists
+
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	@for tool in ngspice signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+
+# generated netlists and decks, checked against the committed copies
+netlists:
+	$(PYTHON) scripts/tdc_netlist.py spice/alltap_tdc.spice
+	$(PYTHON) scripts/benches.py bench
+	git diff --exit-code -- spice/alltap_tdc.spice bench
+
+tables: setup
+	$(PYTHON) scripts/gmid.py --corner $(CORNER)
+	$(PYTHON) scripts/vdc_table.py
+
+# nine DC inputs converted at one corner, codes printed
+convert: dc
+
+# benches of the whole converter, too slow for CI
+dc fsdrift offset power wake: setup netlists
+	signoff sim bench/converter.toml $@ --corner $(CORNER)
+
+test: setup netlists
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/alltap.toml
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,42 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import vdc_table  # noqa: E402
+
+
+def test_straight_delay_has_no_nonlinearity():
+    vc = vdc_table.inputs()
+    delay = [1e-9 + 1.2e-9 * v for v in vc]
+    assert np.allclose(vdc_table.endpoint_nonlinearity(vc, delay), 0, atol=1e-9)
+
+
+def test_bow_in_lsb_of_the_line():
+    vc = np.array([0.7, 1.0, 1.3])
+    gain = 1e-9
+    delay = 1e-9 + gain * vc
+    delay[1] += gain * vdc_table.LSB
+    assert vdc_table.endpoint_nonlinearity(vc, delay)[1] == pytest.approx(1.0)
+    delay[1] -= 2 * gain * vdc_table.LSB
+    assert vdc_table.endpoint_nonlinearity(vc, delay)[1] == pytest.approx(-1.0)
+
+
+def test_vernier_lsb_known_answer():
+    assert vdc_table.vernier_lsb(90e-12, 0.8e-9) == pytest.approx(9.375e-3)
+    assert vdc_table.vernier_lsb(180e-12, 0.8e-9) == pytest.approx(2 * 9.375e-3)
+
+
+def test_bad_inputs_fail():
+    with pytest.raises(ValueError):
+        vdc_table.endpoint_nonlinearity([1, 2], [1, 2])
+    with pytest.raises(ValueError):
+        vdc_table.endpoint_nonlinearity([0.7, 1.0, 1.3], [3, 2, 1])
+    with pytest.raises(ValueError):
+        vdc_table.vernier_lsb(-1e-12, 1e-9)
+    with pytest.raises(ValueError):
+        vdc_table.rows("cell 1 2\n", "cell", 3)
+    with pytest.raises(ValueError):
+        vdc_table.rows("nothing here\n", "cell", 3)

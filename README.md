@@ -1,0 +1,67 @@
+# alltap
+
+alltap is a 6-bit, 10 MS/s time-domain ADC hard macro on SKY130 for the built-in self-test of a sub-GHz receiver. It digitizes on-chip RF amplitude-detector outputs over 0.7 to 1.3 V (1 LSB = 9.375 mV), from 1.62 to 1.98 V and -40 to 125 C, with no trim. A track-and-hold sets the stage delay of a 12-stage line of charge-metered current-starved cells, which races a matched line held at VREF = 1.0 V. A Vernier time-to-digital converter of four 31-cell chains and 63 sense-amplifier arbiters counts, in LSB, how far the input edge trails the reference edge.
+
+```
+ VIN --1k--[T&H]--VH--+             +--OUTI--+-- plain chain  --taps--> arbiters 33..63 (B)
+                      |  alltap_    |        +-- kicked chain --taps--> arbiters 1..31 (B)
+ VREF -----[T&H]--VHR-+  core       |        +--------------------------> arbiter 32 (B)
+                      |  12 + 12    +--OUTR--+-- kicked chain --taps--> arbiters 33..63 (A)
+ START (ctl) ---------+  cells               +-- plain chain  --taps--> arbiters 1..31 (A)
+                                             +--------------------------> arbiter 32 (A)
+ CLK, PD --[alltap_ctl]-- CK, CKB, START, RST       T[63:1] --> capture register --> ones count
+ PD --[alltap_bias]-- NB, NBC, NBU                  every chain cell recharges to VREF
+```
+
+## How it works
+
+A delay cell discharges its node X, charged to its control voltage VC, with a constant, cascoded current I0 until the receiving stage trips. Its delay is CX (VC - VM)/I0 + tr, so the difference of the two line delays is 12 CX (VH - VHR)/I0 and VM and tr cancel between the lines. The chains are built from the same cell at VREF. Each kicked-chain cell gets CK VREF of extra charge through its kick capacitor as it starts, so the two chains of a pair differ by tu = CK VREF/I0 a stage and the LSB rests on VREF and the ratio CK/CX. Arbiter 32 + k sets its bit when the input edge trails the reference edge by more than k tu. The code is the number of set bits.
+
+Each CLK rising edge captures the previous result, then a 14 ns track pulse closes the track-and-hold switches, resets the lines through START and resets the arbiters. START rises 1.5 ns after the pulse ends. A line cell is lifted by about 0.2 V through its kick capacitor as it starts, so that X begins well above the receiving threshold (0.59 to 0.67 V), which the kit's lvt nfet does not allow below 0.55 V at a useful speed (`doc/notes.md`).
+
+## Results
+
+Every figure below comes from the schematic, with estimated wire loads, in ngspice 45 through the kit's models. None comes from a layout, which is not drawn yet, and none from the model, which is not built yet.
+
+| Row | Limit | Result | Run |
+|---|---|---|---|
+| startup | at most 2 us | 0.54 us tt, 1.14 us ss_cold, 0.76 us ff_hot | `signoff run signoff/alltap.toml` (bench/startup.sp) |
+| pd_current | at most 20 uA at 125 C | 0.05 to 0.36 uA, highest at ff_hot | `signoff run signoff/alltap.toml` (bench/pd.sp) |
+| dc_codes_tt, dc_codes | within 1 LSB after endpoint fit | not yet measured in CI | `make dc`, see `signoff/pending` |
+| fs_drift, offset, active_power, wakeup | see the specification | benches built, not run yet | `signoff/pending` |
+| inl, dnl, sndr, model_match | on the model | model not built yet | `signoff/pending` |
+| encoder and flow rows | | encoder not built yet | `signoff/pending` |
+
+Block figures from the design scripts and block runs (schematic):
+
+| Figure | Value | Run |
+|---|---|---|
+| LSB set by the Vernier, tt at 1.62/1.98 V and -40/125 C | 9.20 to 9.59 mV | `scripts/vdc_table.py` |
+| line nonlinearity, endpoint fit, tt | 0.10 LSB | `scripts/vdc_table.py` |
+| receiving threshold VM and delay tr, tt | 0.654 V, 145 ps | `scripts/vdc_table.py` |
+| track pulse, tt / ss_cold / ff_hot | 14.1 / 23.7 / 10.9 ns | block decks of the control, run during design and not committed |
+| arbiter time offset, sigma of 30 mismatch samples at tt | 1.17 ps | block decks of the arbiter, run during design and not committed |
+| bias current I0, tt / ss_cold / ff_hot | 60.2 / 49.7 / 75.9 uA | block decks of the bias, run during design and not committed |
+
+## Use
+
+The tools that the project needs are ngspice, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command (`signoff help`). Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the open list in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make convert` | sets up, then converts the nine DC inputs at the typical corner and prints the codes (`CORNER=ss_cold` for another corner) |
+| `make test` | sets up, then runs the unit tests and `signoff run signoff/alltap.toml`, and prints the open list |
+| `make tables` | gm/ID tables and the delay table of the cell |
+
+`.ci/run` does what `make test` does, for every configuration in `signoff/`.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one block a file: alltap_vdc, alltap_line, alltap_core, alltap_th, alltap_arb, alltap_tdc (written by `scripts/tdc_netlist.py`), alltap_bias, alltap_ctl, alltap_afe |
+| `bench/` | ngspice testbenches; dc, power, pd, wake and fsdrift are written by `scripts/benches.py` |
+| `scripts/` | gm/ID and delay tables, bench measurements, netlist writers |
+| `signoff/` | configuration, locked limits, open list |
+| `doc/` | design review, design notes, limit attempts, simulation cost |
+| `tests/` | unit tests of the measurements, planted faults |

@@ -1,0 +1,17 @@
+# Simulation cost
+
+Every figure here was taken on this project's 8-core machine with ngspice 45, one thread for each run.
+
+| Run | What it simulates | CPU time |
+|---|---|---|
+| four 31-cell chains, 35 ns, tt, step bounded at 20 ps | 3,100 kit transistors | 147 s |
+| the same, step bounded at 100 ps with trtol 1 | 3,100 kit transistors | 117 s |
+| the same, step bounded at 5 ps (reference) | 3,100 kit transistors | 402 s |
+| operating point of the whole converter, PD low, START held low | about 7,000 kit transistors and 63 capture flops | 124 s |
+| operating point of the whole converter, PD high | the same | 48 s |
+
+With the step bounded at 100 ps and trtol 1, the Vernier step of the four-chain run was within 3 % of the 5 ps reference (14.7 ps against 15.0 ps, in a run whose kick driver was still the slow first cut), and the chain end times within 50 ps of 25 ns.
+
+The operating point of the whole converter with PD low and START high did not converge within five minutes (gmin stepping and source stepping both failed), which is why every converter bench starts with the lines held reset.
+
+One process of the whole converter takes about 4 GB, so no more than five of them can run side by side on this machine.
