@@ -39,8 +39,8 @@ Block figures from the design scripts and block runs (schematic):
 | LSB set by the Vernier, tt at 1.62/1.98 V and -40/125 C | 9.20 to 9.59 mV | `scripts/vdc_table.py` |
 | line nonlinearity, endpoint fit, tt | 0.10 LSB | `scripts/vdc_table.py` |
 | receiving threshold VM and delay tr, tt | 0.654 V, 145 ps | `scripts/vdc_table.py` |
-| track pulse, tt / ss_cold / ff_hot | 14.1 / 23.7 / 10.9 ns | block decks of the control, run during design and not committed |
-| arbiter time offset, sigma of 30 mismatch samples at tt | 1.17 ps | block decks of the arbiter, run during design and not committed |
+| track pulse, tt / ss_cold / ff_hot / ss 1.98 V -40 C / ff 1.62 V 125 C | 14.1 / 23.7 / 10.9 / 13.0 / 15.3 ns | block decks of the control, run during design and not committed |
+| arbiter time offset, sigma of 30 mismatch samples at tt; nominal at the two crossings above | 1.17 ps; -0.04 and -0.13 ps | block decks of the arbiter, run during design and not committed |
 | bias current I0, tt / ss_cold / ff_hot | 60.2 / 49.7 / 75.9 uA | block decks of the bias, run during design and not committed |
 
 ## Use
