@@ -16,7 +16,7 @@ The plan was reviewed before design work started, and a second set of cases came
      - One absolute unit chain recharged to a rail derived from VREF lets VM and tr of the receiving stage into the LSB, and the full-scale code moves 4 to 7 LSB over supply and temperature.
      - critical
      - Vernier TDC of two chains of the delay cell, both recharged to VREF. The slow chain's kick capacitor adds CK VREF of charge per stage, so the step rests on VREF and the capacitor ratio.
-     - ``scripts/vdc_table.py`` prints VLSB at the four supply and temperature extremes (9.20 to 9.59 mV at tt, schematic). Row fs_drift through ``bench/fsdrift.sp``, built but not run yet (``signoff/pending``).
+     - ``scripts/vdc_table.py`` prints VLSB at the four supply and temperature extremes (8.93 to 9.31 mV at tt, schematic). Row fs_drift through ``bench/fsdrift.sp``, built but not run yet (``signoff/pending``).
    * - 2
      - A drift figure taken from the captured code clips at code 63 and hides an upward drift.
      - critical
@@ -35,7 +35,7 @@ The plan was reviewed before design work started, and a second set of cases came
    * - 5
      - A regular receiving inverter with VM below 0.55 V is far too slow.
      - critical
-     - The lvt nfet of the kit has a threshold of 0.49 to 0.57 V, so VM below 0.55 V cannot be had at a useful speed. The line cell is instead lifted by about 0.2 V as it starts, and the receiving stage (lvt nfet, gated pull-up) trips at 0.59 to 0.67 V with tr of 145 ps at tt.
+     - The lvt nfet of the kit has a threshold of 0.49 to 0.57 V, so VM below 0.55 V cannot be had at a useful speed. The line cell is instead lifted by about 0.2 V as it starts, and the receiving stage (lvt nfet, gated pull-up) trips at 0.60 to 0.65 V with tr of 145 ps at tt.
      - ``scripts/vdc_table.py`` prints VM, tr and the line nonlinearity at tt, ss_cold and ff_hot.
    * - 6
      - A 20 us supply ramp cannot be judged from the ramp start or end.

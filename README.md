@@ -17,7 +17,7 @@ alltap is a 6-bit, 10 MS/s time-domain ADC hard macro on SKY130 for the built-in
 
 A delay cell discharges its node X, charged to its control voltage VC, with a constant, cascoded current I0 until the receiving stage trips. Its delay is CX (VC - VM)/I0 + tr, so the difference of the two line delays is 12 CX (VH - VHR)/I0 and VM and tr cancel between the lines. The chains are built from the same cell at VREF. Each kicked-chain cell gets CK VREF of extra charge through its kick capacitor as it starts, so the two chains of a pair differ by tu = CK VREF/I0 a stage and the LSB rests on VREF and the ratio CK/CX. Arbiter 32 + k sets its bit when the input edge trails the reference edge by more than k tu. The code is the number of set bits.
 
-Each CLK rising edge captures the previous result, then a 14 ns track pulse closes the track-and-hold switches, resets the lines through START and resets the arbiters. START rises 1.5 ns after the pulse ends. A line cell is lifted by about 0.2 V through its kick capacitor as it starts, so that X begins well above the receiving threshold (0.59 to 0.67 V), which the kit's lvt nfet does not allow below 0.55 V at a useful speed (`doc/notes.md`).
+Each CLK rising edge captures the previous result, then a 14 ns track pulse closes the track-and-hold switches, resets the lines through START and resets the arbiters. START rises 1.5 ns after the pulse ends. A line cell is lifted by about 0.2 V through its kick capacitor as it starts, so that X begins well above the receiving threshold (0.60 to 0.65 V), which the kit's lvt nfet does not allow below 0.55 V at a useful speed (`doc/notes.md`).
 
 ## Results
 
@@ -36,9 +36,10 @@ Block figures from the design scripts and block runs (schematic):
 
 | Figure | Value | Run |
 |---|---|---|
-| LSB set by the Vernier, tt at 1.62/1.98 V and -40/125 C | 9.20 to 9.59 mV | `scripts/vdc_table.py` |
-| line nonlinearity, endpoint fit, tt | 0.10 LSB | `scripts/vdc_table.py` |
-| receiving threshold VM and delay tr, tt | 0.654 V, 145 ps | `scripts/vdc_table.py` |
+| LSB set by the Vernier, tt at 1.62/1.98 V and -40/125 C | 8.93 to 9.31 mV | `scripts/vdc_table.py` |
+| line nonlinearity, endpoint fit, tt / ss_cold / ff_hot | 0.10 / 0.20 / 0.23 LSB | `scripts/vdc_table.py` |
+| receiving threshold VM, tt / ss_cold / ff_hot | 0.654 / 0.652 / 0.598 V | `scripts/vdc_table.py` |
+| receiving delay tr, from X at 0.6 V, tt / ss_cold / ff_hot | 145 / 457 / 131 ps | `scripts/vdc_table.py` |
 | track pulse, tt / ss_cold / ff_hot / ss 1.98 V -40 C / ff 1.62 V 125 C | 14.1 / 23.7 / 10.9 / 13.0 / 15.3 ns | block decks of the control, run during design and not committed |
 | arbiter time offset, sigma of 30 mismatch samples at tt; nominal at the two crossings above | 1.17 ps; -0.04 and -0.13 ps | block decks of the arbiter, run during design and not committed |
 | bias current I0, tt / ss_cold / ff_hot | 60.2 / 49.7 / 75.9 uA | block decks of the bias, run during design and not committed |

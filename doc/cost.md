@@ -15,3 +15,7 @@ With the step bounded at 100 ps and trtol 1, the Vernier step of the four-chain 
 The operating point of the whole converter with PD low and START high did not converge within five minutes (gmin stepping and source stepping both failed), which is why every converter bench starts with the lines held reset.
 
 One process of the whole converter takes about 4 GB, so no more than five of them can run side by side on this machine.
+
+## CI
+
+`.ci/run` on a clean clone of main, with an empty HOME, took 3 min 49 s of wall time and 10 min 44 s of CPU: the unit tests, then `signoff run signoff/alltap.toml` with the pd and startup benches at the three corners and the planted start-up fault. It ends in SIGNOFF OPEN, with every failing row on the open list. The converter benches in `bench/converter.toml` are not part of it.

@@ -4,7 +4,7 @@ Each note gives what failed, the figure that showed it, the cause and the fix, w
 
 ## Receiving threshold against the lvt threshold voltage
 
-The plan asked for a receiving threshold below 0.55 V at every corner. The gm/ID tables (`scripts/gmid.py`) give the nfet_01v8_lvt a threshold of 0.49 V at l = 1 um and 0.57 V at l = 0.15 um at tt, so a skewed inverter that trips below 0.55 V runs its nfet in weak inversion and its pull-up at a few microamperes. The first cell with such a stage tripped at 0.28 V and took 490 ps from X = 0.6 V to its output at tt. The cell now lifts X by CK VDDA / CX (about 0.2 V) as it starts, through its kick capacitor driven from the cell input in the line, so that X begins at 0.88 V or more. The receiving stage (nfet_01v8_lvt w = 3, l = 0.15) trips at 0.59 to 0.67 V static over the three corners and takes 140 ps from X = 0.6 V at tt. The chains need no lift because their cells start at VREF.
+The plan asked for a receiving threshold below 0.55 V at every corner. The gm/ID tables (`scripts/gmid.py`) give the nfet_01v8_lvt a threshold of 0.49 V at l = 1 um and 0.57 V at l = 0.15 um at tt, so a skewed inverter that trips below 0.55 V runs its nfet in weak inversion and its pull-up at a few microamperes. The first cell with such a stage tripped at 0.28 V and took 490 ps from X = 0.6 V to its output at tt. The cell now lifts X by CK VDDA / CX (about 0.2 V) as it starts, through its kick capacitor driven from the cell input in the line, so that X begins at 0.88 V or more. The receiving stage (nfet_01v8_lvt w = 3, l = 0.15) trips at 0.60 to 0.65 V static over the three corners and takes 140 ps from X = 0.6 V at tt. The chains need no lift because their cells start at VREF.
 
 ## Crowbar current in the receiving stage
 
@@ -44,7 +44,7 @@ With PD low the operating point of the converter did not converge in ngspice: dy
 
 ## Kick driver of the chains
 
-The slow chains are lifted by a kick driver supplied from VREF. With an hvt pull-up (w = 0.84 um) its gate drive is only VREF, and K rose 0.1 V in 0.5 ns, after the cell had crossed its threshold: the Vernier step of four 31-cell chains was 15 ps instead of about 110 ps. The pull-up is now an lvt pfet of w = 3 um, and `scripts/vdc_table.py` gives a step of 110 to 159 ps and an LSB of 9.20 to 9.59 mV at tt over the supply and temperature extremes.
+The slow chains are lifted by a kick driver supplied from VREF. With an hvt pull-up (w = 0.84 um) its gate drive is only VREF, and K rose 0.1 V in 0.5 ns, after the cell had crossed its threshold: the Vernier step of four 31-cell chains was 15 ps instead of about 110 ps. The pull-up is now an lvt pfet of w = 3 um, and `scripts/vdc_table.py` gives a step of 106 to 114 ps and an LSB of 8.93 to 9.31 mV at tt over the supply and temperature extremes.
 
 ## Simulation cost
 
