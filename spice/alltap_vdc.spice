@@ -24,7 +24,7 @@ XCK X K sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58 $ 6.0 fF, sets the lsb against 
 * starved source, switched below the cascode
 XMC X NBC D VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow, its source junction is nonlinear charge on X
 XSW D RUN S VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.87 ps=5.16 $ 25 mV at 60 uA
-XMS S NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 60 uA at gm/id 8, 32 um2 gate area for matching
+XMS S NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 60 uA at gm/id 8, long for matching
 
 * receiving stage, pull-up live only while the cell runs
 XRN Y X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ threshold 0.6 V at every corner

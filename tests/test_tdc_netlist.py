@@ -1,0 +1,34 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import tdc_netlist  # noqa: E402
+
+
+def test_reference_side_is_a_and_kicked_chain_is_the_slow_one():
+    assert tdc_netlist.arbiter_inputs(32) == ("OUTR", "OUTI")
+    assert tdc_netlist.arbiter_inputs(33) == ("RS1", "IF1")
+    assert tdc_netlist.arbiter_inputs(31) == ("RF1", "IS1")
+    assert tdc_netlist.arbiter_inputs(63) == ("RS31", "IF31")
+    assert tdc_netlist.arbiter_inputs(1) == ("RF31", "IS31")
+    assert tdc_netlist.CHAINS["RS"][1] and tdc_netlist.CHAINS["IS"][1]
+    assert not tdc_netlist.CHAINS["RF"][1] and not tdc_netlist.CHAINS["IF"][1]
+
+
+def test_every_tap_drives_one_arbiter():
+    taps = [net for j in range(1, 64) for net in tdc_netlist.arbiter_inputs(j)]
+    assert len(taps) == len(set(taps)) == 126
+
+
+def test_no_arbiter_outside_the_range():
+    for j in (0, 64):
+        with pytest.raises(ValueError):
+            tdc_netlist.arbiter_inputs(j)
+
+
+def test_netlist_has_every_arbiter_and_cell():
+    text = tdc_netlist.netlist()
+    assert text.count(" alltap_arb\n") == 63
+    assert text.count(" alltap_vdc\n") == 124
