@@ -99,11 +99,14 @@ let h = vddv / 2
 let qsum = (v(q1) gt h) + (v(q2) gt h) + (v(q3) gt h) + (v(q4) gt h) + (v(q5) gt h) + (v(q6) gt h) + (v(q7) gt h) + (v(q8) gt h) + (v(q9) gt h) + (v(q10) gt h) + (v(q11) gt h) + (v(q12) gt h) + (v(q13) gt h) + (v(q14) gt h) + (v(q15) gt h) + (v(q16) gt h) + (v(q17) gt h) + (v(q18) gt h) + (v(q19) gt h) + (v(q20) gt h) + (v(q21) gt h) + (v(q22) gt h) + (v(q23) gt h) + (v(q24) gt h) + (v(q25) gt h) + (v(q26) gt h) + (v(q27) gt h) + (v(q28) gt h) + (v(q29) gt h) + (v(q30) gt h) + (v(q31) gt h) + (v(q32) gt h) + (v(q33) gt h) + (v(q34) gt h) + (v(q35) gt h) + (v(q36) gt h) + (v(q37) gt h) + (v(q38) gt h) + (v(q39) gt h) + (v(q40) gt h) + (v(q41) gt h) + (v(q42) gt h) + (v(q43) gt h) + (v(q44) gt h) + (v(q45) gt h) + (v(q46) gt h) + (v(q47) gt h) + (v(q48) gt h) + (v(q49) gt h) + (v(q50) gt h) + (v(q51) gt h) + (v(q52) gt h) + (v(q53) gt h) + (v(q54) gt h) + (v(q55) gt h) + (v(q56) gt h) + (v(q57) gt h) + (v(q58) gt h) + (v(q59) gt h) + (v(q60) gt h) + (v(q61) gt h) + (v(q62) gt h) + (v(q63) gt h)
 meas tran settled find qsum at=125n
 echo "wake settled $&settled"
+set supply = "$&vddv"
 destroy all
 
 * power-down from the operating point, released between the first two clock edges
-alter @VPDS[pwl] = [ 0 $&vddv 80n $&vddv 80.2n 0 ]
+alter @VPDS[pwl] = [ 0 $supply 80n $supply 80.2n 0 ]
 tran 100p 2630n
+meas tran vddv find v(vdda) at=1n
+let h = vddv / 2
 let qsum = (v(q1) gt h) + (v(q2) gt h) + (v(q3) gt h) + (v(q4) gt h) + (v(q5) gt h) + (v(q6) gt h) + (v(q7) gt h) + (v(q8) gt h) + (v(q9) gt h) + (v(q10) gt h) + (v(q11) gt h) + (v(q12) gt h) + (v(q13) gt h) + (v(q14) gt h) + (v(q15) gt h) + (v(q16) gt h) + (v(q17) gt h) + (v(q18) gt h) + (v(q19) gt h) + (v(q20) gt h) + (v(q21) gt h) + (v(q22) gt h) + (v(q23) gt h) + (v(q24) gt h) + (v(q25) gt h) + (v(q26) gt h) + (v(q27) gt h) + (v(q28) gt h) + (v(q29) gt h) + (v(q30) gt h) + (v(q31) gt h) + (v(q32) gt h) + (v(q33) gt h) + (v(q34) gt h) + (v(q35) gt h) + (v(q36) gt h) + (v(q37) gt h) + (v(q38) gt h) + (v(q39) gt h) + (v(q40) gt h) + (v(q41) gt h) + (v(q42) gt h) + (v(q43) gt h) + (v(q44) gt h) + (v(q45) gt h) + (v(q46) gt h) + (v(q47) gt h) + (v(q48) gt h) + (v(q49) gt h) + (v(q50) gt h) + (v(q51) gt h) + (v(q52) gt h) + (v(q53) gt h) + (v(q54) gt h) + (v(q55) gt h) + (v(q56) gt h) + (v(q57) gt h) + (v(q58) gt h) + (v(q59) gt h) + (v(q60) gt h) + (v(q61) gt h) + (v(q62) gt h) + (v(q63) gt h)
 meas tran release when v(pd)=$&h fall=1
 echo "wake release $&release"

@@ -31,7 +31,7 @@ The plan was reviewed before design work started, and a second set of cases came
      - Regular transmission gates do not pass 1.0 V at ss_cold.
      - critical
      - nfet_01v8_lvt and pfet_01v8_lvt in the track-and-hold switches and the recharge gates.
-     - The dc bench at ss_cold, not run yet. A tracking-error run of the track-and-hold at 0.7, 1.0 and 1.3 V is still to come (``th_tracking`` in ``signoff/pending``).
+     - ``bench/track.sp`` and the project's own row th_tracking (held input and reference within 0.1 LSB of their sources at 0.7, 1.0 and 1.3 V), in CI at every corner. It misses at tt (2.33 LSB, see ``doc/notes.md``) and stands on the open list.
    * - 5
      - A regular receiving inverter with VM below 0.55 V is far too slow.
      - critical

@@ -131,11 +131,14 @@ let h = vddv / 2
 let qsum = {ones('q')}
 meas tran settled find qsum at={T0 + PERIOD + 5}n
 echo "wake settled $&settled"
+set supply = "$&vddv"
 destroy all
 
 * power-down from the operating point, released between the first two clock edges
-alter @VPDS[pwl] = [ 0 $&vddv {release}n $&vddv {release + 0.2}n 0 ]
+alter @VPDS[pwl] = [ 0 $supply {release}n $supply {release + 0.2}n 0 ]
 tran 100p {end}n
+meas tran vddv find v(vdda) at=1n
+let h = vddv / 2
 let qsum = {ones('q')}
 meas tran release when v(pd)=$&h fall=1
 echo "wake release $&release"

@@ -27,8 +27,10 @@ Every figure below comes from the schematic, with estimated wire loads, in ngspi
 |---|---|---|---|
 | startup | at most 2 us | 0.54 us tt, 1.14 us ss_cold, 0.76 us ff_hot | `signoff run signoff/alltap.toml` (bench/startup.sp) |
 | pd_current | at most 20 uA at 125 C | 0.05 to 0.36 uA, highest at ff_hot | `signoff run signoff/alltap.toml` (bench/pd.sp) |
+| th_tracking (the project's own row) | at most 0.1 LSB | 2.33 LSB at tt, missed: the input settles too slowly after a conversion (`doc/notes.md`) | `signoff run signoff/alltap.toml` (bench/track.sp) |
 | dc_codes_tt, dc_codes | within 1 LSB after endpoint fit | not yet measured in CI | `make dc`, see `signoff/pending` |
-| fs_drift, offset, active_power, wakeup | see the specification | benches built, not run yet | `signoff/pending` |
+| offset | within 2 LSB, 3 sigma about the mean | mismatch run not done; nominal run at tt gives 1.34 LSB | `signoff sim bench/converter.toml offset --corner tt --samples 0` |
+| fs_drift, active_power, wakeup | see the specification | benches built, not run yet | `signoff/pending` |
 | inl, dnl, sndr, model_match | on the model | model not built yet | `signoff/pending` |
 | encoder and flow rows | | encoder not built yet | `signoff/pending` |
 

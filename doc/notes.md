@@ -55,3 +55,7 @@ The slow chains are lifted by a kick driver supplied from VREF. With an hvt pull
 ### Simulation cost
 
 A full conversion costs far more than planned, because every time point evaluates about 7,000 kit transistors. Four 31-cell chains alone took 117 s for 35 ns at tt (time step bounded at 100 ps, trtol 1), and the whole converter with its 63 capture flops takes several CPU minutes a conversion and about 4 GB. The converter benches therefore run as make targets rather than in CI (see `doc/cost.md`).
+
+### Settling of the input track-and-hold
+
+The track bench (`bench/track.sp`, schematic, tt) holds the input 16 mV short of 0.7 V and 22 mV short of 1.3 V at the end of a track pulse that follows a conversion, while the reference is held within 0.8 mV of 1.0 V. Every X node of the input line is at 0 V after a conversion and recharges from VH as the reset ripple reaches it, which pulls VH down to 1.02 V when the input is 1.3 V; the ripple ends about 5 ns into the 14 ns pulse, and the 1 kOhm source then recharges the hold capacitor and the twelve X nodes (about 1.8 pF) with a time constant near 3 ns. The error is nearly proportional to the input, so the endpoint fit takes most of it out of the DC codes, but against the reference, which is driven through 100 Ohm, it is an offset of about 2 LSB. No fix is in yet; the candidates are a faster reset of the line, a smaller hold capacitor and a longer track pulse within the 26 ns allowed at ss_cold.
