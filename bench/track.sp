@@ -39,7 +39,7 @@ save v(vh) v(vhr) v(ck) v(vdda) v(refs)
 let worst = 0
 foreach vin 0.7 1.0 1.3
   alter VINS dc = $vin
-  tran 100p 140n
+  tran 100p 160n
   meas tran vddv find v(vdda) at=1n
   let h = vddv / 2
   meas tran tend when v(ck)=$&h fall=2

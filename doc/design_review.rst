@@ -26,16 +26,16 @@ The plan was reviewed before design work started, and a second set of cases came
      - The cycle overruns at ss_cold when a 25 ns one-shot and the conversion both slow down.
      - critical
      - A 14 ns one-shot at tt (23.7 ns at ss_cold, 10.9 ns at ff_hot) and a conversion path printed as the margin to the capture edge.
-     - ``margin_ns``, printed by ``bench/dc.sp`` through ``scripts/dcfit.py``. The dc bench runs outside CI (``make dc``) and has not been run at ss_cold yet.
+     - ``margin_ns``, printed by ``bench/dc.sp`` through ``scripts/dcfit.py``. The dc bench runs outside CI (``make dc``) and has not been run at ss_cold yet. Single conversions at tt left 46 to 48 ns (``doc/cost.md``).
    * - 4
      - Regular transmission gates do not pass 1.0 V at ss_cold.
      - critical
      - nfet_01v8_lvt and pfet_01v8_lvt in the track-and-hold switches and the recharge gates.
-     - ``bench/track.sp`` and the project's own row th_tracking (held input and reference within 0.1 LSB of their sources at 0.7, 1.0 and 1.3 V), in CI at every corner. It misses at tt (2.33 LSB, see ``doc/notes.md``) and stands on the open list.
+     - ``bench/track.sp`` and the project's own row th_tracking (held input and reference within 0.1 LSB of their sources at 0.7, 1.0 and 1.3 V), in CI at every corner: 0.086 LSB at tt and 0.062 LSB at ff_hot after the fix in ``doc/notes.md`` (2.33 LSB at tt before it), but 0.41 LSB at ss_cold at 1.0 V, where the switch conducts least. That miss stands on the open list.
    * - 5
      - A regular receiving inverter with VM below 0.55 V is far too slow.
      - critical
-     - The lvt nfet of the kit has a threshold of 0.49 to 0.57 V, so VM below 0.55 V cannot be had at a useful speed. The line cell is instead lifted by about 0.2 V as it starts, and the receiving stage (lvt nfet, gated pull-up) trips at 0.60 to 0.65 V with tr of 145 ps at tt.
+     - The lvt nfet of the kit has a threshold of 0.49 to 0.57 V, so VM below 0.55 V cannot be had at a useful speed. The line cell is instead lifted by about 0.2 V as it starts, and the receiving stage (lvt nfet, gated pull-up) trips at 0.60 to 0.65 V with tr of 159 ps at tt.
      - ``scripts/vdc_table.py`` prints VM, tr and the line nonlinearity at tt, ss_cold and ff_hot.
    * - 6
      - A 20 us supply ramp cannot be judged from the ramp start or end.

@@ -27,8 +27,8 @@ Every figure below comes from the schematic, with estimated wire loads, in ngspi
 |---|---|---|---|
 | startup | at most 2 us | 0.54 us tt, 1.14 us ss_cold, 0.76 us ff_hot | `signoff run signoff/alltap.toml` (bench/startup.sp) |
 | pd_current | at most 20 uA at 125 C | 0.05 to 0.36 uA, highest at ff_hot | `signoff run signoff/alltap.toml` (bench/pd.sp) |
-| th_tracking (the project's own row) | at most 0.1 LSB | 2.33 LSB at tt, missed: the input settles too slowly after a conversion (`doc/notes.md`) | `signoff run signoff/alltap.toml` (bench/track.sp) |
-| dc_codes_tt, dc_codes | within 1 LSB after endpoint fit | not yet measured in CI | `make dc`, see `signoff/pending` |
+| th_tracking (the project's own row) | at most 0.1 LSB | 0.086 LSB tt, 0.41 LSB ss_cold (missed), 0.062 LSB ff_hot | `signoff run signoff/alltap.toml` (bench/track.sp) |
+| dc_codes_tt, dc_codes | within 1 LSB after endpoint fit | not measured in CI. Single conversions at tt of the centres of codes 2, 32 and 61 gave 3, 33 and 61 (0.51 LSB from the line through the end codes), with 46 to 48 ns from the last arbiter decision to the capture edge | `make dc`; the three single conversions were run by hand from the dc deck's netlist, one input each, about 23 CPU minutes apiece |
 | offset | within 2 LSB, 3 sigma about the mean | mismatch run not done; nominal run at tt gives 1.34 LSB | `signoff sim bench/converter.toml offset --corner tt --samples 0` |
 | fs_drift, active_power, wakeup | see the specification | benches built, not run yet | `signoff/pending` |
 | inl, dnl, sndr, model_match | on the model | model not built yet | `signoff/pending` |
@@ -38,10 +38,10 @@ Block figures from the design scripts and block runs (schematic):
 
 | Figure | Value | Run |
 |---|---|---|
-| LSB set by the Vernier, tt at 1.62/1.98 V and -40/125 C | 8.93 to 9.31 mV | `scripts/vdc_table.py` |
-| line nonlinearity, endpoint fit, tt / ss_cold / ff_hot | 0.10 / 0.20 / 0.23 LSB | `scripts/vdc_table.py` |
+| LSB set by the Vernier, tt at 1.62/1.98 V and -40/125 C | 8.93 to 9.31 mV (9.375 mV ideal) | `scripts/vdc_table.py` |
+| line nonlinearity, endpoint fit, tt / ss_cold / ff_hot | 0.23 / 0.18 / 0.23 LSB | `scripts/vdc_table.py` |
 | receiving threshold VM, tt / ss_cold / ff_hot | 0.654 / 0.652 / 0.598 V | `scripts/vdc_table.py` |
-| receiving delay tr, from X at 0.6 V, tt / ss_cold / ff_hot | 145 / 457 / 131 ps | `scripts/vdc_table.py` |
+| receiving delay tr, from X at 0.6 V, tt / ss_cold / ff_hot | 159 / 475 / 134 ps | `scripts/vdc_table.py` |
 | track pulse, tt / ss_cold / ff_hot / ss 1.98 V -40 C / ff 1.62 V 125 C | 14.1 / 23.7 / 10.9 / 13.0 / 15.3 ns | block decks of the control, run during design and not committed |
 | arbiter time offset, sigma of 30 mismatch samples at tt; nominal at the two crossings above | 1.17 ps; -0.04 and -0.13 ps | block decks of the arbiter, run during design and not committed |
 | bias current I0, tt / ss_cold / ff_hot | 60.2 / 49.7 / 75.9 uA | block decks of the bias, run during design and not committed |

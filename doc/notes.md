@@ -2,7 +2,7 @@
 
 ## Changes to the plan
 
-alltap_vdc has one port more than planned, K, the free plate of its kick capacitor CK (ports VDDA VSS IN OUT VC NB NBC K). The line drives K from 0 to VDDA as each cell starts, which lifts X above the receiving threshold. In the chains the Vernier kick goes the other way from the plan: the slow chain's K is driven from 0 to VREF as its cell starts, adding CK VREF of charge, and the fast chain's K stays at VSS. Both chains start at VREF, well above the receiving threshold, where a chain kicked down by about 0.12 V would start close to it. Every chain cell carries the same kick driver, so that every tap sees the same load. The chain cells are line cells at VREF with NBU equal to NB, so m = 1 and CK is set against the whole charge on X.
+alltap_vdc has one port more than planned, K, the free plate of its kick capacitor CK (ports VDDA VSS IN OUT VC NB NBC K). The line drives K from 0 to VDDA as each cell starts, which lifts X above the receiving threshold. In the chains the Vernier kick goes the other way from the plan: the slow chain's K is driven from 0 to VREF as its cell starts, adding CK VREF of charge, and the fast chain's K stays at VSS. Both chains start at VREF, well above the receiving threshold, where a chain kicked down by about 0.12 V would start close to it. The hold capacitor of the track-and-hold is 0.25 pF rather than 1 pF (see the settling note below); the twelve X nodes are still connected when the switch opens, so the noise frozen on VH is kT over about 1 pF, 63 uV. Every chain cell carries the same kick driver, so that every tap sees the same load. The chain cells are line cells at VREF with NBU equal to NB, so m = 1 and CK is set against the whole charge on X.
 
 ## Design failures
 
@@ -10,7 +10,7 @@ Each note gives what failed, the figure that showed it, the cause and the fix, w
 
 ### Receiving threshold against the lvt threshold voltage
 
-The plan asked for a receiving threshold below 0.55 V at every corner. The gm/ID tables (`scripts/gmid.py`) give the nfet_01v8_lvt a threshold of 0.49 V at l = 1 um and 0.57 V at l = 0.15 um at tt, so a skewed inverter that trips below 0.55 V runs its nfet in weak inversion and its pull-up at a few microamperes. The first cell with such a stage tripped at 0.28 V and took 490 ps from X = 0.6 V to its output at tt. The cell now lifts X by CK VDDA / CX (about 0.2 V) as it starts, through its kick capacitor driven from the cell input in the line, so that X begins at 0.88 V or more. The receiving stage (nfet_01v8_lvt w = 3, l = 0.15) trips at 0.60 to 0.65 V static over the three corners and takes 140 ps from X = 0.6 V at tt. The chains need no lift because their cells start at VREF.
+The plan asked for a receiving threshold below 0.55 V at every corner. The gm/ID tables (`scripts/gmid.py`) give the nfet_01v8_lvt a threshold of 0.49 V at l = 1 um and 0.57 V at l = 0.15 um at tt, so a skewed inverter that trips below 0.55 V runs its nfet in weak inversion and its pull-up at a few microamperes. The first cell with such a stage tripped at 0.28 V and took 490 ps from X = 0.6 V to its output at tt. The cell now lifts X by CK VDDA / CX (about 0.2 V) as it starts, through its kick capacitor driven from the cell input in the line, so that X begins at 0.88 V or more. The receiving stage (nfet_01v8_lvt w = 3, l = 0.15) trips at 0.60 to 0.65 V static over the three corners and takes 159 ps from X = 0.6 V at tt. The chains need no lift because their cells start at VREF.
 
 ### Crowbar current in the receiving stage
 
@@ -26,7 +26,7 @@ The bias sets NBC at 1.32, 1.43 and 1.20 V (tt, ss_cold, ff_hot), which puts the
 
 ### Cascode width
 
-A cascode of w = 8 um put a large junction on D, whose charge is not linear in VC. Line nonlinearity was 1.45 LSB at ff_hot. With w = 2 um and the bias as built it is 0.28 LSB at tt, 0.10 LSB at ss_cold and 0.37 LSB at ff_hot.
+A cascode of w = 8 um put a large junction on D, whose charge is not linear in VC. Line nonlinearity was 1.45 LSB at ff_hot. With w = 2 um and the bias as built, `scripts/vdc_table.py` gives 0.23 LSB at tt, 0.18 LSB at ss_cold and 0.23 LSB at ff_hot.
 
 ### Leakage of pfet_01v8 at l = 0.15 um
 
@@ -58,4 +58,4 @@ A full conversion costs far more than planned, because every time point evaluate
 
 ### Settling of the input track-and-hold
 
-The track bench (`bench/track.sp`, schematic, tt) holds the input 16 mV short of 0.7 V and 22 mV short of 1.3 V at the end of a track pulse that follows a conversion, while the reference is held within 0.8 mV of 1.0 V. Every X node of the input line is at 0 V after a conversion and recharges from VH as the reset ripple reaches it, which pulls VH down to 1.02 V when the input is 1.3 V; the ripple ends about 5 ns into the 14 ns pulse, and the 1 kOhm source then recharges the hold capacitor and the twelve X nodes (about 1.8 pF) with a time constant near 3 ns. The error is nearly proportional to the input, so the endpoint fit takes most of it out of the DC codes, but against the reference, which is driven through 100 Ohm, it is an offset of about 2 LSB. No fix is in yet; the candidates are a faster reset of the line, a smaller hold capacitor and a longer track pulse within the 26 ns allowed at ss_cold.
+The first track bench run (`bench/track.sp`, schematic, tt) held the input 16 mV short of 0.7 V and 22 mV short of 1.3 V at the end of a track pulse that follows a conversion, 2.33 LSB, while the reference was held within 0.8 mV of 1.0 V. Every X node of the input line is at 0 V after a conversion and recharges from VH as the reset ripple reaches it, and a cell resets only once X climbs past the receiving threshold (about 0.65 V), which at 0.7 V is barely exceeded, so the ripple was slow and the 1 kOhm source then had to recharge 1 pF and twelve X nodes late in the pulse. The nominal offset run at tt gave 1.34 LSB from this alone. Each cell now clears its receiving node while its input is low, so the lines reset at once, and the hold capacitor is 0.25 pF instead of 1 pF, so that the source settles it within the pulse. The same bench then gives 0.086 LSB at tt (0.56, 0.80 and 0.79 mV at 0.7, 1.0 and 1.3 V) and 0.062 LSB at ff_hot. At ss_cold it still misses with 0.41 LSB, all of it at 1.0 V (3.8 mV short), where at 1.62 V and -40 C the lvt nfet of the switch is nearly off and the lvt pfet weak; a wider switch is the next step.
