@@ -49,24 +49,29 @@ def vernier_lsb(step, gain):
     return step / (STAGES * gain)
 
 
-def cell_deck(corner, vc_values):
-    """A line cell with its kick driver, driving a second cell, swept over the inputs."""
-    vdd2 = corner.vdd / 2
-    values = " ".join(f"{v:.6f}" for v in vc_values)
-    return f"""alltap_vdc delay against VC
-{kit.header(corner)}
+def preamble(corner):
+    """Models, the cell and the bias, supplies, and a buffered input edge at 8 ns."""
+    return f"""{kit.header(corner)}
 .include {ROOT}/spice/alltap_vdc.spice
 .include {ROOT}/spice/alltap_bias.spice
 .option klu
 VDD VDDA 0 {{vdd}}
 VSS VSS 0 0
 XB VDDA VSS VSS NB NBC NBU alltap_bias
-VVC VC 0 1.0
 VIN IN0 0 PULSE(0 {{vdd}} 8n 50p 50p 40n 80n)
 XD0N INB0 IN0 VSS VSS {NMOS}
 XD0P INB0 IN0 VDDA VDDA {PMOS}
 XD1N IN INB0 VSS VSS {NMOS}
 XD1P IN INB0 VDDA VDDA {PMOS}
+"""
+
+
+def cell_deck(corner, vc_values):
+    """A line cell with its kick driver, driving a second cell, swept over the inputs."""
+    vdd2 = corner.vdd / 2
+    values = " ".join(f"{v:.6f}" for v in vc_values)
+    return f"""alltap_vdc delay against VC
+{preamble(corner)}VVC VC 0 1.0
 XKAN KB IN VSS VSS {NMOS}
 XKAP KB IN VDDA VDDA {PMOS}
 XKBN K KB VSS VSS {NMOS}
@@ -91,19 +96,7 @@ def vernier_deck(corner):
     """A kicked and a plain chain cell at VREF, as in the converter's chains."""
     vdd2 = corner.vdd / 2
     return f"""alltap_vdc vernier step
-{kit.header(corner)}
-.include {ROOT}/spice/alltap_vdc.spice
-.include {ROOT}/spice/alltap_bias.spice
-.option klu
-VDD VDDA 0 {{vdd}}
-VSS VSS 0 0
-VREF VREF 0 {{vref}}
-XB VDDA VSS VSS NB NBC NBU alltap_bias
-VIN IN0 0 PULSE(0 {{vdd}} 8n 50p 50p 40n 80n)
-XD0N INB0 IN0 VSS VSS {NMOS}
-XD0P INB0 IN0 VDDA VDDA {PMOS}
-XD1N IN INB0 VSS VSS {NMOS}
-XD1P IN INB0 VDDA VDDA {PMOS}
+{preamble(corner)}VREF VREF 0 {{vref}}
 XJN J IN VSS VSS {NMOS}
 XJP J IN VDDA VDDA {PMOS}
 XKN K J VSS VSS {NMOS}

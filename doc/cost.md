@@ -19,7 +19,7 @@ One process of the whole converter takes about 4.3 GB, so no more than five of t
 
 ## CI
 
-`.ci/run` on a clean clone of main, with an empty HOME, took 3 min 49 s of wall time and 10 min 44 s of CPU: the unit tests, then `signoff run signoff/alltap.toml` with the pd and startup benches at the three corners and the planted start-up fault. It ends in SIGNOFF OPEN, with every failing row on the open list. The converter benches in `bench/converter.toml` are not part of it.
+`.ci/run` on a clean clone of main, with an empty HOME, took 9 min 23 s of wall time and 34 min 42 s of CPU: the unit tests, then `signoff run signoff/alltap.toml` with the pd, startup and track benches at the three corners and the planted start-up fault. The three pd runs are whole converters and take most of it. It ends in SIGNOFF OPEN, with every failing row on the open list. The converter benches in `bench/converter.toml` are not part of it.
 
 ## First conversions
 
