@@ -151,26 +151,26 @@ echo "wake release $&release"
 def fsdrift():
     nodes = ["xafe.outi", "xafe.outr", "xafe.xtdc.is31", "xafe.xtdc.if31", "xafe.xtdc.rs31", "xafe.xtdc.rf31"]
     saves = " ".join(f"v({n})" for n in nodes) + " " + " ".join(f"v(q{j})" for j in ARBITERS)
-    edges = "\n".join(f"  meas tran e{k} when v({n})=$&h rise=1 from={T0}n to={T0 + PERIOD}n" for k, n in enumerate(nodes))
+    edges = "\n".join(f"meas tran e{k} when v({n})=$&h rise=1 from={T0}n to={T0 + PERIOD}n" for k, n in enumerate(nodes))
+    run = f"""tran 100p {T0 + PERIOD + 10}n
+meas tran vddv find v(vdda) at=1n
+let h = vddv / 2
+let qsum = {ones('q')}
+meas tran code find qsum at={T0 + PERIOD + 5}n
+{edges}
+"""
     control = f"""save v(clk) v(vdda) {saves}
 
-* the row's supply and temperature, then 1.8 V and 27 C
-foreach condition row nominal
-  if $condition eq nominal
-    option temp=27
-    alter VDDA dc=1.8
-    alter VDDD dc=1.8
-    alter @VCLKS[pulse] = [ 0 1.8 {T0}n 100p 100p 50n 100n ]
-  end
-  tran 100p {T0 + PERIOD + 10}n
-  meas tran vddv find v(vdda) at=1n
-  let h = vddv / 2
-  let qsum = {ones('q')}
-  meas tran code find qsum at={T0 + PERIOD + 5}n
-{edges}
-  echo "edges $condition $&code $&e0 $&e1 $&e2 $&e3 $&e4 $&e5"
-  destroy all
-end
+* the row's supply and temperature
+{run}echo "edges row $&code $&e0 $&e1 $&e2 $&e3 $&e4 $&e5"
+destroy all
+
+* 1.8 V and 27 C, same process and sample
+option temp=27
+alter VDDA dc=1.8
+alter VDDD dc=1.8
+alter @VCLKS[pulse] = [ 0 1.8 {T0}n 100p 100p 50n 100n ]
+{run}echo "edges nominal $&code $&e0 $&e1 $&e2 $&e3 $&e4 $&e5"
 """
     return deck("alltap, full-scale code position at the centre of code 63, against 1.8 V and 27 C", level(63),
                 control=control)
