@@ -3,83 +3,63 @@
 .subckt alltap_ctl VDDD VSS CLK PD CK CKB START RST
 
 * clock gating
-* pd reaches the gate only while clk is low. a pd edge while clk is high therefore never shortens the chain input, and no runt track pulse can form.
+* pd reaches the gate only while clk is low. a pd edge while clk is high therefore never cuts the ramp short, and no runt track pulse can form.
 XPDL PD CLK VSS VSS VDDD VDDD PDL sky130_fd_sc_hd__dlxtn_1
-XGATE PDL CLK VSS VSS VDDD VDDD CLKG sky130_fd_sc_hd__and2b_1
+XGATE PDL CLK VSS VSS VDDD VDDD CLKGB sky130_fd_sc_hd__nand2b_1
 
 * track one-shot
-XOS0 CLKG VSS VSS VDDD VDDD OS1 sky130_fd_sc_hd__clkdlybuf4s50_1 $ 0.37 ns a stage at tt, 37 stages for 14 ns
-XOS1 OS1 VSS VSS VDDD VDDD OS2 sky130_fd_sc_hd__clkdlybuf4s50_1
-XOS2 OS2 VSS VSS VDDD VDDD OS3 sky130_fd_sc_hd__clkdlybuf4s50_1
-XOS3 OS3 VSS VSS VDDD VDDD OS4 sky130_fd_sc_hd__clkdlybuf4s50_1
-XOS4 OS4 VSS VSS VDDD VDDD OS5 sky130_fd_sc_hd__clkdlybuf4s50_1
-XOS5 OS5 VSS VSS VDDD VDDD OS6 sky130_fd_sc_hd__clkdlybuf4s50_1
-XOS6 OS6 VSS VSS VDDD VDDD OS7 sky130_fd_sc_hd__clkdlybuf4s50_1
-XOS7 OS7 VSS VSS VDDD VDDD OS8 sky130_fd_sc_hd__clkdlybuf4s50_1
-XOS8 OS8 VSS VSS VDDD VDDD OS9 sky130_fd_sc_hd__clkdlybuf4s50_1
-XOS9 OS9 VSS VSS VDDD VDDD OS10 sky130_fd_sc_hd__clkdlybuf4s50_1
-XOS10 OS10 VSS VSS VDDD VDDD OS11 sky130_fd_sc_hd__clkdlybuf4s50_1
-XOS11 OS11 VSS VSS VDDD VDDD OS12 sky130_fd_sc_hd__clkdlybuf4s50_1
-XOS12 OS12 VSS VSS VDDD VDDD OS13 sky130_fd_sc_hd__clkdlybuf4s50_1
-XOS13 OS13 VSS VSS VDDD VDDD OS14 sky130_fd_sc_hd__clkdlybuf4s50_1
-XOS14 OS14 VSS VSS VDDD VDDD OS15 sky130_fd_sc_hd__clkdlybuf4s50_1
-XOS15 OS15 VSS VSS VDDD VDDD OS16 sky130_fd_sc_hd__clkdlybuf4s50_1
-XOS16 OS16 VSS VSS VDDD VDDD OS17 sky130_fd_sc_hd__clkdlybuf4s50_1
-XOS17 OS17 VSS VSS VDDD VDDD OS18 sky130_fd_sc_hd__clkdlybuf4s50_1
-XOS18 OS18 VSS VSS VDDD VDDD OS19 sky130_fd_sc_hd__clkdlybuf4s50_1
-XOS19 OS19 VSS VSS VDDD VDDD OS20 sky130_fd_sc_hd__clkdlybuf4s50_1
-XOS20 OS20 VSS VSS VDDD VDDD OS21 sky130_fd_sc_hd__clkdlybuf4s50_1
-XOS21 OS21 VSS VSS VDDD VDDD OS22 sky130_fd_sc_hd__clkdlybuf4s50_1
-XOS22 OS22 VSS VSS VDDD VDDD OS23 sky130_fd_sc_hd__clkdlybuf4s50_1
-XOS23 OS23 VSS VSS VDDD VDDD OS24 sky130_fd_sc_hd__clkdlybuf4s50_1
-XOS24 OS24 VSS VSS VDDD VDDD OS25 sky130_fd_sc_hd__clkdlybuf4s50_1
-XOS25 OS25 VSS VSS VDDD VDDD OS26 sky130_fd_sc_hd__clkdlybuf4s50_1
-XOS26 OS26 VSS VSS VDDD VDDD OS27 sky130_fd_sc_hd__clkdlybuf4s50_1
-XOS27 OS27 VSS VSS VDDD VDDD OS28 sky130_fd_sc_hd__clkdlybuf4s50_1
-XOS28 OS28 VSS VSS VDDD VDDD OS29 sky130_fd_sc_hd__clkdlybuf4s50_1
-XOS29 OS29 VSS VSS VDDD VDDD OS30 sky130_fd_sc_hd__clkdlybuf4s50_1
-XOS30 OS30 VSS VSS VDDD VDDD OS31 sky130_fd_sc_hd__clkdlybuf4s50_1
-XOS31 OS31 VSS VSS VDDD VDDD OS32 sky130_fd_sc_hd__clkdlybuf4s50_1
-XOS32 OS32 VSS VSS VDDD VDDD OS33 sky130_fd_sc_hd__clkdlybuf4s50_1
-XOS33 OS33 VSS VSS VDDD VDDD OS34 sky130_fd_sc_hd__clkdlybuf4s50_1
-XOS34 OS34 VSS VSS VDDD VDDD OS35 sky130_fd_sc_hd__clkdlybuf4s50_1
-XOS35 OS35 VSS VSS VDDD VDDD OS36 sky130_fd_sc_hd__clkdlybuf4s50_1
-XOS36 OS36 VSS VSS VDDD VDDD CLKD sky130_fd_sc_hd__clkdlybuf4s50_1
-XPULSE CLKD CLKG VSS VSS VDDD VDDD PULSE sky130_fd_sc_hd__and2b_1
+* RAMP charges through the poly resistor while the gated clock is high and is cleared while it is low. the pulse ends
+* when RAMP reaches the threshold of XENP/XENN, 0.40 to 0.45 VDDD over the corners.
+XOSP RAMPIN CLKGB VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kohm, small beside the resistor
+XOSR RAMPIN RAMP VSS sky130_fd_pr__res_high_po w=0.35 l=112 $ 113 kohm, 14.6 ns at tt, 10.5 to 20.7 ns over the corners
+XOSC RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 206 fF
+XOSN RAMP CLKGB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ clears RAMP to 2 % in 1.7 ns at tt, 2.2 ns at ss_cold
+XENP ENDB RAMP VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ large for matching, pulse sigma 0.6 %
+XENN ENDB RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* XOSF pulls RAMP up once ENDB falls, so that supply noise on the slow ramp cannot make END chatter
+XOSF RAMP ENDB VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, XOSN must win
+XEND ENDB VSS VSS VDDD VDDD END sky130_fd_sc_hd__inv_1
+XPULSE CLKGB END VSS VSS VDDD VDDD PULSE sky130_fd_sc_hd__nor2_1
 
 * power-down override
-XTRACK PULSE PD VSS VSS VDDD VDDD TRACK sky130_fd_sc_hd__or2_1
+XTRACKB PULSE PD VSS VSS VDDD VDDD TRACKB sky130_fd_sc_hd__nor2_1
+XTRN TRACK TRACKB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the ckb driver through the pass gate
+XTRP TRACK TRACKB VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 CWTRACK TRACK VSS 5f $ wire estimate
 
 * switch drivers
-XCKP TRACK VSS VSS VDDD VDDD CKP sky130_fd_sc_hd__clkbuf_2 $ against the clkinv_1 below, ck and ckb cross within 42 ps at tt
-XCK0 CKP VSS VSS VDDD VDDD CK sky130_fd_sc_hd__clkbuf_16 $ four in parallel for 125 ps edges into 400 fF
-XCK1 CKP VSS VSS VDDD VDDD CK sky130_fd_sc_hd__clkbuf_16
-XCK2 CKP VSS VSS VDDD VDDD CK sky130_fd_sc_hd__clkbuf_16
-XCK3 CKP VSS VSS VDDD VDDD CK sky130_fd_sc_hd__clkbuf_16
-XCKBP TRACK VSS VSS VDDD VDDD CKBP sky130_fd_sc_hd__clkinv_1
-XCKB0 CKBP VSS VSS VDDD VDDD CKB sky130_fd_sc_hd__clkbuf_16
-XCKB1 CKBP VSS VSS VDDD VDDD CKB sky130_fd_sc_hd__clkbuf_16
-XCKB2 CKBP VSS VSS VDDD VDDD CKB sky130_fd_sc_hd__clkbuf_16
-XCKB3 CKBP VSS VSS VDDD VDDD CKB sky130_fd_sc_hd__clkbuf_16
+* the pass gate, always on, stands in for the extra inverter of the ck path, so that ck and ckb cross within 22 ps at tt
+* and 52 ps at ss_cold
+XCKIN CKG TRACK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCKIP CKG TRACK VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide, the falling ck edge sets the crossing
+XCKN CK CKG VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74 $ 95 to 137 ps edges at tt into the switches and 80 fF
+XCKP CK CKG VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74
+XCKBTN TRACK VDDD CKBG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCKBTP TRACK VSS CKBG VDDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCKBN CKB CKBG VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74 $ same as the ck driver
+XCKBP CKB CKBG VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74
 
-* reset and start taps
-XTD0 TRACK VSS VSS VDDD VDDD TD1 sky130_fd_sc_hd__clkdlybuf4s50_1
-XTD1 TD1 VSS VSS VDDD VDDD TD2 sky130_fd_sc_hd__clkdlybuf4s50_1
-XTD2 TD2 VSS VSS VDDD VDDD TD3 sky130_fd_sc_hd__clkdlybuf4s50_1
-XTD3 TD3 VSS VSS VDDD VDDD TD4 sky130_fd_sc_hd__clkdlybuf4s50_1
-XTD4 TD4 VSS VSS VDDD VDDD TD5 sky130_fd_sc_hd__clkdlybuf4s50_1
-XRSTP TRACK TD3 VSS VSS VDDD VDDD RSTP sky130_fd_sc_hd__and2_1 $ rst rises three stages after track, 1.48 ns after clk at ff_hot
-XRST0 RSTP VSS VSS VDDD VDDD RST sky130_fd_sc_hd__clkbuf_16 $ two in parallel for 132 ps edges into 200 fF
-XRST1 RSTP VSS VSS VDDD VDDD RST sky130_fd_sc_hd__clkbuf_16
-XSTARTP TRACK TD5 VSS VSS VDDD VDDD STARTP sky130_fd_sc_hd__or2_1 $ start rises five stages, 1.5 ns, after ck falls
-XSTARTG STARTP ARMED VSS VSS VDDD VDDD STARTG sky130_fd_sc_hd__and2b_1
-XSTART STARTG VSS VSS VDDD VDDD START sky130_fd_sc_hd__clkbuf_4
+* reset and start delay
+XTDR CKG TDRAMP VSS sky130_fd_pr__res_high_po w=0.35 l=29.5 $ 30 kohm
+XTDC TDRAMP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF, start 1.46 ns after ck falls at tt
+XTDN TD TDRAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ threshold near mid-supply, td rises a little later than it falls
+XTDP TD TDRAMP VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* reset driver
+XRSTG TRACK TD VSS VSS VDDD VDDD RSTB sky130_fd_sc_hd__nand2_1 $ rst rises 2.5 ns after clk at tt, 1.96 ns at ff_hot
+XRSTN RST RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ 196 to 222 ps edges at tt into the 63 arbiter resets and 60 fF
+XRSTP RST RSTB VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+
+* start
+XSTART TRACK TD ARMEDB VSS VSS VDDD VDDD START sky130_fd_sc_hd__nor3_1
 
 * start armed by the first track pulse after power-down
 * the lines stay reset from the PD release to the end of the first track pulse, so the bias settles
-* with every cell idle and the first conversion after a release is a normal one
-XPDB PD VSS VSS VDDD VDDD PDB sky130_fd_sc_hd__inv_1
-XARM PULSE VDDD PDB VSS VSS VDDD VDDD ARMED sky130_fd_sc_hd__dfrtn_1
+* with every cell idle and the first conversion after a release is a normal one.
+* the latch is set by PULSE and TD together, about 2 ns into the pulse, so ARMED never rises ahead of TRACK and START
+* cannot glitch. PD wins over the set.
+XARMB PULSE TD ARMED VSS VSS VDDD VDDD ARMEDB sky130_fd_sc_hd__a21oi_1
+XARM PD ARMEDB VSS VSS VDDD VDDD ARMED sky130_fd_sc_hd__nor2_1
 
 .ends
