@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all setup netlists tables convert dc fsdrift offset power wake test clean
+.PHONY: all setup netlists tables convert scan accuracy dc fsdrift offset power wake test clean
 
 all: netlists
 
@@ -21,11 +21,23 @@ tables: setup
 	$(PYTHON) scripts/gmid.py --corner $(CORNER)
 	$(PYTHON) scripts/vdc_table.py
 
-# nine DC inputs converted at one corner, codes printed
-convert: dc
+# nine DC inputs converted at one corner, one run each side by side, codes printed
+convert: setup netlists
+	$(PYTHON) scripts/convert.py --corner $(CORNER)
 
-# benches of the whole converter, too slow for CI
-dc fsdrift offset power wake: setup netlists
+# the centres of codes 28 to 36, where the two lines race closest
+scan: setup netlists
+	$(PYTHON) scripts/convert.py --corner $(CORNER) --codes 28,29,30,31,32,33,34,35,36
+
+# one conversion at a tight reference and at candidate simulator settings
+accuracy: setup netlists
+	$(PYTHON) scripts/accuracy.py
+
+# converter benches at one corner; offset, wake and fsdrift are too slow for CI yet
+dc power: setup netlists
+	signoff sim signoff/alltap.toml $@ --corner $(CORNER)
+
+fsdrift offset wake: setup netlists
 	signoff sim bench/converter.toml $@ --corner $(CORNER)
 
 test: setup netlists

@@ -2,7 +2,7 @@ alltap, input-referred offset of the mid-scale path by bisection of the 31 to 32
 
 .include "../spice/alltap_core.spice"
 .include "../spice/alltap_arb.spice"
-.option klu trtol=1
+.option klu method=trap
 
 * supplies
 VDDA VDDA 0 {vdd}
@@ -24,6 +24,9 @@ XPDB PDS VSS VSS VDDD VDDD PD sky130_fd_sc_hd__buf_2
 * mid-scale path
 XBIAS VDDA VSS PD NB NBC NBU alltap_bias
 XCTL VDDD VSS CLK PD CK CKB START RST alltap_ctl
+* clock wire estimate, as in alltap_afe
+CWCK CK VSS 80f
+CWCKB CKB VSS 80f
 XTHI VDDA VSS VIN VH CK CKB alltap_th
 XTHR VDDA VSS VREF VHR CK CKB alltap_th
 XCORE VDDA VSS START VH VHR NB NBC OUTI OUTR alltap_core
@@ -55,6 +58,9 @@ XIFBP IFK IFJ VREF VREF sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 p
 * the arbiters of the other 62 stages on the reset line
 CRST RST VSS 120f
 
+* start latch disarmed at the operating point, as just after a power-down release
+.ic v(xctl.armed)=0
+
 .control
 set num_threads=1
 save v(q32) v(vdda) v(refs)
@@ -67,7 +73,7 @@ while step < 8
   let mid = (low + high) / 2
   let vin = 1.0 + mid * 0.009375
   alter VINS dc = $&vin
-  tran 100p 130n
+  tran 40p 130n 0 40p
   meas tran vddv find v(vdda) at=1n
   meas tran vref find v(refs) at=1n
   meas tran q find v(q32) at=125n

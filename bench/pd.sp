@@ -2,7 +2,7 @@ alltap, power-down current of the analog blocks with the clock running
 * written by scripts/benches.py
 
 .include "../spice/alltap_afe.spice"
-.option klu trtol=1
+.option klu method=trap
 
 * supplies
 VDDA VDDA 0 {vdd}
@@ -22,6 +22,10 @@ VPDS PDS 0 {vdd}
 XPDB PDS VSS VSS VDDD VDDD PD sky130_fd_sc_hd__buf_2
 
 XAFE VDDA VDDD VSS VIN VREF CLK PD T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 T33 T34 T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47 T48 T49 T50 T51 T52 T53 T54 T55 T56 T57 T58 T59 T60 T61 T62 T63 alltap_afe
+
+* the start latch can hold either state with PD low, and a nodeset alone left it at its midpoint or let
+* the operating point fail, so it is held disarmed there, as just after a release: START low, cells reset
+.ic v(xafe.xctl.armed)=0
 
 * capture register
 XF1 CLK T1 VSS VSS VDDD VDDD Q1 sky130_fd_sc_hd__dfxtp_1
@@ -91,7 +95,7 @@ XF63 CLK T63 VSS VSS VDDD VDDD Q63 sky130_fd_sc_hd__dfxtp_1
 .control
 set num_threads=1
 save i(VDDA) i(VREFS)
-tran 1n 420n
+tran 1n 420n 0 1n
 meas tran ia avg i(VDDA) from=120n to=420n
 meas tran ir avg i(VREFS) from=120n to=420n
 let i_pd_ua = (abs(ia) + abs(ir)) * 1e6

@@ -1,8 +1,8 @@
-alltap, active power of the analog blocks at 10 MS/s, ten conversions
+alltap, active power of the analog blocks at 10 MS/s, three conversions
 * written by scripts/benches.py
 
 .include "../spice/alltap_afe.spice"
-.option klu trtol=1
+.option klu method=trap
 
 * supplies
 VDDA VDDA 0 {vdd}
@@ -12,7 +12,7 @@ VSS VSS 0 0
 * reference through 100 ohm, input through 1 kohm
 VREFS REFS 0 {vref}
 RREF REFS VREF 100
-VINS INS 0 PWL(0 {vref+-29.5*0.009375} 95n {vref+-29.5*0.009375} 95.5n {vref+0.5*0.009375} 195n {vref+0.5*0.009375} 195.5n {vref+29.5*0.009375} 295n {vref+29.5*0.009375} 295.5n {vref+-29.5*0.009375} 395n {vref+-29.5*0.009375} 395.5n {vref+0.5*0.009375} 495n {vref+0.5*0.009375} 495.5n {vref+29.5*0.009375} 595n {vref+29.5*0.009375} 595.5n {vref+-29.5*0.009375} 695n {vref+-29.5*0.009375} 695.5n {vref+0.5*0.009375} 795n {vref+0.5*0.009375} 795.5n {vref+29.5*0.009375} 895n {vref+29.5*0.009375} 895.5n {vref+-29.5*0.009375} 995n {vref+-29.5*0.009375} 995.5n {vref+0.5*0.009375})
+VINS INS 0 PWL(0 {vref+-29.5*0.009375} 95n {vref+-29.5*0.009375} 95.5n {vref+29.5*0.009375} 195n {vref+29.5*0.009375} 195.5n {vref+0.5*0.009375})
 RIN INS VIN 1k
 
 * clock and power-down through kit buffers
@@ -22,6 +22,10 @@ VPDS PDS 0 0
 XPDB PDS VSS VSS VDDD VDDD PD sky130_fd_sc_hd__buf_2
 
 XAFE VDDA VDDD VSS VIN VREF CLK PD T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 T33 T34 T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47 T48 T49 T50 T51 T52 T53 T54 T55 T56 T57 T58 T59 T60 T61 T62 T63 alltap_afe
+
+* the start latch can hold either state with PD low, and a nodeset alone left it at its midpoint or let
+* the operating point fail, so it is held disarmed there, as just after a release: START low, cells reset
+.ic v(xafe.xctl.armed)=0
 
 * capture register
 XF1 CLK T1 VSS VSS VDDD VDDD Q1 sky130_fd_sc_hd__dfxtp_1
@@ -91,11 +95,11 @@ XF63 CLK T63 VSS VSS VDDD VDDD Q63 sky130_fd_sc_hd__dfxtp_1
 .control
 set num_threads=1
 save i(VDDA) i(VREFS) v(vdda) v(refs)
-tran 100p 1120n
+tran 40p 322n 0 40p
 let pva = -v(vdda) * i(VDDA)
 let pvr = -v(refs) * i(VREFS)
-meas tran pa avg pva from=120n to=1120n
-meas tran pr avg pvr from=120n to=1120n
+meas tran pa avg pva from=120n to=320n
+meas tran pr avg pvr from=120n to=320n
 let p_active_uw = (pa + pr) * 1e6
 echo "p_active_uw = $&p_active_uw"
 .endc

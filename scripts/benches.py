@@ -2,8 +2,8 @@
 
 Every deck starts from the operating point with PD low and the clock low, where the
 control holds START low until the end of the first track pulse, so that every cell sits
-reset and the bias is up. The time step is bounded at 100 ps with trtol 1, which keeps the
-Vernier step within 3 % of a 5 ps run at a fifth of its cost.
+reset and the bias is up. The integration method and the largest time step come from
+SETTINGS, which `scripts/accuracy.py` compares against a tight reference (doc/cost.md).
 """
 
 import sys
@@ -13,6 +13,9 @@ LSB = 0.009375
 T0 = 20  # ns, first clock edge
 PERIOD = 100  # ns
 DC_CODES = (2, 9, 17, 24, 32, 39, 46, 54, 61)
+
+# integration method and largest step of every converter deck
+SETTINGS = {"method": "trap", "tmax": "40p"}
 
 
 def level(code):
@@ -33,14 +36,20 @@ def ones(prefix):
     return " + ".join(f"(v({prefix}{j}) gt h)" for j in ARBITERS)
 
 
-def deck(title, vin, pd="0", first_edge=T0, control=""):
+def tran(end, tmax=None):
+    """A transient to end (ns) whose step is bounded explicitly."""
+    tmax = tmax or SETTINGS["tmax"]
+    return f"tran {tmax} {end}n 0 {tmax}"
+
+
+def deck(title, vin, pd="0", first_edge=T0, control="", method=None):
     tports = " ".join(f"T{j}" for j in ARBITERS)
     flops = "\n".join(f"XF{j} CLK T{j} VSS VSS VDDD VDDD Q{j} sky130_fd_sc_hd__dfxtp_1" for j in ARBITERS)
     return f"""{title}
 * written by scripts/benches.py
 
 .include "../spice/alltap_afe.spice"
-.option klu trtol=1
+.option klu method={method or SETTINGS["method"]}
 
 * supplies
 VDDA VDDA 0 {{vdd}}
@@ -61,6 +70,10 @@ XPDB PDS VSS VSS VDDD VDDD PD sky130_fd_sc_hd__buf_2
 
 XAFE VDDA VDDD VSS VIN VREF CLK PD {tports} alltap_afe
 
+* the start latch can hold either state with PD low, and a nodeset alone left it at its midpoint or let
+* the operating point fail, so it is held disarmed there, as just after a release: START low, cells reset
+.ic v(xafe.xctl.armed)=0
+
 * capture register
 {flops}
 
@@ -75,7 +88,7 @@ def dc():
     end = T0 + len(DC_CODES) * PERIOD + 10
     saves = " ".join(f"v(q{j}) v(t{j})" for j in ARBITERS)
     control = f"""save v(clk) v(vdda) {saves}
-tran 100p {end}n
+{tran(end)}
 meas tran vddv find v(vdda) at=1n
 let h = vddv / 2
 let qsum = {ones('q')}
@@ -87,10 +100,12 @@ wrdata dc.txt qsum tsum v(clk)
 
 
 def power():
-    codes = [(2, 32, 61)[i % 3] for i in range(11)]
-    start, end = T0 + PERIOD, T0 + 11 * PERIOD
+    # the first conversion starts from the reset state of the operating point with nothing to
+    # recharge, so only the two whole cycles after it are averaged
+    codes = (2, 61, 32)
+    start, end = T0 + PERIOD, T0 + len(codes) * PERIOD
     control = f"""save i(VDDA) i(VREFS) v(vdda) v(refs)
-tran 100p {end}n
+{tran(end + 2)}
 let pva = -v(vdda) * i(VDDA)
 let pvr = -v(refs) * i(VREFS)
 meas tran pa avg pva from={start}n to={end}n
@@ -98,13 +113,13 @@ meas tran pr avg pvr from={start}n to={end}n
 let p_active_uw = (pa + pr) * 1e6
 echo "p_active_uw = $&p_active_uw"
 """
-    return deck("alltap, active power of the analog blocks at 10 MS/s, ten conversions", steps(codes),
+    return deck("alltap, active power of the analog blocks at 10 MS/s, three conversions", steps(codes),
                 control=control)
 
 
 def pd():
-    control = """save i(VDDA) i(VREFS)
-tran 1n 420n
+    control = f"""save i(VDDA) i(VREFS)
+{tran(420, "1n")}
 meas tran ia avg i(VDDA) from=120n to=420n
 meas tran ir avg i(VREFS) from=120n to=420n
 let i_pd_ua = (abs(ia) + abs(ir)) * 1e6
@@ -125,7 +140,7 @@ def wake():
     control = f"""save v(clk) v(vdda) v(pd) {saves}
 
 * settled code, from the operating point with PD low
-tran 100p {T0 + PERIOD + 10}n
+{tran(T0 + PERIOD + 10)}
 meas tran vddv find v(vdda) at=1n
 let h = vddv / 2
 let qsum = {ones('q')}
@@ -136,7 +151,7 @@ destroy all
 
 * power-down from the operating point, released between the first two clock edges
 alter @VPDS[pwl] = [ 0 $supply {release}n $supply {release + 0.2}n 0 ]
-tran 100p {end}n
+{tran(end)}
 meas tran vddv find v(vdda) at=1n
 let h = vddv / 2
 let qsum = {ones('q')}
@@ -152,7 +167,7 @@ def fsdrift():
     nodes = ["xafe.outi", "xafe.outr", "xafe.xtdc.is31", "xafe.xtdc.if31", "xafe.xtdc.rs31", "xafe.xtdc.rf31"]
     saves = " ".join(f"v({n})" for n in nodes) + " " + " ".join(f"v(q{j})" for j in ARBITERS)
     edges = "\n".join(f"meas tran e{k} when v({n})=$&h rise=1 from={T0}n to={T0 + PERIOD}n" for k, n in enumerate(nodes))
-    run = f"""tran 100p {T0 + PERIOD + 10}n
+    run = f"""{tran(T0 + PERIOD + 10)}
 meas tran vddv find v(vdda) at=1n
 let h = vddv / 2
 let qsum = {ones('q')}

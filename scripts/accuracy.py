@@ -1,0 +1,190 @@
+"""Cost and accuracy of one conversion of the whole converter under candidate simulator settings.
+
+Each input is converted once from the operating point at every setting. The fractional
+code position 32 + (OUTI - OUTR)/tu, every arbiter decision and every captured bit are
+compared with the reference setting, beside the CPU time and peak memory of the run.
+A setting holds where the position is within 0.1 LSB of the reference and every bit is
+the same, at every input.
+"""
+
+import argparse
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(__file__))
+import benches  # noqa: E402
+import fsdrift  # noqa: E402
+import kit  # noqa: E402
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+CELLS = os.path.join(kit.PDK_ROOT, "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+BLOCKS = ("alltap_bias", "alltap_ctl", "alltap_th", "alltap_core", "alltap_tdc", "alltap_afe")
+CODES = (2, 17, 46, 61)
+SETTINGS = {
+    "reference": ("trap trtol=1", "20p"),
+    "trap_50p": ("trap", "50p"),
+    "trap_40p": ("trap", "40p"),
+    "trap_100p": ("trap", "100p"),
+    "gear_200p": ("gear", "200p"),
+}
+TOLERANCE = 0.1
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+EDGES = ("xafe.outi", "xafe.outr", "xafe.xtdc.is31", "xafe.xtdc.if31", "xafe.xtdc.rs31", "xafe.xtdc.rf31")
+CAPTURE = benches.T0 + benches.PERIOD
+
+
+def conversion(code, method, tmax, corner="tt"):
+    """A whole deck: one conversion of the centre of a code, with its edges and bits echoed."""
+    arbiters = benches.ARBITERS
+    saves = " ".join(f"v({n})" for n in EDGES) + " " + " ".join(f"v(t{j}) v(q{j})" for j in arbiters)
+    edges = "\n".join(f"meas tran e{k} when v({n})=$&h rise=1 from={benches.T0}n" for k, n in enumerate(EDGES))
+    bits = "\n".join(f"meas tran b{j} find v(t{j}) at={CAPTURE - 2}n" for j in arbiters)
+    captured = "\n".join(f"meas tran c{j} find v(q{j}) at={CAPTURE + 5}n" for j in arbiters)
+    control = f"""save v(vdda) {saves}
+{benches.tran(CAPTURE + 6, tmax)}
+meas tran vddv find v(vdda) at=1n
+let h = vddv / 2
+{edges}
+echo "edges $&e0 $&e1 $&e2 $&e3 $&e4 $&e5"
+{bits}
+echo "bits $&h {' '.join(f'$&b{j}' for j in arbiters)}"
+{captured}
+echo "captured $&h {' '.join(f'$&c{j}' for j in arbiters)}"
+"""
+    body = benches.deck(f"alltap, one conversion of the centre of code {code}", benches.level(code),
+                        control=control, method=method)
+    title, rest = body.split("\n", 1)
+    rest = rest.replace('.include "../spice/alltap_afe.spice"\n', "")
+    includes = "".join(f".include {os.path.join(ROOT, 'spice', b + '.spice')}\n" for b in BLOCKS)
+    return f"{title}\n{kit.header(kit.CORNERS[corner])}.include {CELLS}\n{includes}{rest}"
+
+
+def parse(text):
+    """Edges, arbiter bits and captured bits from a run log; anything missing fails."""
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] not in ("edges", "bits", "captured"):
+            continue
+        try:
+            values = [float(v) for v in fields[1:]]
+        except ValueError:
+            raise ValueError(f"unparsed line: {line!r}") from None
+        if fields[0] == "edges":
+            if len(values) != len(EDGES):
+                raise ValueError(f"expected {len(EDGES)} edges: {line!r}")
+            found["edges"] = tuple(values)
+        else:
+            if len(values) != len(benches.ARBITERS) + 1:
+                raise ValueError(f"expected a level and {len(benches.ARBITERS)} bits: {line!r}")
+            level, bits = values[0], values[1:]
+            found[fields[0]] = "".join("1" if v > level else "0" for v in bits)
+    missing = {"edges", "bits", "captured"} - set(found)
+    if missing:
+        raise ValueError(f"no {', '.join(sorted(missing))} in the log")
+    return found
+
+
+def run(folder, text):
+    """Run a deck in batch; its log text, CPU seconds and peak memory in GB. A failed run raises."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(text)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    with open(os.path.join(folder, "run.log")) as log:
+        text = log.read()
+    if status != 0:
+        raise RuntimeError(f"ngspice failed in {folder}")
+    cpu, memory = usage.ru_utime + usage.ru_stime, usage.ru_maxrss / 1e6
+    with open(os.path.join(folder, "usage.txt"), "w") as handle:
+        handle.write(f"{cpu} {memory}\n")
+    return text, cpu, memory
+
+
+def earlier(folder):
+    """The log, CPU seconds and peak memory of a finished earlier run in folder, or None."""
+    try:
+        with open(os.path.join(folder, "run.log")) as log, open(os.path.join(folder, "usage.txt")) as usage:
+            text = log.read()
+            cpu, memory = (float(v) for v in usage.read().split())
+    except (OSError, ValueError):
+        return None
+    return text, cpu, memory
+
+
+def judge(results, reference="reference"):
+    """For each setting, whether it holds against the reference at every input, and its worst position error."""
+    verdict = {}
+    for setting, by_code in results.items():
+        worst, same = 0.0, True
+        for code, result in by_code.items():
+            ref = results[reference][code]
+            worst = max(worst, abs(result["position"] - ref["position"]))
+            same = same and result["bits"] == ref["bits"] and result["captured"] == ref["captured"]
+        verdict[setting] = (worst <= TOLERANCE and same, worst)
+    return verdict
+
+
+def jobs_for_memory(per_run_gb=4.6):
+    """Runs that fit side by side in the memory available now, at least one."""
+    with open("/proc/meminfo") as handle:
+        info = dict(line.split(":", 1) for line in handle)
+    available = int(info["MemAvailable"].split()[0]) / 1e6
+    return max(1, min(os.cpu_count() or 1, int(available // per_run_gb)))
+
+
+def main(argv=None):
+    from concurrent.futures import ThreadPoolExecutor
+
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--codes", default=",".join(map(str, CODES)))
+    parser.add_argument("--settings", default=",".join(SETTINGS))
+    parser.add_argument("--folder", default=os.path.join(ROOT, "build", "accuracy"))
+    parser.add_argument("--jobs", type=int, default=0)
+    parser.add_argument("--reuse", action="store_true", help="take finished runs already in the folder")
+    args = parser.parse_args(argv)
+    codes = [int(c) for c in args.codes.split(",")]
+    settings = args.settings.split(",")
+    if "reference" not in settings:
+        parser.error("the reference setting must be among those run")
+    unknown = set(settings) - set(SETTINGS)
+    if unknown:
+        parser.error(f"unknown settings: {', '.join(sorted(unknown))}")
+
+    def one(task):
+        setting, code = task
+        method, tmax = SETTINGS[setting]
+        folder = os.path.join(args.folder, f"{setting}_{code}")
+        found = earlier(folder) if args.reuse else None
+        text, cpu, memory = found or run(folder, conversion(code, method, tmax))
+        found = parse(text)
+        return setting, code, {**found, "position": fsdrift.position(found["edges"]), "cpu": cpu, "memory": memory}
+
+    tasks = [(s, c) for s in settings for c in codes]
+    results = {s: {} for s in settings}
+    with ThreadPoolExecutor(max_workers=args.jobs or jobs_for_memory()) as pool:
+        for setting, code, result in pool.map(one, tasks):
+            results[setting][code] = result
+
+    print("| setting | code | position | captured code | CPU s | memory GB |")
+    print("|---|---|---|---|---|---|")
+    for setting in settings:
+        for code in codes:
+            r = results[setting][code]
+            print(f"| {setting} | {code} | {r['position']:.3f} | {r['captured'].count('1')} | {r['cpu']:.0f} | {r['memory']:.2f} |")
+    for setting, (holds, worst) in judge(results).items():
+        print(f"{setting}: position within {worst:.3f} LSB of the reference, {'holds' if holds else 'fails'}")
+        for code in codes:
+            r, ref = results[setting][code], results["reference"][code]
+            if r["bits"] != ref["bits"]:
+                print(f"  code {code} arbiters {r['bits']} against {ref['bits']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
