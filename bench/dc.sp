@@ -12,7 +12,7 @@ VSS VSS 0 0
 * reference through 100 ohm, input through 1 kohm
 VREFS REFS 0 {vref}
 RREF REFS VREF 100
-VINS INS 0 PWL(0 {vref+-29.5*0.009375} 95n {vref+-29.5*0.009375} 95.5n {vref+-22.5*0.009375} 195n {vref+-22.5*0.009375} 195.5n {vref+-14.5*0.009375} 295n {vref+-14.5*0.009375} 295.5n {vref+-7.5*0.009375} 395n {vref+-7.5*0.009375} 395.5n {vref+0.5*0.009375} 495n {vref+0.5*0.009375} 495.5n {vref+7.5*0.009375} 595n {vref+7.5*0.009375} 595.5n {vref+14.5*0.009375} 695n {vref+14.5*0.009375} 695.5n {vref+22.5*0.009375} 795n {vref+22.5*0.009375} 795.5n {vref+29.5*0.009375})
+VINS INS 0 PWL(0 {vref+-29.5*0.009375} 95n {vref+-29.5*0.009375} 96n {vref+-22.5*0.009375} 195n {vref+-22.5*0.009375} 196n {vref+-14.5*0.009375} 295n {vref+-14.5*0.009375} 296n {vref+-7.5*0.009375} 395n {vref+-7.5*0.009375} 396n {vref+0.5*0.009375} 495n {vref+0.5*0.009375} 496n {vref+7.5*0.009375} 595n {vref+7.5*0.009375} 596n {vref+14.5*0.009375} 695n {vref+14.5*0.009375} 696n {vref+22.5*0.009375} 795n {vref+22.5*0.009375} 796n {vref+29.5*0.009375})
 RIN INS VIN 1k
 
 * clock and power-down through kit buffers

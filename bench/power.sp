@@ -12,7 +12,7 @@ VSS VSS 0 0
 * reference through 100 ohm, input through 1 kohm
 VREFS REFS 0 {vref}
 RREF REFS VREF 100
-VINS INS 0 PWL(0 {vref+-29.5*0.009375} 95n {vref+-29.5*0.009375} 95.5n {vref+29.5*0.009375} 195n {vref+29.5*0.009375} 195.5n {vref+0.5*0.009375})
+VINS INS 0 PWL(0 {vref+-29.5*0.009375} 95n {vref+-29.5*0.009375} 96n {vref+29.5*0.009375} 195n {vref+29.5*0.009375} 196n {vref+0.5*0.009375})
 RIN INS VIN 1k
 
 * clock and power-down through kit buffers

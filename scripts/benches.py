@@ -24,11 +24,15 @@ def level(code):
 
 
 def steps(codes):
-    """PWL that holds each code's input from 25 ns before the clock edge that samples it."""
+    """PWL that holds each code's input from 25 ns before the clock edge that samples it.
+
+    The steps take 1 ns, because with 0.5 ns steps every run stopped with 'timestep too small'
+    at the clock edge 25 ns after the second step, at each corner and with either integration.
+    """
     points = [f"0 {level(codes[0])}"]
     for i in range(1, len(codes)):
         t = T0 + i * PERIOD - 25
-        points.append(f"{t}n {level(codes[i - 1])} {t + 0.5}n {level(codes[i])}")
+        points.append(f"{t}n {level(codes[i - 1])} {t + 1}n {level(codes[i])}")
     return "PWL(" + " ".join(points) + ")"
 
 
