@@ -3,6 +3,9 @@
 PYTHON ?= python3
 CORNER ?= tt
 
+# converter runs side by side, bounded by memory (about 3.9 GB a run) and by cores
+JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ {j = int($$2 / (4300 * 1024)); if (j > cores) j = cores; if (j < 1) j = 1; print j}' /proc/meminfo)
+
 .PHONY: all setup netlists tables convert scan accuracy dc fsdrift offset power wake test clean
 
 all: netlists
@@ -42,7 +45,7 @@ fsdrift offset wake: setup netlists
 
 test: setup netlists
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/alltap.toml
+	signoff run signoff/alltap.toml -j $(JOBS)
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 

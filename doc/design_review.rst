@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work started, and a second set of cases came from a later reading of the plan. Each row gives the failing case, its severity, the fix, and the test or run that covers it. A run named as still to come does not exist yet.
+The plan was reviewed before design work started, a second set of cases came from a later reading of the plan, and rows 12 to 19 from a review of the first converter and of the simulation budget. Each row gives the failing case, its severity, the fix, and the test or run that covers it. A run named as still to come does not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -25,13 +25,13 @@ The plan was reviewed before design work started, and a second set of cases came
    * - 3
      - The cycle overruns at ss_cold when a 25 ns one-shot and the conversion both slow down.
      - critical
-     - A 14 ns one-shot at tt (23.7 ns at ss_cold, 10.9 ns at ff_hot) and a conversion path printed as the margin to the capture edge.
-     - ``margin_ns``, printed by ``bench/dc.sp`` through ``scripts/dcfit.py``. The dc bench runs outside CI (``make dc``) and has not been run at ss_cold yet. Single conversions at tt left 46 to 48 ns (``doc/cost.md``).
+     - A track one-shot of 14.6 ns at tt (20.7 ns at ss_cold, 12.3 ns at ff_hot, block decks of the control) and a conversion path printed as the margin to the capture edge.
+     - ``margin_ns``, printed by ``bench/dc.sp`` through ``scripts/dcfit.py`` in CI at every corner (46.1 ns at tt, 16.0 ns at ss_cold and 55.9 ns at ff_hot, schematic).
    * - 4
      - Regular transmission gates do not pass 1.0 V at ss_cold.
      - critical
      - nfet_01v8_lvt and pfet_01v8_lvt in the track-and-hold switches and the recharge gates.
-     - ``bench/track.sp`` and the project's own row th_tracking (held input and reference within 0.1 LSB of their sources at 0.7, 1.0 and 1.3 V), in CI at every corner: 0.086 LSB at tt and 0.062 LSB at ff_hot after the fix in ``doc/notes.md`` (2.33 LSB at tt before it), but 0.41 LSB at ss_cold at 1.0 V, where the switch conducts least. That miss stands on the open list.
+     - ``bench/track.sp`` and the project's own row th_tracking (held input and reference within 0.1 LSB of their sources at 0.7, 1.0 and 1.3 V), in CI at every corner. With the present control it gives 0.054 LSB at tt, 0.88 LSB at ss_cold (1.0 V held 8.2 mV short) and 0.28 LSB at ff_hot (``doc/notes.md``). The misses stand on the open list.
    * - 5
      - A regular receiving inverter with VM below 0.55 V is far too slow.
      - critical
@@ -45,7 +45,7 @@ The plan was reviewed before design work started, and a second set of cases came
    * - 7
      - CI runs past its limit with about 730 full conversions.
      - major
-     - The offset bisection runs on the mid-scale path alone, and slow benches set ``minutes``. One full conversion of the converter takes several CPU minutes here, far more than planned, so the converter benches run as make targets outside CI.
+     - The offset bisection runs on the mid-scale path alone, and slow benches set ``minutes``. One full conversion of the converter takes several CPU minutes here, far more than planned, so only the dc and power benches run in CI and offset, wake and fsdrift run as make targets.
      - ``doc/cost.md``. The CI wall time is recorded there too.
    * - 8
      - A generated unit-cell rail is not budgeted.
@@ -55,7 +55,7 @@ The plan was reviewed before design work started, and a second set of cases came
    * - 9
      - The arbiters can be reset before a routed capture register has taken T[63:1].
      - major
-     - RST rises three delay stages after the track pulse starts: 1.87 ns after CLK at tt, 1.48 ns at ff_hot and 3.11 ns at ss_cold (schematic of ``alltap_ctl`` into 200 fF). The encoder constraints must take 1.4 ns as the minimum input delay of therm.
+     - RST rises after an RC delay from the start of the track pulse: 2.51 ns after CLK at tt, 1.96 ns at ff_hot and 4.19 ns at ss_cold, and at least 1.4 ns at every corner and crossing (block decks of ``alltap_ctl`` with the 63 arbiter reset inputs). The encoder constraints must take 1.4 ns as the minimum input delay of therm.
      - Control figures in ``doc/notes.md``. The encoder and its flow row are still to come.
    * - 10
      - The offset bench leaves out the chains that draw on VREF while the reference is sampled.
@@ -67,3 +67,43 @@ The plan was reviewed before design work started, and a second set of cases came
      - major
      - The figure is the larger of the position change and the captured code change, and the bench fails when the 1.8 V, 27 C code differs from its own position by more than 1 LSB.
      - ``scripts/fsdrift.py``, tested in ``tests/test_fsdrift.py``.
+   * - 12
+     - One conversion of the whole converter cost 353 s of CPU at gear with a 200 ps step bound, and the settings had been chosen by cost, with no reference.
+     - critical
+     - Settings are judged against a tight reference (trapezoidal rule, trtol 1, 20 ps) by the fractional code position and every bit. Gear at 200 ps moved the code at three of four inputs. The trapezoidal rule with a 40 ps bound is used. The control was rewritten with 73 transistors instead of 845.
+     - ``make accuracy`` and the tables in ``doc/cost.md``. At 40 ps the positions are within 0.129 LSB of the reference and arbiter 61 decides the other way at the centre of code 61, so the bar is missed at that input (listed as sim_settings).
+   * - 13
+     - Every converter run held 4.4 GB, so at most five ran at once and a dc run was killed for lack of memory.
+     - major
+     - The control rewrite brought a run to 3.94 GB. ``.ci/run`` gives ``signoff run -j`` the available memory divided by 4.3 GB, capped at the core count.
+     - ``.ci/run``; memory of each run in ``doc/cost.md``.
+   * - 14
+     - Near mid-scale the two lines seemed to repel: at gear 200 ps the centres of codes 31, 32 and 33 read 31, 33 and 35.
+     - major
+     - With the start latch held disarmed at the operating point (``doc/notes.md``) and the trapezoidal rule, single conversions of the centres of codes 30 to 34 read 30 to 34, with OUTI - OUTR of -133.4, -31.5, 36.3, 210.2 and 312.7 ps. The step of 68 ps from 31 to 32 is about half of the 120 ps per LSB seen away from mid-scale, and the step from 32 to 33 is 174 ps. A run whose operating point had fallen back to a transient one read the centre of code 32 as 34. The remaining pull between the lines, and the same check on the chains, are still to be measured.
+     - Single conversions of ``scripts/convert.py`` at tt. The rest of the scan of the centres of codes 28 to 36 (``make scan``) is still to come.
+   * - 15
+     - The simulation budget rested on an unproven cost per conversion.
+     - critical
+     - The cost was measured (``doc/cost.md``). It is above the 110 s target, so the converter benches go into CI in the plan's order as far as they fit: dc and power. offset, wake and fsdrift wait outside CI with their rows open.
+     - The CI wall time in ``doc/cost.md``.
+   * - 16
+     - The wake bench can miss a late excursion between 2 us and the settled conversion.
+     - major
+     - Samples continue past 2 us before the settled conversion.
+     - Still to come: the wake bench has not been rebuilt or run.
+   * - 17
+     - The idle time of the wake bench is not free under a small step bound.
+     - minor
+     - Idle stretches with a step bound that keeps them cheap, or their cost counted.
+     - Still to come, with the wake bench.
+   * - 18
+     - The offset bracket can clip the tails that set 3 sigma.
+     - minor
+     - The bracket runs 0.5 LSB beyond the estimate, and a sample whose bisection bits all equal the first conversion's bit fails.
+     - Still to come: ``bench/offset.sp`` still bisects between -8 and +8 LSB.
+   * - 19
+     - The power bench under-counts when it starts from the operating point's reset state.
+     - minor
+     - Three conversions, the first not measured, and the current averaged over the two whole cycles after it.
+     - ``bench/power.sp``, row active_power in CI at tt (385.9 uW, schematic).

@@ -25,6 +25,7 @@ SETTINGS = {
     "reference": ("trap trtol=1", "20p"),
     "trap_50p": ("trap", "50p"),
     "trap_40p": ("trap", "40p"),
+    "trap_30p": ("trap", "30p"),
     "trap_100p": ("trap", "100p"),
     "gear_200p": ("gear", "200p"),
 }

@@ -17,7 +17,7 @@ alltap is a 6-bit, 10 MS/s time-domain ADC hard macro on SKY130 for the built-in
 
 A delay cell discharges its node X, charged to its control voltage VC, with a constant, cascoded current I0 until the receiving stage trips. Its delay is CX (VC - VM)/I0 + tr, so the difference of the two line delays is 12 CX (VH - VHR)/I0 and VM and tr cancel between the lines. The chains are built from the same cell at VREF. Each kicked-chain cell gets CK VREF of extra charge through its kick capacitor as it starts, so the two chains of a pair differ by tu = CK VREF/I0 a stage and the LSB rests on VREF and the ratio CK/CX. Arbiter 32 + k sets its bit when the input edge trails the reference edge by more than k tu. The code is the number of set bits.
 
-Each CLK rising edge captures the previous result, then a 14 ns track pulse closes the track-and-hold switches, resets the lines through START and resets the arbiters. START rises 1.5 ns after the pulse ends. A line cell is lifted by about 0.2 V through its kick capacitor as it starts, so that X begins well above the receiving threshold (0.60 to 0.65 V), which the kit's lvt nfet does not allow below 0.55 V at a useful speed (`doc/notes.md`).
+Each CLK rising edge captures the previous result, then a track pulse of about 14.6 ns closes the track-and-hold switches, resets the lines through START and resets the arbiters. The pulse is timed by a poly resistor charging a MIM capacitor, and START rises about 1.5 ns after it ends. A line cell is lifted by about 0.2 V through its kick capacitor as it starts, so that X begins well above the receiving threshold (0.60 to 0.65 V), which the kit's lvt nfet does not allow below 0.55 V at a useful speed (`doc/notes.md`).
 
 ## Results
 
@@ -27,12 +27,15 @@ Every figure below comes from the schematic, with estimated wire loads, in ngspi
 |---|---|---|---|
 | startup | at most 2 us | 0.54 us tt, 1.14 us ss_cold, 0.76 us ff_hot | `signoff run signoff/alltap.toml` (bench/startup.sp) |
 | pd_current | at most 20 uA at 125 C | 0.05 to 0.36 uA, highest at ff_hot | `signoff run signoff/alltap.toml` (bench/pd.sp) |
-| th_tracking (the project's own row) | at most 0.1 LSB | 0.086 LSB tt, 0.41 LSB ss_cold (missed), 0.062 LSB ff_hot | `signoff run signoff/alltap.toml` (bench/track.sp) |
-| dc_codes_tt, dc_codes | within 1 LSB after endpoint fit | not measured in CI. Single conversions at tt of the centres of codes 2, 32 and 61 gave 3, 33 and 61 (0.51 LSB from the line through the end codes), with 46 to 48 ns from the last arbiter decision to the capture edge | `make dc`; the three single conversions were run by hand from the dc deck's netlist, one input each, about 23 CPU minutes apiece |
-| offset | within 2 LSB, 3 sigma about the mean | mismatch run not done; nominal run at tt gives 1.34 LSB | `signoff sim bench/converter.toml offset --corner tt --samples 0` |
-| fs_drift, active_power, wakeup | see the specification | benches built, not run yet | `signoff/pending` |
+| active_power | at most 400 uW at tt | 385.9 uW | `signoff sim signoff/alltap.toml power --corner tt` (bench/power.sp, in CI) |
+| dc_codes_tt, dc_codes | within 1 LSB after endpoint fit | missed: 1.237 LSB tt (codes 2 9 17 25 34 41 48 57 63), 3.881 LSB ss_cold, 2.475 LSB ff_hot; 46.1 / 16.0 / 55.9 ns from the last arbiter decision to the capture edge | `signoff sim signoff/alltap.toml dc --corner ...` (bench/dc.sp, in CI); `doc/attempts.md` |
+| th_tracking (the project's own row) | at most 0.1 LSB | 0.054 LSB tt, 0.88 LSB ss_cold (missed), 0.28 LSB ff_hot (missed) | `signoff sim signoff/alltap.toml track --corner ...` (bench/track.sp, in CI) |
+| offset | within 2 LSB, 3 sigma about the mean | mismatch run not done; the bench is still to be rebuilt | `signoff/pending` |
+| fs_drift, wakeup | see the specification | benches built, not run yet, outside CI | `signoff/pending` |
 | inl, dnl, sndr, model_match | on the model | model not built yet | `signoff/pending` |
 | encoder and flow rows | | encoder not built yet | `signoff/pending` |
+
+Single conversions from the operating point at tt (`scripts/accuracy.py` and `scripts/convert.py`, schematic) read the centres of codes 2, 17, 30 to 34 and 46 as those codes and the centre of code 61 as 61 (60 at the tight reference setting), which points at the conversions of the dc bench following one another (`doc/attempts.md`).
 
 Block figures from the design scripts and block runs (schematic):
 
@@ -42,7 +45,8 @@ Block figures from the design scripts and block runs (schematic):
 | line nonlinearity, endpoint fit, tt / ss_cold / ff_hot | 0.23 / 0.18 / 0.23 LSB | `scripts/vdc_table.py` |
 | receiving threshold VM, tt / ss_cold / ff_hot | 0.654 / 0.652 / 0.598 V | `scripts/vdc_table.py` |
 | receiving delay tr, from X at 0.6 V, tt / ss_cold / ff_hot | 159 / 475 / 134 ps | `scripts/vdc_table.py` |
-| track pulse, tt / ss_cold / ff_hot / ss 1.98 V -40 C / ff 1.62 V 125 C | 14.1 / 23.7 / 10.9 / 13.0 / 15.3 ns | block decks of the control, run during design and not committed |
+| track pulse, tt / ss_cold / ff_hot / ss 1.98 V -40 C / ff 1.62 V 125 C (passives typical) | 14.6 / 20.7 / 12.3 / 13.5 / 16.4 ns, and 10.5 to 20.7 ns with the passives at their other corner | block decks of the control, run during design and not committed |
+| RST after CLK, tt / ss_cold / ff_hot | 2.51 / 4.19 / 1.96 ns | block decks of the control, run during design and not committed |
 | arbiter time offset, sigma of 30 mismatch samples at tt; nominal at the two crossings above | 1.17 ps; -0.04 and -0.13 ps | block decks of the arbiter, run during design and not committed |
 | bias current I0, tt / ss_cold / ff_hot | 60.2 / 49.7 / 75.9 uA | block decks of the bias, run during design and not committed |
 
@@ -52,8 +56,12 @@ The tools that the project needs are ngspice, the SKY130 kit under `$PDK_ROOT`, 
 
 | Command | What it does |
 |---|---|
-| `make convert` | sets up, then converts the nine DC inputs at the typical corner and prints the codes (`CORNER=ss_cold` for another corner) |
+| `make convert` | sets up, then converts the nine DC inputs at the typical corner, one single-conversion run each side by side, and prints the codes and the endpoint-fit error (`CORNER=ss_cold` for another corner) |
 | `make test` | sets up, then runs the unit tests and `signoff run signoff/alltap.toml`, and prints the open list |
+| `make dc`, `make power` | one converter bench of CI at one corner (`CORNER=...`) |
+| `make offset`, `make wake`, `make fsdrift` | the converter benches that do not fit in CI yet |
+| `make scan` | converts the centres of codes 28 to 36 and prints each code and OUTI - OUTR |
+| `make accuracy` | one conversion at a tight reference and at candidate simulator settings, with CPU time and memory (`doc/cost.md`) |
 | `make tables` | gm/ID tables and the delay table of the cell |
 
 `.ci/run` does what `make test` does, for every configuration in `signoff/`.

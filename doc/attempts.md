@@ -1,3 +1,19 @@
 # Attempts at missed limits
 
-Each attempt at a limit of the specification that a measured run missed is recorded here with what changed, the figure and the run. No row of the specification has been missed in a run that produced its figure yet: the rows that the benches in CI measure (startup, pd_current) are met, and the converter rows have not been measured (see `signoff/pending`).
+Each attempt at a limit of the specification that a measured run missed is recorded here with what changed, the figure and the run.
+
+## dc_codes_tt (nine DC inputs within 1 LSB after endpoint fit, tt)
+
+| Attempt | What changed | Figure | Run |
+|---|---|---|---|
+| 1 | First measurement of the row: the control rewritten with 73 transistors, the converter decks on the trapezoidal rule with a 40 ps step bound, the start latch held disarmed at the operating point, 1 ns input steps | 1.237 LSB, codes 2 9 17 25 34 41 48 57 63 for the centres of codes 2 9 17 24 32 39 46 54 61, margin to the capture edge 46.1 ns | `signoff sim signoff/alltap.toml dc --corner tt` (bench/dc.sp, schematic) |
+
+The lower three inputs convert exactly and the upper five read high by one to three codes. Single conversions of the same netlist from the operating point read the centres of codes 30 to 34, 46 and 61 as 30 to 34, 46 and 61 (`scripts/accuracy.py`, `scripts/convert.py`). Within the dc bench each conversion follows another, so the next step is to find what the previous conversion leaves behind: the bias nodes NB, NBU and NBC recovering from the kicks of 148 cells, the chains recharging from VREF while the reference is tracked (design review row 10), and the hold capacitors.
+
+## dc_codes (the same at every corner)
+
+| Attempt | What changed | Figure | Run |
+|---|---|---|---|
+| 1 | as for dc_codes_tt | 1.237 LSB at tt, 3.881 LSB at ss_cold (codes 3 14 21 27 35 42 49 57 63, margin 16.0 ns), 2.475 LSB at ff_hot (codes 0 6 15 23 33 41 49 58 63, margin 55.9 ns) | `signoff sim signoff/alltap.toml dc --corner ...` (bench/dc.sp, schematic) |
+
+At ss_cold the input track-and-hold holds 1.0 V 8.2 mV short (th_tracking), which accounts for part of the error there.

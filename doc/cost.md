@@ -1,26 +1,61 @@
 # Simulation cost
 
-Every figure here was taken on this project's 8-core machine with ngspice 45, one thread for each run.
+Every figure here was taken on this project's 8-core, 24 GB machine with ngspice 45, one thread for each run, and several runs side by side as noted. CPU times of runs that shared the machine with four others are up to about 40 % longer than the same run alone, because the runs are bound by memory traffic.
 
-| Run | What it simulates | CPU time |
-|---|---|---|
-| four 31-cell chains, 35 ns, tt, step bounded at 20 ps | 3,100 kit transistors | 147 s |
-| the same, step bounded at 100 ps with trtol 1 | 3,100 kit transistors | 117 s |
-| the same, step bounded at 5 ps (reference) | 3,100 kit transistors | 402 s |
-| operating point of the whole converter, PD low, START held low | about 7,000 kit transistors and 63 capture flops | 124 s |
-| operating point of the whole converter, PD high | the same | 48 s |
-| one conversion of the whole converter from its operating point, 130 ns, tt, three runs side by side | the same | 23 min each |
+## What one conversion costs
 
-With the step bounded at 100 ps and trtol 1, the Vernier step of the four-chain run was within 3 % of the 5 ps reference (14.7 ps against 15.0 ps, in a run whose kick driver was still the slow first cut), and the chain end times within 50 ps of 25 ns.
+A single-conversion run of the whole converter (alltap_afe with its 63 capture flops) at tt spends its CPU in three parts. With the trapezoidal rule and a 40 ps step bound, after the control rewrite below, these were about 30 s to read and expand the netlist (every kit transistor is a subcircuit with its own copy of the model bins), 30 to 60 s for the operating point, and the rest in the transient of 126 ns (20 ns of idle time, one conversion and its capture). Every Newton iteration evaluates every transistor, at about 20 ms an iteration for the whole converter, so the cost of a conversion is its iteration count. Memory follows the transistor count: 4.44 GB a run before the control rewrite and 3.94 GB after it.
 
-The operating point of the whole converter with PD low and START high did not converge within five minutes (gmin stepping and source stepping both failed), which is why every converter bench starts with the lines held reset.
+## Integration settings
 
-One process of the whole converter takes about 4.3 GB, so no more than five of them can run side by side on this machine. A first dc run at tt was killed by the kernel for lack of memory after 65 CPU minutes, when it ran beside a second dc run, the power bench and a CI run whose three pd runs are whole converters too.
+The settings were judged by the fractional code position 32 + (OUTI - OUTR)/tu, with tu the mean Vernier step of the four chains of the same conversion, and by every arbiter decision and captured bit, against a tight reference: the trapezoidal rule, trtol 1 and a 20 ps step bound. A setting holds where the position is within 0.1 LSB of the reference and every bit is the same at the centres of codes 2, 17, 46 and 61.
+
+The first search ran on the netlist with the previous control (845 transistors), with decks of the same form as `scripts/accuracy.py`, two to five runs side by side. Each cell gives the position and, in brackets, the captured code.
+
+| Setting | Code 2 | Code 17 | Code 46 | Code 61 | CPU s | Transient iterations |
+|---|---|---|---|---|---|---|
+| reference: trap, trtol 1, 20 ps | 8.625 (2) | 20.728 (17) | 43.255 (46) | 55.143 (60) | 856 to 929 | 26,300 to 27,300 |
+| gear, 200 ps | 8.255 (1) | 20.811 (17) | 43.621 (47) | 55.711 (61) | 411 to 517 | 12,000 to 12,300 |
+| gear, 100 ps | | | | 56.284 (63) | 475 | 15,248 |
+| gear, 50 ps | | | | 55.293 (61) | 423 | 13,233 |
+| gear, 500 ps | | 20.638 (16) | | | 406 | 11,879 |
+| trap, 200 ps | | 22.244 (19) | | | 294 | 7,678 |
+| trap, 100 ps | | | | 54.450 (59) | 294 | 8,630 |
+| trap, 70 ps | | | | 55.839 (61) | 427 | 10,089 |
+| trap, 50 ps | 8.741 (2) | 20.603 (17) | 43.347 (46) | 55.121 (60) | 364 to 454 | 10,900 to 11,100 |
+| trap, 40 ps | 8.580 (2) | 20.623 (17) | | | 489 to 507 | 13,000 |
+| trap, trtol 3, 50 ps | 8.504 (2) | 20.936 (17) | | | 519 to 542 | 14,000 |
+
+Gear at 200 ps, which had looked usable on a single input near mid-scale, moved the code at three of the four inputs. Gear does not converge towards the reference as its step bound shrinks (100 ps was worse than 200 ps), while the trapezoidal rule does, and with few rejected timepoints (60 of 2,600 at 50 ps, against 730 of 2,500 for gear at 200 ps). The trapezoidal rule at 50 ps came within 0.125 LSB and at 40 ps within 0.105 LSB at the inputs run, which is about the scatter between the settings near the reference itself (trtol 3 at 50 ps was further off than trtol 7). The converter decks use the trapezoidal rule with a 40 ps step bound, set once in `scripts/benches.py`.
+
+On the current netlist, `make accuracy` (`scripts/accuracy.py --settings reference,trap_40p`, two runs side by side) gave:
+
+| Setting | Code 2 | Code 17 | Code 46 | Code 61 | CPU s, each of four or five runs side by side |
+|---|---|---|---|---|---|
+| reference: trap, trtol 1, 20 ps | 8.708 (2) | 20.870 (17) | 43.317 (46) | 55.222 (60) | 738 to 763 |
+| trap, 40 ps | 8.694 (2) | 20.910 (17) | 43.398 (46) | 55.351 (61) | 306 to 389 |
+| trap, 30 ps | | | 43.227 (46) | 55.314 (61) | 446 to 471 |
+
+At the trapezoidal rule with 40 ps the positions are within 0.129 LSB of the reference and the bar is missed at the centre of code 61, where arbiter 61 decides the other way (code 61 against 60). The reference's input there sits at that arbiter's transition: at 30 ps the position is within 0.093 LSB and the same arbiter still differs, at 30 % more CPU. The converter decks keep 40 ps, and the miss is stated here rather than met. Every run took 3.94 GB.
+
+## Levers
+
+| Lever | What it gave |
+|---|---|
+| control rewritten: RC one-shot and hand-drawn drivers instead of 42 delay buffers and ten clkbuf_16 (845 to 73 transistors) | memory from 4.44 to 3.94 GB a run; CPU of a single-conversion run at trap 40 ps from 489 and 507 s to 333 and 306 s (codes 17 and 2, four or five runs side by side each time) |
+| start latch held at 0 V by `.ic` at the operating point | the operating point converges by dynamic gmin stepping; with a nodeset alone one run in two fell back to a transient operating point and doubled its CPU time (`doc/notes.md`) |
+| `bypass=1` from 1 ns into the transient (set after a `stop`) | gear at 200 ps: no fewer iterations (11,927 against 12,054), and a position 0.43 LSB from the same setting without it; not used |
+| `itl4=30` | the same iterations and result to the last digit; not used |
+| trtol 3 instead of the default 7 (trap, 50 ps) | 26 % more iterations and a larger error; not used |
+| the capture flops replaced by capacitors | not tried here; the benches must keep them, and an earlier measurement gave 5 % of time and 0.8 GB |
+| kick drivers folded into the delay cell (344 transistors) | not tried; the plain chains carry the same driver so that every tap sees the same load, and a cell-internal driver would load the two chains' input phases differently |
+
+## Budget
+
+The dc runs in `signoff sim` (nine conversions from one operating point, five runs side by side) took 37.7 min of CPU at tt, 42.2 min at ss_cold and 37.8 min at ff_hot, and the power run (three conversions at tt) 11.9 min. One conversion inside a bench therefore costs about 240 s at tt with the machine shared five ways, and about 215 s in the power run. Against the plan's budget of about 6300 + 150 t process seconds this gives about 42,000 process seconds, or about 160 minutes on five memory slots with the plan's 15 % for packing, beyond the CI limit of 120 minutes.
+
+The plan's target of at most 110 s of CPU for one conversion at tt is not met: with the settings chosen above, a conversion costs about 240 s. The converter benches therefore go into CI in part, in the plan's order as far as they fit: dc (three runs of nine conversions) and power (one run of three conversions at tt) are in `signoff/alltap.toml`. offset, wake and fsdrift stay outside CI as make targets (`make offset`, `make wake`, `make fsdrift`, from `bench/converter.toml`), with their rows on the open list. The offset bench still has to be rebuilt with the chains' draw on VREF and the bracketed bisection, and the wake bench with gated conversions past 2 us, before their cost can be set against the budget.
 
 ## CI
 
-`.ci/run` on a clean clone of main, with an empty HOME, took 9 min 23 s of wall time and 34 min 42 s of CPU: the unit tests, then `signoff run signoff/alltap.toml` with the pd, startup and track benches at the three corners and the planted start-up fault. The three pd runs are whole converters and take most of it. It ends in SIGNOFF OPEN, with every failing row on the open list. The converter benches in `bench/converter.toml` are not part of it.
-
-## First conversions
-
-Three single conversions at tt, each from the operating point of the dc deck's netlist with the input held at the centre of one code (2, 32 and 61), gave the codes 3, 33 and 61. Against the line through the two end codes the middle one is 0.51 LSB off. The last arbiter decided 46 to 48 ns before the capture edge. These were run by hand outside the benches, because the nine conversions of `bench/dc.sp` in one run take over three CPU hours; they are schematic figures and judge no row.
+CI_TIME

@@ -4,6 +4,8 @@
 
 alltap_vdc has one port more than planned, K, the free plate of its kick capacitor CK (ports VDDA VSS IN OUT VC NB NBC K). The line drives K from 0 to VDDA as each cell starts, which lifts X above the receiving threshold. In the chains the Vernier kick goes the other way from the plan: the slow chain's K is driven from 0 to VREF as its cell starts, adding CK VREF of charge, and the fast chain's K stays at VSS. Both chains start at VREF, well above the receiving threshold, where a chain kicked down by about 0.12 V would start close to it. The hold capacitor of the track-and-hold is 0.25 pF rather than 1 pF (see the settling note below); the twelve X nodes are still connected when the switch opens, so the noise frozen on VH is kT over about 1 pF, 63 uV. Every chain cell carries the same kick driver, so that every tap sees the same load. The chain cells are line cells at VREF with NBU equal to NB, so m = 1 and CK is set against the whole charge on X.
 
+alltap_ctl is no longer built from kit cells alone. Its track one-shot is a res_high_po and cap_mim_m3_1 ramp into a long-channel inverter, its reset and start delay is a second, smaller RC, and the CK, CKB and RST drivers are hand-drawn inverters with fingered devices. A 37-stage chain of delay buffers and ten clkbuf_16 cost 736 transistors in every converter run, and their edges set 13 % of the timepoints of a conversion (see the simulation cost note below). The start flop is now a set-reset latch of two kit gates.
+
 ## Design failures
 
 Each note gives what failed, the figure that showed it, the cause and the fix, with the run that confirmed the fix. Cell figures come from the schematic of one delay cell driving a second cell, with the bias block in place; "line nonlinearity" is the endpoint-fit deviation of the cell delay at 0.7, 0.85, 1.0, 1.15 and 1.3 V, in LSB of a 12-stage line.
@@ -46,7 +48,7 @@ With one clkbuf_16 on each of CK and CKB the CK rise was 396 ps into 400 fF at t
 
 ### Operating point of the whole converter
 
-With PD low the operating point of the converter did not converge in ngspice: dynamic and true gmin stepping and source stepping all failed, and a run spent over five minutes there. Four 31-cell chains alone converged only when VREF was reached through 100 Ohm with a nodeset on VREF, and the arbiters and lines together defeated every nodeset tried. The benches now take the operating point in power-down, where every node is defined (48 s with KLU), and release PD at 10 ns with the clock stopped. Releasing PD used to raise START at once, so that the lines fired with a half-started bias and the transient crawled (more than 5 min of CPU for 1.5 us). The control now holds START low after a release until the end of the first track pulse, and the lines wait reset while the bias settles.
+With PD low the operating point of the converter did not converge in ngspice: dynamic and true gmin stepping and source stepping all failed, and a run spent over five minutes there. Four 31-cell chains alone converged only when VREF was reached through 100 Ohm with a nodeset on VREF, and the arbiters and lines together defeated every nodeset tried. Releasing PD used to raise START at once, so that the lines fired with a half-started bias and the transient crawled (more than 5 min of CPU for 1.5 us). The control now holds START low after a release until the end of the first track pulse, so the lines wait reset while the bias settles, and the benches take their operating point with PD low and the lines reset (see the start latch note below).
 
 ### Kick driver of the chains
 
@@ -54,8 +56,24 @@ The slow chains are lifted by a kick driver supplied from VREF. With an hvt pull
 
 ### Simulation cost
 
-A full conversion costs far more than planned, because every time point evaluates about 7,000 kit transistors. Four 31-cell chains alone took 117 s for 35 ns at tt (time step bounded at 100 ps, trtol 1), and the whole converter with its 63 capture flops takes several CPU minutes a conversion and about 4 GB. The converter benches therefore run as make targets rather than in CI (see `doc/cost.md`).
+A full conversion costs far more than planned, because every Newton iteration evaluates every kit transistor and one conversion takes about 11,000 iterations at the settings that hold the reference's accuracy. Four 31-cell chains alone took 117 s for 35 ns at tt (time step bounded at 100 ps, trtol 1), and the whole converter with its 63 capture flops takes several CPU minutes a conversion and 3.9 GB. The dc and power benches run in CI, and offset, wake and fsdrift run as make targets (see `doc/cost.md`).
 
 ### Settling of the input track-and-hold
 
 The first track bench run (`bench/track.sp`, schematic, tt) held the input 16 mV short of 0.7 V and 22 mV short of 1.3 V at the end of a track pulse that follows a conversion, 2.33 LSB, while the reference was held within 0.8 mV of 1.0 V. Every X node of the input line is at 0 V after a conversion and recharges from VH as the reset ripple reaches it, and a cell resets only once X climbs past the receiving threshold (about 0.65 V), which at 0.7 V is barely exceeded, so the ripple was slow and the 1 kOhm source then had to recharge 1 pF and twelve X nodes late in the pulse. The nominal offset run at tt gave 1.34 LSB from this alone. Each cell now clears its receiving node while its input is low, so the lines reset at once, and the hold capacitor is 0.25 pF instead of 1 pF, so that the source settles it within the pulse. The same bench then gives 0.086 LSB at tt (0.56, 0.80 and 0.79 mV at 0.7, 1.0 and 1.3 V) and 0.062 LSB at ff_hot. At ss_cold it still misses with 0.41 LSB, all of it at 1.0 V (3.8 mV short), where at 1.62 V and -40 C the lvt nfet of the switch is nearly off and the lvt pfet weak; a wider switch is the next step.
+
+### Control cost
+
+The control held 845 transistors, 736 of them in 42 clkdlybuf4s50_1 and ten clkbuf_16, whose kit netlist has one instance per finger. Its 37-stage one-shot rippled through every track pulse, rising and falling. The new control holds 73 transistors, two poly resistors and two MIM capacitors. Its block decks, with two track-and-holds, 80 fF on CK and CKB, the 63 arbiter reset inputs and the start inverter as loads, give a track pulse of 14.6 ns at tt, 20.7 ns at ss_cold and 12.3 ns at ff_hot, and 10.5 to 20.7 ns at the crossings of process against supply, temperature and passives. START follows CK by 1.1 to 2.2 ns, RST rises 2.0 to 4.2 ns after CLK, and CK and CKB cross within 52 ps. Over 680 ns at tt the block deck took 36 s of CPU against 355 s for the old control. These block decks were run during design and are not committed. A minimum-size inverter at the end of the ramp gave a pulse sigma of 0.9 ns under mismatch, so its devices are at l = 0.5 um (sigma 0.06 ns over 10 samples at tt).
+
+### Start latch at the operating point
+
+With PD low the start latch of the new control can hold either state, and the operating point of a converter deck is not unique. A nodeset of 0 V on ARMED was not enough: runs at tt left ARMED at 0.79 V, or failed gmin and source stepping and fell back to a transient operating point with ARMED high. That run read the centre of code 32 as code 34, with the lines 234 ps apart, because the bias was still settling during the conversion, and its CPU time doubled. Every converter deck now holds ARMED at 0 V with `.ic` while the operating point is found, which is the state just after a power-down release. The same inputs then read 31 and 32 (OUTI - OUTR of -31.5 and 36.3 ps) and every operating point converged with dynamic gmin stepping.
+
+### Track-and-hold with the new control
+
+With the new control th_tracking is 0.054 LSB at tt, but 0.88 LSB at ss_cold (the input held 8.2 mV short at 1.0 V) and 0.28 LSB at ff_hot (2.4 mV high at 1.3 V), against 0.41 and 0.062 LSB with the old control (`bench/track.sp`, schematic). The new CK and CKB edges are 96 to 140 ps at tt, where the old kit drivers gave 45 to 55 ps into the same loads, and the two cross 16 to 42 ps apart at ff_hot. A switch of twice the width brought ss_cold to 0.41 LSB, with the error then at 1.3 V (3.9 mV high from charge injection), and CK and CKB drivers of twice the width made ff_hot worse (0.45 LSB). Neither change was kept. The row stays on the open list, and the injection balance of the switch and its dummies against the edge timing is the next step.
+
+### Timestep too small after an input step
+
+The first dc runs with the new settings stopped at 220 ns, at tt, ss_cold and ff_hot alike, with 'timestep too small' (5e-23 s, trouble with the branch of the PD source). A deck of the core with its bias, control and track-and-holds showed the same stop, with gear as with the trapezoidal rule, with itl4 = 100 and with abstol 1e-11, and with a PWL clock in place of the PULSE. It needed an input PWL with 0.5 ns steps: with one step only, with a constant input, or with 1 ns steps the same deck ran to 930 ns. The cause inside ngspice was not found. The input steps of the converter decks now take 1 ns, 25 ns before the clock edge that samples them.
