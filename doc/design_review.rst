@@ -31,7 +31,7 @@ The plan was reviewed before design work started, a second set of cases came fro
      - Regular transmission gates do not pass 1.0 V at ss_cold.
      - critical
      - nfet_01v8_lvt and pfet_01v8_lvt in the track-and-hold switches and the recharge gates.
-     - ``bench/track.sp`` and the project's own row th_tracking (held input and reference within 0.1 LSB of their sources at 0.7, 1.0 and 1.3 V), in CI at every corner. With the present control it gives 0.054 LSB at tt, 0.88 LSB at ss_cold (1.0 V held 8.2 mV short) and 0.28 LSB at ff_hot (``doc/notes.md``). The misses stand on the open list.
+     - ``bench/track.sp`` and the project's own row th_tracking (held input and reference within 0.1 LSB of their sources at 0.7, 1.0 and 1.3 V), in CI at every corner. With the present control CI gives 0.061 LSB at tt, 0.86 LSB at ss_cold (the input held short at 1.0 V) and 0.31 LSB at ff_hot (``doc/notes.md``). The misses stand on the open list.
    * - 5
      - A regular receiving inverter with VM below 0.55 V is far too slow.
      - critical

@@ -131,7 +131,7 @@ def judge(results, reference="reference"):
     return verdict
 
 
-def jobs_for_memory(per_run_gb=4.6):
+def jobs_for_memory(per_run_gb=4.3):
     """Runs that fit side by side in the memory available now, at least one."""
     with open("/proc/meminfo") as handle:
         info = dict(line.split(":", 1) for line in handle)

@@ -26,16 +26,16 @@ Every figure below comes from the schematic, with estimated wire loads, in ngspi
 | Row | Limit | Result | Run |
 |---|---|---|---|
 | startup | at most 2 us | 0.54 us tt, 1.14 us ss_cold, 0.76 us ff_hot | `signoff run signoff/alltap.toml` (bench/startup.sp) |
-| pd_current | at most 20 uA at 125 C | 0.05 to 0.36 uA, highest at ff_hot | `signoff run signoff/alltap.toml` (bench/pd.sp) |
+| pd_current | at most 20 uA at 125 C | 0.046 to 0.36 uA, highest at ff_hot | `signoff run signoff/alltap.toml` (bench/pd.sp) |
 | active_power | at most 400 uW at tt | 385.9 uW | `signoff sim signoff/alltap.toml power --corner tt` (bench/power.sp, in CI) |
 | dc_codes_tt, dc_codes | within 1 LSB after endpoint fit | missed: 1.237 LSB tt (codes 2 9 17 25 34 41 48 57 63), 3.881 LSB ss_cold, 2.475 LSB ff_hot; 46.1 / 16.0 / 55.9 ns from the last arbiter decision to the capture edge | `signoff sim signoff/alltap.toml dc --corner ...` (bench/dc.sp, in CI); `doc/attempts.md` |
-| th_tracking (the project's own row) | at most 0.1 LSB | 0.054 LSB tt, 0.88 LSB ss_cold (missed), 0.28 LSB ff_hot (missed) | `signoff sim signoff/alltap.toml track --corner ...` (bench/track.sp, in CI) |
+| th_tracking (the project's own row) | at most 0.1 LSB | 0.061 LSB tt, 0.86 LSB ss_cold (missed), 0.31 LSB ff_hot (missed) | `signoff sim signoff/alltap.toml track --corner ...` (bench/track.sp, in CI) |
 | offset | within 2 LSB, 3 sigma about the mean | mismatch run not done; the bench is still to be rebuilt | `signoff/pending` |
 | fs_drift, wakeup | see the specification | benches built, not run yet, outside CI | `signoff/pending` |
 | inl, dnl, sndr, model_match | on the model | model not built yet | `signoff/pending` |
 | encoder and flow rows | | encoder not built yet | `signoff/pending` |
 
-Single conversions from the operating point at tt (`scripts/accuracy.py` and `scripts/convert.py`, schematic) read the centres of codes 2, 17, 30 to 34 and 46 as those codes and the centre of code 61 as 61 (60 at the tight reference setting), which points at the conversions of the dc bench following one another (`doc/attempts.md`).
+Single conversions from the operating point at tt (`scripts/accuracy.py` and `scripts/convert.py`, schematic) read the centres of codes 2, 17, 30 to 34 and 46 as those codes and the centre of code 61 as 61 (60 at the tight reference setting), but the first conversion after the operating point is not like the ones that follow it (`doc/attempts.md`).
 
 Block figures from the design scripts and block runs (schematic):
 

@@ -8,7 +8,7 @@ Each attempt at a limit of the specification that a measured run missed is recor
 |---|---|---|---|
 | 1 | First measurement of the row: the control rewritten with 73 transistors, the converter decks on the trapezoidal rule with a 40 ps step bound, the start latch held disarmed at the operating point, 1 ns input steps | 1.237 LSB, codes 2 9 17 25 34 41 48 57 63 for the centres of codes 2 9 17 24 32 39 46 54 61, margin to the capture edge 46.1 ns | `signoff sim signoff/alltap.toml dc --corner tt` (bench/dc.sp, schematic) |
 
-The lower three inputs convert exactly and the upper five read high by one to three codes. Single conversions of the same netlist from the operating point read the centres of codes 30 to 34, 46 and 61 as 30 to 34, 46 and 61 (`scripts/accuracy.py`, `scripts/convert.py`). Within the dc bench each conversion follows another, so the next step is to find what the previous conversion leaves behind: the bias nodes NB, NBU and NBC recovering from the kicks of 148 cells, the chains recharging from VREF while the reference is tracked (design review row 10), and the hold capacitors.
+The lower three inputs convert exactly and the upper five read high by one to three codes. Single conversions of the same netlist from the operating point read the centres of codes 30 to 34, 46 and 61 as 30 to 34, 46 and 61 (`scripts/accuracy.py`, `scripts/convert.py`). Within the dc bench each conversion follows another. A deck of the core with its bias, control, track-and-holds and the first cell of each chain gave, at the centre of code 46, lines 1733.9 ps apart in the first conversion from the operating point, and 1659.6 ps and 1661.4 ps in a second conversion after one at code 46 and one at code 2. In that deck the previous input leaves almost nothing behind, but the first conversion from the operating point differs by about 0.6 LSB from the ones after it, so single conversions from the operating point do not stand for the dc bench. The next step is a two-conversion deck of the whole converter that saves NB, NBU, NBC, VREF, VH and VHR, since the chains and arbiters are what that core deck leaves out (among them the chains' recharge from VREF while the reference is tracked, design review row 10).
 
 ## dc_codes (the same at every corner)
 

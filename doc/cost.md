@@ -1,10 +1,10 @@
 # Simulation cost
 
-Every figure here was taken on this project's 8-core, 24 GB machine with ngspice 45, one thread for each run, and several runs side by side as noted. CPU times of runs that shared the machine with four others are up to about 40 % longer than the same run alone, because the runs are bound by memory traffic.
+Every figure here was taken on this project's 8-core, 24 GB machine with ngspice 45, one thread for each run, and several runs side by side as noted. The CPU time of one run depends on the load: the same gear run at the centre of code 17 took 411 s and 517 s beside different runs, so figures from different loads are compared only roughly.
 
 ## What one conversion costs
 
-A single-conversion run of the whole converter (alltap_afe with its 63 capture flops) at tt spends its CPU in three parts. With the trapezoidal rule and a 40 ps step bound, after the control rewrite below, these were about 30 s to read and expand the netlist (every kit transistor is a subcircuit with its own copy of the model bins), 30 to 60 s for the operating point, and the rest in the transient of 126 ns (20 ns of idle time, one conversion and its capture). Every Newton iteration evaluates every transistor, at about 20 ms an iteration for the whole converter, so the cost of a conversion is its iteration count. Memory follows the transistor count: 4.44 GB a run before the control rewrite and 3.94 GB after it.
+A single-conversion run of the whole converter (alltap_afe with its 63 capture flops) at tt spends its CPU in three parts. With the trapezoidal rule and a 40 ps step bound, after the control rewrite below, these were about 30 s to read and expand the netlist (every kit transistor is a subcircuit with its own copy of the model bins), about a minute for the operating point, and the rest in the transient of 126 ns (20 ns of idle time, one conversion and its capture). Every Newton iteration evaluates every transistor, at 20 to 27 ms an iteration for the whole converter, so the cost of a conversion is its iteration count. Memory follows the transistor count: 4.44 GB a run before the control rewrite and 3.94 GB after it.
 
 ## Integration settings
 
@@ -54,8 +54,8 @@ At the trapezoidal rule with 40 ps the positions are within 0.129 LSB of the ref
 
 The dc runs in `signoff sim` (nine conversions from one operating point, five runs side by side) took 37.7 min of CPU at tt, 42.2 min at ss_cold and 37.8 min at ff_hot, and the power run (three conversions at tt) 11.9 min. One conversion inside a bench therefore costs about 240 s at tt with the machine shared five ways, and about 215 s in the power run. Against the plan's budget of about 6300 + 150 t process seconds this gives about 42,000 process seconds, or about 160 minutes on five memory slots with the plan's 15 % for packing, beyond the CI limit of 120 minutes.
 
-The plan's target of at most 110 s of CPU for one conversion at tt is not met: with the settings chosen above, a conversion costs about 240 s. The converter benches therefore go into CI in part, in the plan's order as far as they fit: dc (three runs of nine conversions) and power (one run of three conversions at tt) are in `signoff/alltap.toml`. offset, wake and fsdrift stay outside CI as make targets (`make offset`, `make wake`, `make fsdrift`, from `bench/converter.toml`), with their rows on the open list. The offset bench still has to be rebuilt with the chains' draw on VREF and the bracketed bisection, and the wake bench with gated conversions past 2 us, before their cost can be set against the budget.
+The plan's target of at most 110 s of CPU for one conversion at tt is not met: with the settings chosen above, a conversion costs about 240 s. The converter benches therefore go into CI in part: dc (three runs of nine conversions), the first in the plan's order, and power (one run of three conversions at tt), which is cheap, are in `signoff/alltap.toml`. offset, wake and fsdrift stay outside CI as make targets (`make offset`, `make wake`, `make fsdrift`, from `bench/converter.toml`), with their rows on the open list. The offset bench still has to be rebuilt with the chains' draw on VREF and the bracketed bisection, and the wake bench with gated conversions past 2 us, before their cost can be set against the budget.
 
 ## CI
 
-CI_TIME
+`.ci/run` on a clean clone of main (commit db83c51), with an empty HOME, took 44 min 57 s of wall time and 138 min of CPU, with `signoff run -j 5`: the unit tests, then `signoff run signoff/alltap.toml` with dc at the three corners, power at tt, pd, startup and track at the three corners, and the planted start-up fault. The three dc runs set the wall time. It ends in SIGNOFF OPEN, with every failing row on the open list.

@@ -72,7 +72,7 @@ With PD low the start latch of the new control can hold either state, and the op
 
 ### Track-and-hold with the new control
 
-With the new control th_tracking is 0.054 LSB at tt, but 0.88 LSB at ss_cold (the input held 8.2 mV short at 1.0 V) and 0.28 LSB at ff_hot (2.4 mV high at 1.3 V), against 0.41 and 0.062 LSB with the old control (`bench/track.sp`, schematic). The new CK and CKB edges are 96 to 140 ps at tt, where the old kit drivers gave 45 to 55 ps into the same loads, and the two cross 16 to 42 ps apart at ff_hot. A switch of twice the width brought ss_cold to 0.41 LSB, with the error then at 1.3 V (3.9 mV high from charge injection), and CK and CKB drivers of twice the width made ff_hot worse (0.45 LSB). Neither change was kept. The row stays on the open list, and the injection balance of the switch and its dummies against the edge timing is the next step.
+With the new control th_tracking is 0.054 LSB at tt, but 0.88 LSB at ss_cold (the input held 8.2 mV short at 1.0 V) and 0.28 LSB at ff_hot (2.4 mV high at 1.3 V), against 0.41 and 0.062 LSB with the old control (`bench/track.sp`, schematic). The new CK and CKB edges are 96 to 140 ps at tt, where the old kit drivers gave 45 to 55 ps into the same loads, and the two cross 16 to 42 ps apart at ff_hot. A switch of twice the width brought ss_cold to 0.41 LSB, with the error then at 1.3 V (3.9 mV high from charge injection), and CK and CKB drivers of twice the width made ff_hot worse (0.45 LSB). Neither change was kept. In the CI run, with the 40 ps step bound, the same bench gave 0.061, 0.86 and 0.31 LSB. The row stays on the open list, and the injection balance of the switch and its dummies against the edge timing is the next step.
 
 ### Timestep too small after an input step
 
