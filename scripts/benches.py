@@ -26,8 +26,8 @@ def level(code):
 def steps(codes):
     """PWL that holds each code's input from 25 ns before the clock edge that samples it.
 
-    The steps take 1 ns, because with 0.5 ns steps every run stopped with 'timestep too small'
-    at the clock edge 25 ns after the second step, at each corner and with either integration.
+    The steps take 1 ns, because with 0.5 ns steps the dc bench stopped with 'timestep too small'
+    at the clock edge 25 ns after the second step at every corner, and a core deck did so with gear too.
     """
     points = [f"0 {level(codes[0])}"]
     for i in range(1, len(codes)):
