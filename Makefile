@@ -6,7 +6,7 @@ CORNER ?= tt
 # converter runs side by side, bounded by memory (about 3.9 GB a run) and by cores
 JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ {j = int($$2 / (4300 * 1024)); if (j > cores) j = cores; if (j < 1) j = 1; print j}' /proc/meminfo)
 
-.PHONY: all setup netlists tables convert scan accuracy dc fsdrift offset power wake test clean
+.PHONY: all setup netlists tables convert scan sequence accuracy dc fsdrift offset power wake test clean
 
 all: netlists
 
@@ -31,6 +31,11 @@ convert: setup netlists
 # the centres of codes 28 to 36, where the two lines race closest
 scan: setup netlists
 	$(PYTHON) scripts/convert.py --corner $(CORNER) --codes 28,29,30,31,32,33,34,35,36
+
+# conversions one after another in one run, with the bias and held voltages of each
+CODES ?= 46,46,46
+sequence: setup netlists
+	$(PYTHON) scripts/sequence.py --corner $(CORNER) --codes $(CODES)
 
 # one conversion at a tight reference and at candidate simulator settings
 accuracy: setup netlists

@@ -16,7 +16,7 @@ XDUT VDDA VSS PD NB NBC NBU alltap_bias
 * one delay cell current stack
 .subckt cell_stack D G GC VSS
 XMS S G VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XMC D GC S VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC D GC S VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
 
 * delay lines

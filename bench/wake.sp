@@ -1,4 +1,4 @@
-alltap, power-down release at the centre of code 61 and 25 conversions
+alltap, power-down release at the centre of code 61 and conversions at chosen instants
 * written by scripts/benches.py
 
 .include "../spice/alltap_afe.spice"
@@ -16,7 +16,7 @@ VINS INS 0 {vref+29.5*0.009375}
 RIN INS VIN 1k
 
 * clock and power-down through kit buffers
-VCLKS CLKS 0 PULSE(0 {vdd} 20n 100p 100p 50n 100n)
+VCLKS CLKS 0 PWL(0 0 20e-9 0 20.1e-9 {vdd} 70e-9 {vdd} 70.1e-9 0 120e-9 0 120.1e-9 {vdd} 170e-9 {vdd} 170.1e-9 0)
 XCLKB CLKS VSS VSS VDDD VDDD CLK sky130_fd_sc_hd__buf_2
 VPDS PDS 0 PWL(0 0 10u 0)
 XPDB PDS VSS VSS VDDD VDDD PD sky130_fd_sc_hd__buf_2
@@ -106,63 +106,24 @@ echo "wake settled $&settled"
 set supply = "$&vddv"
 destroy all
 
-* power-down from the operating point, released between the first two clock edges
-alter @VPDS[pwl] = [ 0 $supply 80n $supply 80.2n 0 ]
-tran 40p 2630n 0 40p
+* from power-down, released at 100 ns, with conversions at 0.5, 1, 1.5, 2, 3 us after it
+alter @VPDS[pwl] = [ 0 $supply 100e-9 $supply 100.2e-9 0 ]
+alter @VCLKS[pwl] = [ 0 0 600e-9 0 600.1e-9 $supply 650e-9 $supply 650.1e-9 0 700e-9 0 700.1e-9 $supply 750e-9 $supply 750.1e-9 0 1100e-9 0 1100.1e-9 $supply 1150e-9 $supply 1150.1e-9 0 1200e-9 0 1200.1e-9 $supply 1250e-9 $supply 1250.1e-9 0 1600e-9 0 1600.1e-9 $supply 1650e-9 $supply 1650.1e-9 0 1700e-9 0 1700.1e-9 $supply 1750e-9 $supply 1750.1e-9 0 2100e-9 0 2100.1e-9 $supply 2150e-9 $supply 2150.1e-9 0 2200e-9 0 2200.1e-9 $supply 2250e-9 $supply 2250.1e-9 0 3100e-9 0 3100.1e-9 $supply 3150e-9 $supply 3150.1e-9 0 3200e-9 0 3200.1e-9 $supply 3250e-9 $supply 3250.1e-9 0 ]
+tran 40p 3210n 0 40p
 meas tran vddv find v(vdda) at=1n
 let h = vddv / 2
 let qsum = (v(q1) gt h) + (v(q2) gt h) + (v(q3) gt h) + (v(q4) gt h) + (v(q5) gt h) + (v(q6) gt h) + (v(q7) gt h) + (v(q8) gt h) + (v(q9) gt h) + (v(q10) gt h) + (v(q11) gt h) + (v(q12) gt h) + (v(q13) gt h) + (v(q14) gt h) + (v(q15) gt h) + (v(q16) gt h) + (v(q17) gt h) + (v(q18) gt h) + (v(q19) gt h) + (v(q20) gt h) + (v(q21) gt h) + (v(q22) gt h) + (v(q23) gt h) + (v(q24) gt h) + (v(q25) gt h) + (v(q26) gt h) + (v(q27) gt h) + (v(q28) gt h) + (v(q29) gt h) + (v(q30) gt h) + (v(q31) gt h) + (v(q32) gt h) + (v(q33) gt h) + (v(q34) gt h) + (v(q35) gt h) + (v(q36) gt h) + (v(q37) gt h) + (v(q38) gt h) + (v(q39) gt h) + (v(q40) gt h) + (v(q41) gt h) + (v(q42) gt h) + (v(q43) gt h) + (v(q44) gt h) + (v(q45) gt h) + (v(q46) gt h) + (v(q47) gt h) + (v(q48) gt h) + (v(q49) gt h) + (v(q50) gt h) + (v(q51) gt h) + (v(q52) gt h) + (v(q53) gt h) + (v(q54) gt h) + (v(q55) gt h) + (v(q56) gt h) + (v(q57) gt h) + (v(q58) gt h) + (v(q59) gt h) + (v(q60) gt h) + (v(q61) gt h) + (v(q62) gt h) + (v(q63) gt h)
 meas tran release when v(pd)=$&h fall=1
 echo "wake release $&release"
-meas tran code1 find qsum at=225n
-echo "wake code 1 $&code1 220e-9"
-meas tran code2 find qsum at=325n
-echo "wake code 2 $&code2 320e-9"
-meas tran code3 find qsum at=425n
-echo "wake code 3 $&code3 420e-9"
-meas tran code4 find qsum at=525n
-echo "wake code 4 $&code4 520e-9"
-meas tran code5 find qsum at=625n
-echo "wake code 5 $&code5 620e-9"
-meas tran code6 find qsum at=725n
-echo "wake code 6 $&code6 720e-9"
-meas tran code7 find qsum at=825n
-echo "wake code 7 $&code7 820e-9"
-meas tran code8 find qsum at=925n
-echo "wake code 8 $&code8 920e-9"
-meas tran code9 find qsum at=1025n
-echo "wake code 9 $&code9 1020e-9"
-meas tran code10 find qsum at=1125n
-echo "wake code 10 $&code10 1120e-9"
-meas tran code11 find qsum at=1225n
-echo "wake code 11 $&code11 1220e-9"
-meas tran code12 find qsum at=1325n
-echo "wake code 12 $&code12 1320e-9"
-meas tran code13 find qsum at=1425n
-echo "wake code 13 $&code13 1420e-9"
-meas tran code14 find qsum at=1525n
-echo "wake code 14 $&code14 1520e-9"
-meas tran code15 find qsum at=1625n
-echo "wake code 15 $&code15 1620e-9"
-meas tran code16 find qsum at=1725n
-echo "wake code 16 $&code16 1720e-9"
-meas tran code17 find qsum at=1825n
-echo "wake code 17 $&code17 1820e-9"
-meas tran code18 find qsum at=1925n
-echo "wake code 18 $&code18 1920e-9"
-meas tran code19 find qsum at=2025n
-echo "wake code 19 $&code19 2020e-9"
-meas tran code20 find qsum at=2125n
-echo "wake code 20 $&code20 2120e-9"
-meas tran code21 find qsum at=2225n
-echo "wake code 21 $&code21 2220e-9"
-meas tran code22 find qsum at=2325n
-echo "wake code 22 $&code22 2320e-9"
-meas tran code23 find qsum at=2425n
-echo "wake code 23 $&code23 2420e-9"
-meas tran code24 find qsum at=2525n
-echo "wake code 24 $&code24 2520e-9"
-meas tran code25 find qsum at=2625n
-echo "wake code 25 $&code25 2620e-9"
+meas tran code1 find qsum at=705n
+echo "wake code 1 $&code1 600e-9"
+meas tran code2 find qsum at=1205n
+echo "wake code 2 $&code2 1100e-9"
+meas tran code3 find qsum at=1705n
+echo "wake code 3 $&code3 1600e-9"
+meas tran code4 find qsum at=2205n
+echo "wake code 4 $&code4 2100e-9"
+meas tran code5 find qsum at=3205n
+echo "wake code 5 $&code5 3100e-9"
 .endc
 .end

@@ -28,6 +28,7 @@ SETTINGS = {
     "trap_30p": ("trap", "30p"),
     "trap_100p": ("trap", "100p"),
     "gear_200p": ("gear", "200p"),
+    "trap_trtol1_1n": ("trap trtol=1", "1n"),
 }
 TOLERANCE = 0.1
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"

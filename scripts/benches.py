@@ -6,7 +6,11 @@ reset and the bias is up. The integration method and the largest time step come 
 SETTINGS, which `scripts/accuracy.py` compares against a tight reference (doc/cost.md).
 """
 
+import os
 import sys
+
+sys.path.insert(0, os.path.dirname(__file__))
+import tdc_netlist  # noqa: E402
 
 ARBITERS = range(1, 64)
 LSB = 0.009375
@@ -133,14 +137,30 @@ echo "i_pd_ua = $&i_pd_ua"
                 pd="{vdd}", first_edge=20, control=control)
 
 
+WAKE_SAMPLES = (0.5, 1.0, 1.5, 2.0, 3.0)  # us after the power-down release
+WAKE_RELEASE = 100  # ns
+
+
+def gated_clock(supply, edges):
+    """PWL points of a clock that is low but for a 50 ns pulse at each edge (ns)."""
+    points = ["0", "0"]
+    for t in edges:
+        points += [f"{t:g}e-9", "0", f"{t + 0.1:g}e-9", supply, f"{t + 50:g}e-9", supply, f"{t + 50.1:g}e-9", "0"]
+    return " ".join(points)
+
+
 def wake():
-    conversions = 25
-    release = T0 + 60
-    end = T0 + (conversions + 1) * PERIOD + 10
+    # each sample is a conversion started by one clock edge and captured by the next, 100 ns later;
+    # the clock is held low in between, so that the lines and chains stay idle while the bias settles
+    edges = [WAKE_RELEASE + round(s * 1000) for s in WAKE_SAMPLES]
+    clock = []
+    for t in edges:
+        clock += [t, t + PERIOD]
+    end = clock[-1] + 10
     saves = " ".join(f"v(q{j})" for j in ARBITERS)
     reads = "\n".join(
-        f"meas tran code{k} find qsum at={T0 + (k + 1) * PERIOD + 5}n\necho \"wake code {k} $&code{k} {T0 + (k + 1) * PERIOD}e-9\""
-        for k in range(1, conversions + 1))
+        f"meas tran code{k} find qsum at={t + PERIOD + 5}n\necho \"wake code {k} $&code{k} {t}e-9\""
+        for k, t in enumerate(edges, start=1))
     control = f"""save v(clk) v(vdda) v(pd) {saves}
 
 * settled code, from the operating point with PD low
@@ -153,8 +173,9 @@ echo "wake settled $&settled"
 set supply = "$&vddv"
 destroy all
 
-* power-down from the operating point, released between the first two clock edges
-alter @VPDS[pwl] = [ 0 $supply {release}n $supply {release + 0.2}n 0 ]
+* from power-down, released at {WAKE_RELEASE} ns, with conversions at {', '.join(f'{s:g}' for s in WAKE_SAMPLES)} us after it
+alter @VPDS[pwl] = [ 0 $supply {WAKE_RELEASE}e-9 $supply {WAKE_RELEASE + 0.2:g}e-9 0 ]
+alter @VCLKS[pwl] = [ {gated_clock("$supply", clock)} ]
 {tran(end)}
 meas tran vddv find v(vdda) at=1n
 let h = vddv / 2
@@ -163,8 +184,10 @@ meas tran release when v(pd)=$&h fall=1
 echo "wake release $&release"
 {reads}
 """
-    return deck("alltap, power-down release at the centre of code 61 and 25 conversions", level(61),
+    text = deck("alltap, power-down release at the centre of code 61 and conversions at chosen instants", level(61),
                 pd="PWL(0 0 10u 0)", control=control)
+    settled_clock = gated_clock("{vdd}", [T0, T0 + PERIOD])
+    return text.replace(f"VCLKS CLKS 0 PULSE(0 {{vdd}} {T0}n 100p 100p 50n 100n)", f"VCLKS CLKS 0 PWL({settled_clock})")
 
 
 def fsdrift():
@@ -195,7 +218,112 @@ alter @VCLKS[pulse] = [ 0 1.8 {T0}n 100p 100p 50n 100n ]
                 control=control)
 
 
-BENCHES = {"dc": dc, "power": power, "pd": pd, "wake": wake, "fsdrift": fsdrift}
+def offset():
+    # conversion 1 at VREF estimates the transition from the lines' lag; conversions 2 to 4 bisect
+    # between VREF and 0.5 LSB beyond the estimate
+    reads = [f"{T0 + (k + 1) * PERIOD - 3}" for k in range(4)]
+    chains = "\n".join(line for line in tdc_netlist.chains() if line)
+    edges = "\n".join(f"meas tran t{k} when v({n})=$&h rise=1 from={T0}n to={reads[0]}n"
+                      for k, n in enumerate(("outi", "outr", "is31", "if31", "rs31", "rf31")))
+    steps = ""
+    for k in range(1, 4):
+        steps += f"""
+let mid = (low + high) / 2
+let vin = vref + mid * {LSB}
+alter VINS dc = $&vin
+resume
+meas tran q{k} find v(t32) at={float(reads[k]) - 1}n
+let bit = q{k} gt h
+if bit ne first
+  let same = 0
+end
+if bit
+  let high = mid
+else
+  let low = mid
+end
+"""
+    return f"""alltap, input-referred offset of the mid-scale path, four conversions a sample
+* written by scripts/benches.py
+
+.include "../spice/alltap_core.spice"
+.include "../spice/alltap_arb.spice"
+.option klu method={SETTINGS["method"]}
+
+* supplies
+VDDA VDDA 0 {{vdd}}
+VDDD VDDD 0 {{vdd}}
+VSS VSS 0 0
+
+* reference through 100 ohm, input through 1 kohm
+VREFS REFS 0 {{vref}}
+RREF REFS VREF 100
+VINS INS 0 {{vref}}
+RIN INS VIN 1k
+
+* clock and power-down through kit buffers
+VCLKS CLKS 0 PULSE(0 {{vdd}} {T0}n 100p 100p 50n 100n)
+XCLKB CLKS VSS VSS VDDD VDDD CLK sky130_fd_sc_hd__buf_2
+VPDS PDS 0 0
+XPDB PDS VSS VSS VDDD VDDD PD sky130_fd_sc_hd__buf_2
+
+* mid-scale path
+XBIAS VDDA VSS PD NB NBC NBU alltap_bias
+XCTL VDDD VSS CLK PD CK CKB START RST alltap_ctl
+CWCK CK VSS 80f
+CWCKB CKB VSS 80f
+XTHI VDDA VSS VIN VH CK CKB alltap_th
+XTHR VDDA VSS VREF VHR CK CKB alltap_th
+XCORE VDDA VSS START VH VHR NB NBC OUTI OUTR alltap_core
+XA32 VDDA VSS OUTR OUTI RST T32 alltap_arb
+XF32 CLK T32 VSS VSS VDDD VDDD Q32 sky130_fd_sc_hd__dfxtp_1
+
+* the four chains, which load the lines and recharge from VREF while the reference is tracked
+* the other 62 arbiters are left out, with their reset inputs and the reset spine on RST
+{chains}
+CRST RST VSS 180f
+
+.ic v(xctl.armed)=0
+
+.control
+set num_threads=1
+save v(vdda) v(refs) v(t32) v(outi) v(outr) v(is31) v(if31) v(rs31) v(rf31)
+stop when time = {reads[0]}n
+stop when time = {reads[1]}n
+stop when time = {reads[2]}n
+{tran(T0 + 4 * PERIOD - 2)}
+meas tran vddv find v(vdda) at=1n
+meas tran vref find v(refs) at=1n
+let h = vddv / 2
+
+* estimate at VREF
+{edges}
+let tu = ((t2 - t3) + (t4 - t5)) / 62
+let estimate = -(t0 - t1) / tu
+meas tran q0 find v(t32) at={float(reads[0]) - 1}n
+let first = q0 gt h
+if estimate ge 0
+  let low = 0
+  let high = estimate + 0.5
+else
+  let low = estimate - 0.5
+  let high = 0
+end
+let same = 1
+{steps}
+echo "estimate $&estimate LSB, bracket $&low to $&high"
+if same
+  echo "the bisection bits all equal the first conversion's bit: the transition is outside the bracket"
+else
+  let vos_lsb = (low + high) / 2
+  echo "vos_lsb = $&vos_lsb"
+end
+.endc
+.end
+"""
+
+
+BENCHES = {"dc": dc, "power": power, "pd": pd, "wake": wake, "fsdrift": fsdrift, "offset": offset}
 
 
 def main(argv=None):

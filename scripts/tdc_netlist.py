@@ -7,6 +7,11 @@ Arbiter 32 + k compares the reference slow chain with the input fast chain at st
 arbiter 32 - k the reference fast chain with the input slow chain, and arbiter 32 the
 two line outputs. Slow chains are kicked up by CK VREF as each cell starts; fast chains
 carry the same driver unloaded, so every tap sees the same load.
+
+Every chain cell is held reset while RST is high, so that all 124 recharge from VREF together
+early in the track pulse. Left to ripple down the chains, the recharge ended about 3 ns before
+the reference track-and-hold opened and left VHR 11 mV below VREF. Pulling the taps low from
+outside did the same, but against each cell's output driver, and cost 160 uW.
 """
 
 import sys
@@ -15,6 +20,8 @@ STAGES = 31
 CHAINS = {"RS": ("OUTR", True), "RF": ("OUTR", False), "IS": ("OUTI", True), "IF": ("OUTI", False)}
 NMOS = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42"
 PMOS = "sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26"
+RESET_N = "sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+RESET_P = "sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58"
 KICK = "sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58"
 
 
@@ -30,6 +37,24 @@ def arbiter_inputs(j):
     return f"RF{-k}", f"IS{-k}"
 
 
+def chains():
+    """Lines of the four chains with their kick drivers, reset driver and wire estimates."""
+    out = ["", "* chain reset, low while RST is high", f"XRBN RSTB RST VSS VSS {RESET_N}",
+           f"XRBP RSTB RST VDDA VDDA {RESET_P}", "CWRSTB RSTB VSS 60f"]
+    for chain, (source, slow) in CHAINS.items():
+        out += ["", f"* chain {chain}, {'kicked' if slow else 'plain'}"]
+        for k in range(1, STAGES + 1):
+            a = source if k == 1 else f"{chain}{k - 1}"
+            kick = f"{chain}K{k}" if slow else "VSS"
+            out.append(f"X{chain}{k} VDDA VSS {a} {chain}{k} VREF NBU NBC {kick} RSTB alltap_vdc")
+            out.append(f"X{chain}{k}AN {chain}J{k} {a} VSS VSS {NMOS}")
+            out.append(f"X{chain}{k}AP {chain}J{k} {a} VDDA VDDA {PMOS}")
+            out.append(f"X{chain}{k}BN {chain}K{k} {chain}J{k} VSS VSS {NMOS}")
+            out.append(f"X{chain}{k}BP {chain}K{k} {chain}J{k} VREF VREF {KICK}")
+            out.append(f"CW{chain}{k} {chain}{k} VSS 2f")
+    return out
+
+
 def netlist():
     ports = " ".join(f"T{j}" for j in range(1, 2 * STAGES + 2))
     out = [
@@ -40,17 +65,7 @@ def netlist():
         "",
         f".subckt alltap_tdc VDDA VSS OUTI OUTR VREF NBU NBC RST {ports}",
     ]
-    for chain, (source, slow) in CHAINS.items():
-        out += ["", f"* chain {chain}, {'kicked' if slow else 'plain'}"]
-        for k in range(1, STAGES + 1):
-            a = source if k == 1 else f"{chain}{k - 1}"
-            kick = f"{chain}K{k}" if slow else "VSS"
-            out.append(f"X{chain}{k} VDDA VSS {a} {chain}{k} VREF NBU NBC {kick} alltap_vdc")
-            out.append(f"X{chain}{k}AN {chain}J{k} {a} VSS VSS {NMOS}")
-            out.append(f"X{chain}{k}AP {chain}J{k} {a} VDDA VDDA {PMOS}")
-            out.append(f"X{chain}{k}BN {chain}K{k} {chain}J{k} VSS VSS {NMOS}")
-            out.append(f"X{chain}{k}BP {chain}K{k} {chain}J{k} VREF VREF {KICK}")
-            out.append(f"CW{chain}{k} {chain}{k} VSS 2f")
+    out += chains()
     out += ["", "* arbiters"]
     for j in range(1, 2 * STAGES + 2):
         a, b = arbiter_inputs(j)

@@ -1,9 +1,9 @@
 """Wake-up time from the codes that the wake deck prints.
 
 The deck prints the power-down release time, the settled code and, for each conversion
-after the release, its code and the clock edge that captured it. The wake-up time runs
-from the release to the capture of the first conversion from which every later one lies
-within 1 LSB of the settled code.
+after the release, its code and the instant of the clock edge that started it. The wake-up
+time runs from the release to the instant of the first conversion from which every later
+one lies within 1 LSB of the settled code.
 """
 
 import os
@@ -11,10 +11,10 @@ import sys
 
 
 def wake_time(release, conversions, settled, tolerance=1):
-    """Seconds from release to the capture of the first conversion that stays settled.
+    """Seconds from release to the first conversion that stays settled.
 
-    conversions maps the conversion number (1 to N) to (code, capture time). Where the
-    last conversion is still off, the figure runs to its capture, as a lower bound.
+    conversions maps the conversion number (1 to N) to (code, instant). Where the last
+    conversion is still off, the figure runs to its instant, as a lower bound.
     """
     if not conversions:
         raise ValueError("no conversions")
@@ -23,7 +23,7 @@ def wake_time(release, conversions, settled, tolerance=1):
         raise ValueError("conversions must be numbered 1 to N without gaps")
     times = [conversions[k][1] for k in numbers]
     if any(b <= a for a, b in zip(times, times[1:])):
-        raise ValueError("capture times must rise with the conversion number")
+        raise ValueError("instants must rise with the conversion number")
     first_good = 1
     for k in numbers:
         if abs(conversions[k][0] - settled) > tolerance:
@@ -61,8 +61,8 @@ def main(argv=None):
     path = (argv or sys.argv[1:] or [os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")])[0]
     with open(path) as handle:
         release, settled, conversions = parse(handle.read())
-    codes = " ".join(str(conversions[k][0]) for k in sorted(conversions))
-    print(f"settled code {settled}; codes after release: {codes}")
+    codes = ", ".join(f"{conversions[k][0]} at {(conversions[k][1] - release) * 1e6:.2f} us" for k in sorted(conversions))
+    print(f"settled code {settled}; after the release: {codes}")
     print(f"t_wake_us = {wake_time(release, conversions, settled) * 1e6:.4g}")
     return 0
 

@@ -39,6 +39,8 @@ XMU SU NBU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.4
 * cascode gate
 XPC1 NBC PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPC2 NBC PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPC3 NBC PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four legs charge 3.6 pF within 1.2 us at ss_cold
+XPC4 NBC PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC1 NBC NBC CM VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XC2 CM CM VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
@@ -68,6 +70,7 @@ XD9 YC PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 * decoupling
 XKB NB VSS sky130_fd_pr__cap_mim_m3_1 w=33 l=33
 XKU NBU VSS sky130_fd_pr__cap_mim_m3_1 w=33 l=33
-XKC NBC VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+XKC1 NBC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 3.6 pF in two, against the charge of 148 cascode gates
+XKC2 NBC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .ends

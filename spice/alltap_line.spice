@@ -3,18 +3,18 @@
 .subckt alltap_line VDDA VSS IN OUT VC NB NBC
 
 * cells, each lifted by its kick capacitor as it starts so that X begins above the receiving threshold
-X1 VDDA VSS IN N1 VC NB NBC K1 alltap_vdc
-X2 VDDA VSS N1 N2 VC NB NBC K2 alltap_vdc
-X3 VDDA VSS N2 N3 VC NB NBC K3 alltap_vdc
-X4 VDDA VSS N3 N4 VC NB NBC K4 alltap_vdc
-X5 VDDA VSS N4 N5 VC NB NBC K5 alltap_vdc
-X6 VDDA VSS N5 N6 VC NB NBC K6 alltap_vdc
-X7 VDDA VSS N6 N7 VC NB NBC K7 alltap_vdc
-X8 VDDA VSS N7 N8 VC NB NBC K8 alltap_vdc
-X9 VDDA VSS N8 N9 VC NB NBC K9 alltap_vdc
-X10 VDDA VSS N9 N10 VC NB NBC K10 alltap_vdc
-X11 VDDA VSS N10 N11 VC NB NBC K11 alltap_vdc
-X12 VDDA VSS N11 OUT VC NB NBC K12 alltap_vdc
+X1 VDDA VSS IN N1 VC NB NBC K1 VDDA alltap_vdc
+X2 VDDA VSS N1 N2 VC NB NBC K2 VDDA alltap_vdc
+X3 VDDA VSS N2 N3 VC NB NBC K3 VDDA alltap_vdc
+X4 VDDA VSS N3 N4 VC NB NBC K4 VDDA alltap_vdc
+X5 VDDA VSS N4 N5 VC NB NBC K5 VDDA alltap_vdc
+X6 VDDA VSS N5 N6 VC NB NBC K6 VDDA alltap_vdc
+X7 VDDA VSS N6 N7 VC NB NBC K7 VDDA alltap_vdc
+X8 VDDA VSS N7 N8 VC NB NBC K8 VDDA alltap_vdc
+X9 VDDA VSS N8 N9 VC NB NBC K9 VDDA alltap_vdc
+X10 VDDA VSS N9 N10 VC NB NBC K10 VDDA alltap_vdc
+X11 VDDA VSS N10 N11 VC NB NBC K11 VDDA alltap_vdc
+X12 VDDA VSS N11 OUT VC NB NBC K12 VDDA alltap_vdc
 
 * kick drivers
 XK1AN KB1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -8,6 +8,9 @@ Each attempt at a limit of the specification that a measured run missed is recor
 |---|---|---|---|
 | 1 | First measurement of the row: the control rewritten with 73 transistors, the converter decks on the trapezoidal rule with a 40 ps step bound, the start latch held disarmed at the operating point, 1 ns input steps | 1.237 LSB, codes 2 9 17 25 34 41 48 57 63 for the centres of codes 2 9 17 24 32 39 46 54 61, margin to the capture edge 46.1 ns | `signoff sim signoff/alltap.toml dc --corner tt` (bench/dc.sp, schematic) |
 
+| 2 | Cascodes at l = 0.15 um, 3.6 pF and four legs on NBC, every chain cell reset through RST at the start of the track pulse (`doc/notes.md`, memory of the previous conversion) | met: 0.881 LSB, codes 1 8 17 24 32 39 47 55 63, margin 50.5 ns | `signoff sim signoff/alltap.toml dc --corner tt` (bench/dc.sp, schematic) |
+| 3 | As 2, with the kick capacitor at w = l = 1.61 um (6.2 fF) instead of 1.58 um, since the Vernier step had fallen from 150 to 105 ps with the short cascodes and the gain stood about 3.5 % high | met: 0 LSB, codes 2 9 17 24 32 39 46 54 61, margin 51.8 ns | the same, on a copy of the tree with that change, before it was committed |
+
 The lower three inputs convert exactly and the upper five read high by one to three codes. Single conversions of the same netlist from the operating point read the centres of codes 30 to 34, 46 and 61 as 30 to 34, 46 and 61 (`scripts/accuracy.py`, `scripts/convert.py`). Within the dc bench each conversion follows another. A deck of the core with its bias, control, track-and-holds and the first cell of each chain gave, at the centre of code 46, lines 1733.9 ps apart in the first conversion from the operating point, and 1659.6 ps and 1661.4 ps in a second conversion after one at code 46 and one at code 2. In that deck the previous input leaves almost nothing behind, but the first conversion from the operating point differs by about 0.6 LSB from the ones after it, so single conversions from the operating point do not stand for the dc bench. The next step is a two-conversion deck of the whole converter that saves NB, NBU, NBC, VREF, VH and VHR, since the chains and arbiters are what that core deck leaves out (among them the chains' recharge from VREF while the reference is tracked, design review row 10).
 
 ## dc_codes (the same at every corner)
@@ -16,4 +19,7 @@ The lower three inputs convert exactly and the upper five read high by one to th
 |---|---|---|---|
 | 1 | as for dc_codes_tt | 1.237 LSB at tt, 3.881 LSB at ss_cold (codes 3 14 21 27 35 42 49 57 63, margin 16.0 ns), 2.475 LSB at ff_hot (codes 0 6 15 23 33 41 49 58 63, margin 55.9 ns) | `signoff sim signoff/alltap.toml dc --corner ...` (bench/dc.sp, schematic) |
 
-At ss_cold the input track-and-hold holds 1.0 V 8.2 mV short (th_tracking), which accounts for part of the error there.
+| 2 | as attempt 2 of dc_codes_tt | 0.881 LSB at tt, 1.237 LSB at ss_cold (codes 4 10 17 24 32 39 46 53 60, margin 21.8 ns), 3.475 LSB at ff_hot (codes 0 4 15 23 33 41 49 59 63, margin 61.1 ns) | `signoff sim signoff/alltap.toml dc --corner ...` (schematic) |
+| 3 | as attempt 3 of dc_codes_tt | 0 LSB at tt, 1.119 LSB at ss_cold (codes 4 11 18 24 32 38 45 53 60, margin 20.1 ns), 2.475 LSB at ff_hot (codes 0 6 16 24 32 40 48 58 63, margin 61.0 ns) | the same, on a copy of the tree with that change |
+
+At ff_hot the gain is about 10 % high and code 61 clips at 63, and at ss_cold the low end reads high. The row stays on the open list after three attempts; the next step is the gain of the Vernier against the lines over the corners. At ss_cold the input track-and-hold holds 1.0 V 8.2 mV short (th_tracking), which accounts for part of the error there.

@@ -77,3 +77,13 @@ With the new control th_tracking is 0.054 LSB at tt, but 0.88 LSB at ss_cold (th
 ### Timestep too small after an input step
 
 The first dc runs with the new settings stopped at 220 ns, at tt, ss_cold and ff_hot alike, with 'timestep too small' (5e-23 s, trouble with the branch of the PD source). A deck of the core with its bias, control and track-and-holds showed the same stop, with gear as with the trapezoidal rule, with itl4 = 100 and with abstol 1e-11, and with a PWL clock in place of the PULSE. It needed an input PWL with 0.5 ns steps: with one step only, with a constant input, or with 1 ns steps the same deck ran to 930 ns. The cause inside ngspice was not found. The input steps of the converter decks now take 1 ns, 25 ns before the clock edge that samples them.
+
+### Memory of the previous conversion
+
+In the dc bench the first input converted right and the later ones read one to three codes high, while single conversions from the operating point were right. Five conversions of the centre of code 46 in one run (a deck of the form of `scripts/sequence.py`, tt, schematic) read 46, 48, 48, 48, 48. The first conversion starts from the operating point, and every later one follows a track pulse in which all 148 cells reset. Two causes showed in that run.
+
+NBC stood at 1.329 V as the first conversion started and at 1.55 to 1.56 V as the later ones did, and it swung between 1.15 and 1.57 V in every cycle. Each cell parks its cascode source D at VC while reset and lets it fall as it runs, and the gate charge of 148 cascodes at l = 0.5 um moved the 1.15 pF on NBC by 0.4 V. The cell delay depends on NBC through the time that D takes to fall, so the Vernier step went from 150 to 130 ps and the reference line from 10.94 to 9.96 ns between the first conversion and the second. The cascodes are now at l = 0.15 um, which cut their gate charge by three, and NBC has 3.6 pF and four unit legs instead of two, so that start-up at ss_cold stays at 1.13 us (`bench/startup.sp`). With 7.2 pF and two legs the start-up at ss_cold took 3.7 us.
+
+Second, the chains recharged from VREF in a ripple down each chain that ended about 3 ns before the track pulse did, and VHR was held 11.5 mV below VREF, against 0.2 mV in the first conversion. Every chain cell now has a reset input on its input gate (R, held low through RST), so that all 124 recharge together at the start of the track pulse and VREF has settled before the reference track-and-hold opens. The lines tie R high. A first try pulled the chain taps low from outside with RST instead, against each cell's output driver, and active_power rose to 546.6 uW at tt (`bench/power.sp`).
+
+After both changes three conversions of the centre of code 46 in one run (`make sequence`, tt, schematic) gave positions 46.98, 46.95 and 47.00, NBC 1.400, 1.426 and 1.439 V as they started and VHR within 0.31 mV of VREF, and the dc bench met dc_codes_tt (`doc/attempts.md`).
