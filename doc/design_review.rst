@@ -91,7 +91,7 @@ The plan was reviewed before design work started, a second set of cases came fro
      - The wake bench can miss a late excursion between 2 us and the settled conversion.
      - major
      - Samples continue past 2 us before the settled conversion.
-     - Still to come: the wake bench has not been rebuilt or run.
+     - ``bench/wake.sp``, rebuilt with samples at 0.5, 1.0, 1.5, 2.0 and 3.0 us; not run yet.
    * - 17
      - The idle time of the wake bench is not free under a small step bound.
      - minor
@@ -101,9 +101,14 @@ The plan was reviewed before design work started, a second set of cases came fro
      - The offset bracket can clip the tails that set 3 sigma.
      - minor
      - The bracket runs 0.5 LSB beyond the estimate, and a sample whose bisection bits all equal the first conversion's bit fails.
-     - Still to come: ``bench/offset.sp`` still bisects between -8 and +8 LSB.
+     - ``bench/offset.sp``, rebuilt with the bracket and the four chains, outside CI (``make offset``); two samples run, the 30-sample run not yet.
    * - 19
      - The power bench under-counts when it starts from the operating point's reset state.
      - minor
      - Three conversions, the first not measured, and the current averaged over the two whole cycles after it.
      - ``bench/power.sp``, row active_power in CI at tt (385.9 uW, schematic).
+   * - 20
+     - Each conversion depended on the one before: NBC was pumped by 0.4 V a cycle by the cascode gates, and the chains' recharge from VREF ended 3 ns before the reference track-and-hold opened, so the first conversion after the operating point read two codes below the ones that followed.
+     - critical
+     - Cascodes at l = 0.15 um, 3.6 pF and four legs on NBC, and every chain cell held reset through RST so that all recharge together at the start of the track pulse.
+     - ``make sequence`` (``scripts/sequence.py``, tested in ``tests/test_sequence.py``) and the dc bench in CI (``doc/notes.md``, ``doc/attempts.md``).

@@ -25,24 +25,24 @@ Every figure below comes from the schematic, with estimated wire loads, in ngspi
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| startup | at most 2 us | 0.54 us tt, 1.14 us ss_cold, 0.76 us ff_hot | `signoff run signoff/alltap.toml` (bench/startup.sp) |
+| startup | at most 2 us | 0.70 us tt, 1.13 us ss_cold, 0.91 us ff_hot | `signoff run signoff/alltap.toml` (bench/startup.sp) |
 | pd_current | at most 20 uA at 125 C | 0.046 to 0.36 uA, highest at ff_hot | `signoff run signoff/alltap.toml` (bench/pd.sp) |
-| active_power | at most 400 uW at tt | 385.9 uW | `signoff sim signoff/alltap.toml power --corner tt` (bench/power.sp, in CI) |
-| dc_codes_tt, dc_codes | within 1 LSB after endpoint fit | missed: 1.237 LSB tt (codes 2 9 17 25 34 41 48 57 63), 3.881 LSB ss_cold, 2.475 LSB ff_hot; 46.1 / 16.0 / 55.9 ns from the last arbiter decision to the capture edge | `signoff sim signoff/alltap.toml dc --corner ...` (bench/dc.sp, in CI); `doc/attempts.md` |
+| active_power | at most 400 uW at tt | 381.8 uW (before the kick capacitor trim) | `signoff sim signoff/alltap.toml power --corner tt` (bench/power.sp, in CI) |
+| dc_codes_tt, dc_codes | within 1 LSB after endpoint fit | 0 LSB tt (codes 2 9 17 24 32 39 46 54 61, met); missed at ss_cold (1.119 LSB) and ff_hot (2.475 LSB); 51.8 / 20.1 / 61.0 ns from the last arbiter decision to the capture edge | `signoff sim signoff/alltap.toml dc --corner ...` (bench/dc.sp, in CI); `doc/attempts.md` |
 | th_tracking (the project's own row) | at most 0.1 LSB | 0.061 LSB tt, 0.86 LSB ss_cold (missed), 0.31 LSB ff_hot (missed) | `signoff sim signoff/alltap.toml track --corner ...` (bench/track.sp, in CI) |
-| offset | within 2 LSB, 3 sigma about the mean | mismatch run not done; the bench is still to be rebuilt | `signoff/pending` |
+| offset | within 2 LSB, 3 sigma about the mean | bench rebuilt; two mismatch samples at tt gave -1.128 and 1.736 LSB (before the kick capacitor trim), the 30-sample run is not done | `make offset`; `signoff/pending` |
 | fs_drift, wakeup | see the specification | benches built, not run yet, outside CI | `signoff/pending` |
 | inl, dnl, sndr, model_match | on the model | model not built yet | `signoff/pending` |
 | encoder and flow rows | | encoder not built yet | `signoff/pending` |
 
-Single conversions from the operating point at tt (`scripts/accuracy.py` and `scripts/convert.py`, schematic) read the centres of codes 2, 17, 30 to 34 and 46 as those codes and the centre of code 61 as 61 (60 at the tight reference setting), but the first conversion after the operating point is not like the ones that follow it (`doc/attempts.md`).
+The dc figures at tt, ss_cold and ff_hot come from `signoff sim signoff/alltap.toml dc` on a copy of the tree with the kick capacitor trim, before it was committed. Three conversions of the centre of code 46 in one run (`make sequence`, tt, before the trim) gave positions 46.98, 46.95 and 47.00, so a conversion no longer depends on the one before it (`doc/notes.md`).
 
 Block figures from the design scripts and block runs (schematic):
 
 | Figure | Value | Run |
 |---|---|---|
-| LSB set by the Vernier, tt at 1.62/1.98 V and -40/125 C | 8.93 to 9.31 mV (9.375 mV ideal) | `scripts/vdc_table.py` |
-| line nonlinearity, endpoint fit, tt / ss_cold / ff_hot | 0.23 / 0.18 / 0.23 LSB | `scripts/vdc_table.py` |
+| LSB set by the Vernier, tt at 1.62/1.98 V and -40/125 C | 8.91 to 9.08 mV (9.375 mV ideal, before the kick capacitor trim) | `scripts/vdc_table.py` |
+| line nonlinearity, endpoint fit, tt / ss_cold / ff_hot | 0.09 / 0.05 / 0.04 LSB (before the kick capacitor trim) | `scripts/vdc_table.py` |
 | receiving threshold VM, tt / ss_cold / ff_hot | 0.654 / 0.652 / 0.598 V | `scripts/vdc_table.py` |
 | receiving delay tr, from X at 0.6 V, tt / ss_cold / ff_hot | 159 / 475 / 134 ps | `scripts/vdc_table.py` |
 | track pulse, tt / ss_cold / ff_hot / ss 1.98 V -40 C / ff 1.62 V 125 C (passives typical) | 14.6 / 20.7 / 12.3 / 13.5 / 16.4 ns, and 10.5 to 20.7 ns with the passives at their other corner | block decks of the control, run during design and not committed |
