@@ -60,8 +60,8 @@ The plan was reviewed before design work started, a second set of cases came fro
    * - 10
      - The offset bench leaves out the chains that draw on VREF while the reference is sampled.
      - major
-     - The chains are reset by the ripple from the lines and must finish recharging at least 3 ns before the track pulse ends.
-     - Still open: the offset bench carries only the first cell of each chain, and the recharge end time is not yet measured. Listed in ``signoff/pending``.
+     - Every chain cell is reset through RST at the start of the track pulse, so that the chains finish recharging long before the pulse ends (``doc/notes.md``).
+     - The chains now recharge together while RST is high, at the start of the track pulse, and ``make sequence`` holds VHR within 0.31 mV of VREF at tt. ``bench/offset.sp`` carries all four chains. The recharge end time at each corner is not measured yet (``signoff/pending``).
    * - 11
      - The full-scale drift figure passes when the captured code is wrong.
      - major

@@ -54,8 +54,12 @@ echo "bits $&h {' '.join(f'$&b{j}' for j in arbiters)}"
 {captured}
 echo "captured $&h {' '.join(f'$&c{j}' for j in arbiters)}"
 """
-    body = benches.deck(f"alltap, one conversion of the centre of code {code}", benches.level(code),
-                        control=control, method=method)
+    return standalone(benches.deck(f"alltap, one conversion of the centre of code {code}", benches.level(code),
+                                    control=control, method=method), corner)
+
+
+def standalone(body, corner="tt"):
+    """A converter deck made runnable outside signoff: the kit's models, the cells and every block included."""
     title, rest = body.split("\n", 1)
     rest = rest.replace('.include "../spice/alltap_afe.spice"\n', "")
     includes = "".join(f".include {os.path.join(ROOT, 'spice', b + '.spice')}\n" for b in BLOCKS)

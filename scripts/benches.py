@@ -50,16 +50,10 @@ def tran(end, tmax=None):
     return f"tran {tmax} {end}n 0 {tmax}"
 
 
-def deck(title, vin, pd="0", first_edge=T0, control="", method=None):
-    tports = " ".join(f"T{j}" for j in ARBITERS)
-    flops = "\n".join(f"XF{j} CLK T{j} VSS VSS VDDD VDDD Q{j} sky130_fd_sc_hd__dfxtp_1" for j in ARBITERS)
-    return f"""{title}
-* written by scripts/benches.py
-
-.include "../spice/alltap_afe.spice"
-.option klu method={method or SETTINGS["method"]}
-
-* supplies
+def sources(vin, pd="0", clock=None):
+    """Supplies, the reference and input sources and the buffered clock and PD of every converter deck."""
+    clock = clock or f"PULSE(0 {{vdd}} {T0}n 100p 100p 50n 100n)"
+    return f"""* supplies
 VDDA VDDA 0 {{vdd}}
 VDDD VDDD 0 {{vdd}}
 VSS VSS 0 0
@@ -71,11 +65,23 @@ VINS INS 0 {vin}
 RIN INS VIN 1k
 
 * clock and power-down through kit buffers
-VCLKS CLKS 0 PULSE(0 {{vdd}} {first_edge}n 100p 100p 50n 100n)
+VCLKS CLKS 0 {clock}
 XCLKB CLKS VSS VSS VDDD VDDD CLK sky130_fd_sc_hd__buf_2
 VPDS PDS 0 {pd}
 XPDB PDS VSS VSS VDDD VDDD PD sky130_fd_sc_hd__buf_2
+"""
 
+
+def deck(title, vin, pd="0", control="", method=None, clock=None):
+    tports = " ".join(f"T{j}" for j in ARBITERS)
+    flops = "\n".join(f"XF{j} CLK T{j} VSS VSS VDDD VDDD Q{j} sky130_fd_sc_hd__dfxtp_1" for j in ARBITERS)
+    return f"""{title}
+* written by scripts/benches.py
+
+.include "../spice/alltap_afe.spice"
+.option klu method={method or SETTINGS["method"]}
+
+{sources(vin, pd, clock)}
 XAFE VDDA VDDD VSS VIN VREF CLK PD {tports} alltap_afe
 
 * the start latch can hold either state with PD low, and a nodeset alone left it at its midpoint or let
@@ -134,7 +140,7 @@ let i_pd_ua = (abs(ia) + abs(ir)) * 1e6
 echo "i_pd_ua = $&i_pd_ua"
 """
     return deck("alltap, power-down current of the analog blocks with the clock running", "{vref}",
-                pd="{vdd}", first_edge=20, control=control)
+                pd="{vdd}", control=control)
 
 
 WAKE_SAMPLES = (0.5, 1.0, 1.5, 2.0, 3.0)  # us after the power-down release
@@ -184,10 +190,8 @@ meas tran release when v(pd)=$&h fall=1
 echo "wake release $&release"
 {reads}
 """
-    text = deck("alltap, power-down release at the centre of code 61 and conversions at chosen instants", level(61),
-                pd="PWL(0 0 10u 0)", control=control)
-    settled_clock = gated_clock("{vdd}", [T0, T0 + PERIOD])
-    return text.replace(f"VCLKS CLKS 0 PULSE(0 {{vdd}} {T0}n 100p 100p 50n 100n)", f"VCLKS CLKS 0 PWL({settled_clock})")
+    return deck("alltap, power-down release at the centre of code 61 and conversions at chosen instants", level(61),
+                pd="PWL(0 0 10u 0)", control=control, clock=f"PWL({gated_clock('{vdd}', [T0, T0 + PERIOD])})")
 
 
 def fsdrift():
@@ -250,23 +254,7 @@ end
 .include "../spice/alltap_arb.spice"
 .option klu method={SETTINGS["method"]}
 
-* supplies
-VDDA VDDA 0 {{vdd}}
-VDDD VDDD 0 {{vdd}}
-VSS VSS 0 0
-
-* reference through 100 ohm, input through 1 kohm
-VREFS REFS 0 {{vref}}
-RREF REFS VREF 100
-VINS INS 0 {{vref}}
-RIN INS VIN 1k
-
-* clock and power-down through kit buffers
-VCLKS CLKS 0 PULSE(0 {{vdd}} {T0}n 100p 100p 50n 100n)
-XCLKB CLKS VSS VSS VDDD VDDD CLK sky130_fd_sc_hd__buf_2
-VPDS PDS 0 0
-XPDB PDS VSS VSS VDDD VDDD PD sky130_fd_sc_hd__buf_2
-
+{sources("{vref}")}
 * mid-scale path
 XBIAS VDDA VSS PD NB NBC NBU alltap_bias
 XCTL VDDD VSS CLK PD CK CKB START RST alltap_ctl

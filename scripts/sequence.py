@@ -37,10 +37,7 @@ def deck(codes, corner="tt"):
             f"$&p{k}_{i}" for i in range(len(PROBES))]
         lines.append(f"echo conversion {k} {codes[k]} " + " ".join(values))
     body = benches.deck("alltap, conversions one after another", benches.steps(codes), control="\n".join(lines) + "\n")
-    title, rest = body.split("\n", 1)
-    rest = rest.replace('.include "../spice/alltap_afe.spice"\n', "")
-    includes = "".join(f".include {os.path.join(accuracy.ROOT, 'spice', b + '.spice')}\n" for b in accuracy.BLOCKS)
-    return f"{title}\n{kit.header(kit.CORNERS[corner])}.include {accuracy.CELLS}\n{includes}{rest}"
+    return accuracy.standalone(body, corner)
 
 
 def parse(text, count):

@@ -59,3 +59,7 @@ The plan's target of at most 110 s of CPU for one conversion at tt is not met: w
 ## CI
 
 `.ci/run` on a clean clone of main (commit db83c51), with an empty HOME, took 44 min 57 s of wall time and 138 min of CPU, with `signoff run -j 5`: the unit tests, then `signoff run signoff/alltap.toml` with dc at the three corners, power at tt, pd, startup and track at the three corners, and the planted start-up fault. The three dc runs set the wall time. It ends in SIGNOFF OPEN, with every failing row on the open list.
+
+After the fix of the memory of the previous conversion (commit 52e6e6d: reset input on every cell, short cascodes, 3.6 pF on NBC), `.ci/run` on a clean clone with an empty HOME took 36 min 28 s of wall time and 116 min of CPU with `signoff run -j 5`, with the same benches as above. A converter run now holds 4.14 GB. Three conversions in one run (`make sequence`, tt, one run beside three dc runs and a power run) took 804 CPU s with the operating point, so one conversion still costs about 240 CPU s, against the plan's 110 s.
+
+The rebuilt offset bench (the mid-scale path with all four chains, four conversions a sample) took 972 CPU s for two samples at tt, about 8 minutes a sample, so its 30 samples would add about 4 CPU hours and it stays outside CI. `signoff sim` runs the samples of a row side by side on every core unless given `-j`: eight samples of 2.4 GB each started at once and the kernel killed two dc runs beside them, so `make offset` must be run with the machine otherwise idle. The rebuilt wake bench holds 3 us of idle time under the 40 ps step bound, which would cost about as much as 15 conversions; it has not been run.
