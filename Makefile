@@ -5,6 +5,8 @@ CORNER ?= tt
 
 # converter runs side by side, bounded by memory (about 3.9 GB a run) and by cores
 JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ {j = int($$2 / (4300 * 1024)); if (j > cores) j = cores; if (j < 1) j = 1; print j}' /proc/meminfo)
+# offset samples hold the mid-scale path and the chains, about 2.4 GB each
+OFFSET_JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ {j = int($$2 / (2600 * 1024)); if (j > cores) j = cores; if (j < 1) j = 1; print j}' /proc/meminfo)
 
 .PHONY: all setup netlists tables convert scan sequence accuracy dc fsdrift offset power wake test clean
 
@@ -45,8 +47,12 @@ accuracy: setup netlists
 dc power: setup netlists
 	signoff sim signoff/alltap.toml $@ --corner $(CORNER)
 
-fsdrift offset wake: setup netlists
-	signoff sim bench/converter.toml $@ --corner $(CORNER)
+fsdrift wake: setup netlists
+	signoff sim bench/converter.toml $@ --corner $(CORNER) -j $(JOBS)
+
+# thirty samples side by side, bounded by memory; run it with the machine otherwise idle
+offset: setup netlists
+	signoff sim bench/converter.toml offset --corner $(CORNER) -j $(OFFSET_JOBS)
 
 test: setup netlists
 	$(PYTHON) -m pytest -q tests

@@ -95,7 +95,7 @@ XF63 CLK T63 VSS VSS VDDD VDDD Q63 sky130_fd_sc_hd__dfxtp_1
 .control
 set num_threads=1
 save i(VDDA) i(VREFS) v(vdda) v(refs)
-tran 40p 322n 0 40p
+tran 20p 322n 0 20p
 let pva = -v(vdda) * i(VDDA)
 let pvr = -v(refs) * i(VREFS)
 meas tran pa avg pva from=120n to=320n

@@ -21,6 +21,7 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 CELLS = os.path.join(kit.PDK_ROOT, "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
 BLOCKS = ("alltap_bias", "alltap_ctl", "alltap_th", "alltap_core", "alltap_tdc", "alltap_afe")
 CODES = (2, 17, 46, 61)
+RUN = ("reference", "trap_40p", "trap_20p")  # the settings that doc/cost.md reports by default
 SETTINGS = {
     "reference": ("trap trtol=1", "20p"),
     "trap_50p": ("trap", "50p"),
@@ -29,6 +30,9 @@ SETTINGS = {
     "trap_100p": ("trap", "100p"),
     "gear_200p": ("gear", "200p"),
     "trap_trtol1_1n": ("trap trtol=1", "1n"),
+    "trap_trtol1_200p": ("trap trtol=1", "200p"),
+    "trap_trtol1_40p": ("trap trtol=1", "40p"),
+    "trap_20p": ("trap", "20p"),
 }
 TOLERANCE = 0.1
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
@@ -53,6 +57,7 @@ echo "edges $&e0 $&e1 $&e2 $&e3 $&e4 $&e5"
 echo "bits $&h {' '.join(f'$&b{j}' for j in arbiters)}"
 {captured}
 echo "captured $&h {' '.join(f'$&c{j}' for j in arbiters)}"
+rusage all
 """
     return standalone(benches.deck(f"alltap, one conversion of the centre of code {code}", benches.level(code),
                                     control=control, method=method), corner)
@@ -149,7 +154,7 @@ def main(argv=None):
 
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--codes", default=",".join(map(str, CODES)))
-    parser.add_argument("--settings", default=",".join(SETTINGS))
+    parser.add_argument("--settings", default=",".join(RUN))
     parser.add_argument("--folder", default=os.path.join(ROOT, "build", "accuracy"))
     parser.add_argument("--jobs", type=int, default=0)
     parser.add_argument("--reuse", action="store_true", help="take finished runs already in the folder")

@@ -19,7 +19,7 @@ PERIOD = 100  # ns
 DC_CODES = (2, 9, 17, 24, 32, 39, 46, 54, 61)
 
 # integration method and largest step of every converter deck
-SETTINGS = {"method": "trap", "tmax": "40p"}
+SETTINGS = {"method": "trap", "tmax": "20p"}
 
 
 def level(code):

@@ -26,9 +26,9 @@ The first search ran on the netlist with the previous control (845 transistors),
 | trap, 40 ps | 8.580 (2) | 20.623 (17) | | | 489 to 507 | 13,000 |
 | trap, trtol 3, 50 ps | 8.504 (2) | 20.936 (17) | | | 519 to 542 | 14,000 |
 
-Gear at 200 ps, which had looked usable on a single input near mid-scale, moved the code at three of the four inputs. Gear does not converge towards the reference as its step bound shrinks (100 ps was worse than 200 ps), while the trapezoidal rule does, and with few rejected timepoints (60 of 2,600 at 50 ps, against 730 of 2,500 for gear at 200 ps). The trapezoidal rule at 50 ps came within 0.125 LSB and at 40 ps within 0.105 LSB at the inputs run, which is about the scatter between the settings near the reference itself (trtol 3 at 50 ps was further off than trtol 7). The converter decks use the trapezoidal rule with a 40 ps step bound, set once in `scripts/benches.py`.
+Gear at 200 ps, which had looked usable on a single input near mid-scale, moved the code at three of the four inputs. Gear does not converge towards the reference as its step bound shrinks (100 ps was worse than 200 ps), while the trapezoidal rule does, and with few rejected timepoints (60 of 2,600 at 50 ps, against 730 of 2,500 for gear at 200 ps). The trapezoidal rule at 50 ps came within 0.125 LSB and at 40 ps within 0.105 LSB at the inputs run, which is about the scatter between the settings near the reference itself (trtol 3 at 50 ps was further off than trtol 7). The converter decks then used the trapezoidal rule with a 40 ps step bound, set once in `scripts/benches.py`.
 
-On the current netlist, `make accuracy` (`scripts/accuracy.py --settings reference,trap_40p`, two runs side by side) gave:
+On the netlist before the fix of the memory of the previous conversion, `make accuracy` (`scripts/accuracy.py --settings reference,trap_40p`, two runs side by side) gave:
 
 | Setting | Code 2 | Code 17 | Code 46 | Code 61 | CPU s, each of four or five runs side by side |
 |---|---|---|---|---|---|
@@ -36,7 +36,22 @@ On the current netlist, `make accuracy` (`scripts/accuracy.py --settings referen
 | trap, 40 ps | 8.694 (2) | 20.910 (17) | 43.398 (46) | 55.351 (61) | 306 to 389 |
 | trap, 30 ps | | | 43.227 (46) | 55.314 (61) | 446 to 471 |
 
-At the trapezoidal rule with 40 ps the positions are within 0.129 LSB of the reference and the bar is missed at the centre of code 61, where arbiter 61 decides the other way (code 61 against 60). The reference's input there sits at that arbiter's transition: at 30 ps the position is within 0.093 LSB and the same arbiter still differs, at 30 % more CPU. The converter decks keep 40 ps, and the miss is stated here rather than met. Every run took 3.94 GB.
+At the trapezoidal rule with 40 ps the positions are within 0.129 LSB of the reference and the bar is missed at the centre of code 61, where arbiter 61 decides the other way (code 61 against 60). The reference's input there sits at that arbiter's transition: at 30 ps the position is within 0.093 LSB and the same arbiter still differs, at 30 % more CPU. The converter decks kept 40 ps, with the miss stated; the table below, on the present netlist, replaced it. Every run took 3.94 GB.
+
+On the netlist with the reset input on every cell, the short cascodes and the 6.2 fF kick capacitor (commit 6e55c4e), `scripts/accuracy.py --settings reference,trap_40p,trap_trtol1_1n,trap_trtol1_200p --jobs 5` and then `--settings reference,trap_trtol1_40p,trap_20p --reuse --jobs 5` gave, with the position 32 + (OUTI - OUTR)/tu, the captured code in brackets, its difference from the reference, and whether every arbiter bit and captured bit is the reference's. Five runs side by side, tt, one conversion from the operating point each; the transient timepoints and iterations come from ngspice's `rusage all`:
+
+| Setting | Code 2 | Code 17 | Code 46 | Code 61 | Every bit the same | CPU s | Accepted (rejected) timepoints | Transient iterations |
+|---|---|---|---|---|---|---|---|---|
+| reference: trap, trtol 1, 20 ps | 2.530 (2) | 17.711 (17) | 46.573 (46) | 61.701 (62) | | 601 to 662 | 6,550 to 6,590 | 20,600 to 22,700 |
+| trap, 40 ps | 2.702 (2), +0.172 | 17.738 (17), +0.027 | 46.424 (46), -0.149 | 61.378 (61), -0.324 | no, at code 61 | 323 to 378 | 3,179 (4) | 10,800 to 11,400 |
+| trap, trtol 1, 40 ps | 2.621 (2), +0.091 | 17.726 (17), +0.015 | 46.443 (46), -0.130 | 61.724 (62), +0.023 | yes | 494 to 534 | | |
+| trap, trtol 1, 200 ps | 2.664 (2), +0.134 | 17.857 (17), +0.146 | 46.524 (46), -0.049 | 61.656 (61), -0.046 | no, at code 61 | 383 to 405 | 2,280 to 2,380 (770 to 820) | 12,400 to 13,100 |
+| trap, trtol 1, 1 ns | 2.809 (2), +0.279 | 17.837 (17), +0.125 | 46.544 (46), -0.029 | 61.417 (61), -0.284 | no, at code 61 | 373 to 393 | 1,990 to 2,080 (about 820) | 11,900 to 12,500 |
+| trap, 20 ps | 2.557 (2), +0.027 | 17.715 (17), +0.003 | 46.535 (46), -0.038 | 61.721 (62), +0.019 | yes | 592 to 659 | | |
+
+On this netlist the 40 ps bound misses the bar by more than before: its positions run about 1 % short of the reference's span (+0.17 LSB at code 2, -0.32 at code 61), so it reads the gain low, and at code 61 it captures 61 where the reference captures 62. Tightening the truncation error instead of the step (trtol 1 with a 200 ps or 1 ns bound) gives fewer accepted timepoints, but about a third of all timepoints are rejected and each accepted one takes six iterations, so the cost is no lower and the positions are no better. trtol 1 with the 40 ps bound comes within 0.130 LSB with every bit the same, at 1.5 times the CPU. The trapezoidal rule with a 20 ps bound and the default trtol holds: every position within 0.038 LSB of the reference and every bit the same, at about the reference's cost. **The converter decks use the trapezoidal rule with a 20 ps step bound** (`SETTINGS` in `scripts/benches.py`), chosen by this table and not by cost; the 40 ps bound that the decks used before is kept in the table as the measured miss.
+
+Where the CPU goes (`rusage all`, trap 40 ps at the centre of code 17, one of two runs side by side): 286 s in all, of which 19 s expand the subcircuits, 7 s parse the netlist, about 6 s find the operating point and 261 s run the transient. Of the transient, 202 s (77 %) load the matrix, that is, evaluate every device at every Newton iteration (18.6 ms an iteration for 34,620 equations), 19 s factor it and 6 s solve it. The decks already use KLU (`.option klu`); the same deck on Sparse 1.3, ngspice's default on this machine, had not finished its transient when the KLU run was done. Every timepoint at 40 ps is set by the step bound (3,179 accepted, 4 rejected), so the cost of a conversion is its length in time over the step bound, times about 3.4 Newton iterations, times one evaluation of every transistor.
 
 ## Levers
 
@@ -48,6 +63,8 @@ At the trapezoidal rule with 40 ps the positions are within 0.129 LSB of the ref
 | `itl4=30` | the same iterations and result to the last digit; not used |
 | trtol 3 instead of the default 7 (trap, 50 ps) | 26 % more iterations and a larger error; not used |
 | the capture flops replaced by capacitors | not tried here; the benches must keep them, and an earlier measurement gave 5 % of time and 0.8 GB |
+| KLU in place of Sparse 1.3 | already in every converter deck (`.option klu`); on Sparse 1.3 the same conversion had not finished its transient when the KLU run had |
+| truncation error tightened instead of the step bound (trtol 1 with a 200 ps or 1 ns bound) | a third fewer accepted timepoints, but a third of all timepoints rejected and about six iterations each: 12,000 to 13,000 iterations against 11,000 at 40 ps, and positions no closer to the reference; not used |
 | kick drivers folded into the delay cell (344 transistors) | not tried; the plain chains carry the same driver so that every tap sees the same load, and a cell-internal driver would load the two chains' input phases differently |
 
 ## Budget
@@ -55,6 +72,8 @@ At the trapezoidal rule with 40 ps the positions are within 0.129 LSB of the ref
 The dc runs in `signoff sim` (nine conversions from one operating point, five runs side by side) took 37.7 min of CPU at tt, 42.2 min at ss_cold and 37.8 min at ff_hot, and the power run (three conversions at tt) 11.9 min. One conversion inside a bench therefore costs about 240 s at tt with the machine shared five ways, and about 215 s in the power run. Against the plan's budget of about 6300 + 150 t process seconds this gives about 42,000 process seconds, or about 160 minutes on five memory slots with the plan's 15 % for packing, beyond the CI limit of 120 minutes.
 
 The plan's target of at most 110 s of CPU for one conversion at tt is not met: with the settings chosen above, a conversion costs about 240 s. The converter benches therefore go into CI in part: dc (three runs of nine conversions), the first in the plan's order, and power (one run of three conversions at tt), which is cheap, are in `signoff/alltap.toml`. offset, wake and fsdrift stay outside CI as make targets (`make offset`, `make wake`, `make fsdrift`, from `bench/converter.toml`), with their rows on the open list. The offset bench still has to be rebuilt with the chains' draw on VREF and the bracketed bisection, and the wake bench with gated conversions past 2 us, before their cost can be set against the budget.
+
+With the 20 ps bound that the table above now requires, a conversion costs about as much as the reference, 590 to 660 CPU s with five runs side by side against 320 to 380 s at 40 ps, so the target of 110 s is missed by a factor of five to six. The levers that remain are transistors: the 63 capture flops (1,512 transistors, which the benches must keep) and the chains' kick drivers (496). Together they are under a third of the iterations' cost, so no lever measured or left would bring a conversion to the target; the plan's budget does not hold with this circuit and these settings. dc at the three corners and power at tt stay in CI, which then takes about twice as long as at 40 ps; offset, wake and fsdrift stay outside it.
 
 ## CI
 
