@@ -70,8 +70,8 @@ The plan was reviewed before design work started, a second set of cases came fro
    * - 12
      - One conversion of the whole converter cost 353 s of CPU at gear with a 200 ps step bound, and the settings had been chosen by cost, with no reference.
      - critical
-     - Settings are judged against a tight reference (trapezoidal rule, trtol 1, 20 ps) by the fractional code position and every bit. Gear at 200 ps moved the code at three of four inputs. The trapezoidal rule with a 40 ps bound is used. The control was rewritten with 73 transistors instead of 845.
-     - ``make accuracy`` and the tables in ``doc/cost.md``. At 40 ps the positions are within 0.129 LSB of the reference and arbiter 61 decides the other way at the centre of code 61, so the bar is missed at that input (listed as sim_settings).
+     - Settings are judged against a tight reference (trapezoidal rule, trtol 1, 20 ps) by the fractional code position and every bit. Gear at 200 ps moved the code at three of four inputs. The trapezoidal rule with a 40 ps bound held within 0.129 LSB on an earlier netlist and missed by 0.324 LSB on the present one, so the converter decks use a 20 ps bound. The control was rewritten with 73 transistors instead of 845.
+     - ``make accuracy`` and the tables in ``doc/cost.md``: at 20 ps every position at the centres of codes 2, 17, 46 and 61 is within 0.038 LSB of the reference with every bit the same (tt, schematic, commit 6e55c4e's netlist).
    * - 13
      - Every converter run held 4.4 GB, so at most five ran at once and a dc run was killed for lack of memory.
      - major
@@ -85,7 +85,7 @@ The plan was reviewed before design work started, a second set of cases came fro
    * - 15
      - The simulation budget rested on an unproven cost per conversion.
      - critical
-     - The cost was measured (``doc/cost.md``). It is above the 110 s target, so the converter benches go into CI in the plan's order as far as they fit: dc and power. offset, wake and fsdrift wait outside CI with their rows open.
+     - The cost was measured (``doc/cost.md``): 590 to 660 CPU s a conversion at the 20 ps bound that the accuracy bar needs, five to six times the 110 s target, and the CPU goes into device evaluation at every Newton iteration (77 % of the transient). The converter benches go into CI in the plan's order as far as they fit: dc and power. offset, wake and fsdrift wait outside CI with their rows open (conversion_cost on the open list).
      - The CI wall time in ``doc/cost.md``.
    * - 16
      - The wake bench can miss a late excursion between 2 us and the settled conversion.
@@ -96,7 +96,7 @@ The plan was reviewed before design work started, a second set of cases came fro
      - The idle time of the wake bench is not free under a small step bound.
      - minor
      - Idle stretches with a step bound that keeps them cheap, or their cost counted.
-     - Still to come, with the wake bench.
+     - Not done: ngspice keeps one step bound for a whole transient, so at 20 ps the 3 us of idle time cost about as much as 30 conversions, and trtol 1 with a long bound saved no iterations (``doc/cost.md``). The bench waits outside CI (``make wake``) and has not been run.
    * - 18
      - The offset bracket can clip the tails that set 3 sigma.
      - minor

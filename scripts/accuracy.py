@@ -33,6 +33,7 @@ SETTINGS = {
     "trap_trtol1_200p": ("trap trtol=1", "200p"),
     "trap_trtol1_40p": ("trap trtol=1", "40p"),
     "trap_20p": ("trap", "20p"),
+    "trap_25p": ("trap", "25p"),
 }
 TOLERANCE = 0.1
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"

@@ -23,19 +23,21 @@ Each CLK rising edge captures the previous result, then a track pulse of about 1
 
 Every figure below comes from the schematic, with estimated wire loads, in ngspice 45 through the kit's models. None comes from a layout, which is not drawn yet, and none from the model, which is not built yet.
 
+The figures of the rows in CI come from `.ci/run` on a clean clone of commit 76238fe (`signoff run signoff/alltap.toml`), with the converter decks on the trapezoidal rule and a 20 ps step bound (`doc/cost.md`).
+
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| startup | at most 2 us | 0.70 us tt, 1.13 us ss_cold, 0.91 us ff_hot | `signoff run signoff/alltap.toml` (bench/startup.sp) |
-| pd_current | at most 20 uA at 125 C | 0.046 to 0.36 uA, highest at ff_hot | `signoff run signoff/alltap.toml` (bench/pd.sp) |
-| active_power | at most 400 uW at tt | 381.8 uW (before the kick capacitor trim) | `signoff sim signoff/alltap.toml power --corner tt` (bench/power.sp, in CI) |
-| dc_codes_tt, dc_codes | within 1 LSB after endpoint fit | 0 LSB tt (codes 2 9 17 24 32 39 46 54 61, met); missed at ss_cold (1.119 LSB) and ff_hot (2.475 LSB); 51.8 / 20.1 / 61.0 ns from the last arbiter decision to the capture edge | `signoff sim signoff/alltap.toml dc --corner ...` (bench/dc.sp, in CI); `doc/attempts.md` |
-| th_tracking (the project's own row) | at most 0.1 LSB | 0.061 LSB tt, 0.86 LSB ss_cold (missed), 0.31 LSB ff_hot (missed) | `signoff sim signoff/alltap.toml track --corner ...` (bench/track.sp, in CI) |
-| offset | within 2 LSB, 3 sigma about the mean | bench rebuilt; two mismatch samples at tt gave -1.128 and 1.736 LSB (before the kick capacitor trim), the 30-sample run is not done | `make offset`; `signoff/pending` |
-| fs_drift, wakeup | see the specification | benches built, not run yet, outside CI | `signoff/pending` |
+| startup | at most 2 us | 0.70 us tt, 1.13 us ss_cold, 0.91 us ff_hot | CI (bench/startup.sp) |
+| pd_current | at most 20 uA at 125 C | 0.074 uA tt, 0.046 uA ss_cold, 0.36 uA ff_hot | CI (bench/pd.sp) |
+| active_power | at most 400 uW at tt | 382.5 uW | CI (bench/power.sp) |
+| dc_codes_tt, dc_codes | within 1 LSB after endpoint fit | tt 0 LSB (codes 2 9 17 24 32 39 46 54 61, met), ss_cold 0.525 LSB (codes 4 11 18 24 32 39 45 53 59, met), ff_hot 1.475 LSB (codes 0 7 16 24 32 40 48 57 63, missed: the gain is high); 52.0 / 22.5 / 61.2 ns from the last arbiter decision to the capture edge | CI (bench/dc.sp); `doc/attempts.md` |
+| th_tracking (the project's own row) | at most 0.1 LSB | 0.061 LSB tt, 0.85 LSB ss_cold (missed), 0.31 LSB ff_hot (missed) | CI (bench/track.sp) |
+| offset | within 2 LSB, 3 sigma about the mean | outside CI; see `signoff/pending` for the samples run so far | `make offset` |
+| fs_drift, wakeup | see the specification | benches built, outside CI, not run yet | `signoff/pending` |
 | inl, dnl, sndr, model_match | on the model | model not built yet | `signoff/pending` |
 | encoder and flow rows | | encoder not built yet | `signoff/pending` |
 
-The dc figures at tt, ss_cold and ff_hot come from `signoff sim signoff/alltap.toml dc` on a copy of the tree with the kick capacitor trim, before it was committed. Three conversions of the centre of code 46 in one run (`make sequence`, tt, before the trim) gave positions 46.98, 46.95 and 47.00, so a conversion no longer depends on the one before it (`doc/notes.md`).
+With the 40 ps step bound that the decks used before, dc read 1.119 LSB at ss_cold and 2.475 LSB at ff_hot; that bound ran the code positions about 1 % short of the tight reference's, and the 20 ps bound does not (`doc/cost.md`). Three conversions of the centre of code 46 in one run (`make sequence`, tt, 40 ps bound, before the kick capacitor trim) gave positions 46.98, 46.95 and 47.00, so a conversion no longer depends on the one before it (`doc/notes.md`).
 
 Block figures from the design scripts and block runs (schematic):
 

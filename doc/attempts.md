@@ -22,4 +22,6 @@ The lower three inputs convert exactly and the upper five read high by one to th
 | 2 | as attempt 2 of dc_codes_tt | 0.881 LSB at tt, 1.237 LSB at ss_cold (codes 4 10 17 24 32 39 46 53 60, margin 21.8 ns), 3.475 LSB at ff_hot (codes 0 4 15 23 33 41 49 59 63, margin 61.1 ns) | `signoff sim signoff/alltap.toml dc --corner ...` (schematic) |
 | 3 | as attempt 3 of dc_codes_tt | 0 LSB at tt, 1.119 LSB at ss_cold (codes 4 11 18 24 32 38 45 53 60, margin 20.1 ns), 2.475 LSB at ff_hot (codes 0 6 16 24 32 40 48 58 63, margin 61.0 ns) | the same, on a copy of the tree with that change |
 
+The same netlist as attempt 3, remeasured with the converter decks on a 20 ps step bound instead of 40 ps (the 40 ps bound read the code positions about 1 % short of the tight reference, `doc/cost.md`); no change to the circuit, so not an attempt: 0 LSB at tt (codes 2 9 17 24 32 39 46 54 61, margin 52.0 ns), 0.525 LSB at ss_cold (codes 4 11 18 24 32 39 45 53 59, margin 22.5 ns, met), 1.475 LSB at ff_hot (codes 0 7 16 24 32 40 48 57 63, margin 61.2 ns), schematic, `.ci/run` on a clean clone of commit 76238fe. The best figure at ff_hot is 1.475 LSB.
+
 At ff_hot the gain is about 10 % high and code 61 clips at 63, and at ss_cold the low end reads high. The row stays on the open list after three attempts; the next step is the gain of the Vernier against the lines over the corners. At ss_cold the input track-and-hold holds 1.0 V 8.2 mV short (th_tracking), which accounts for part of the error there.

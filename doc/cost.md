@@ -48,8 +48,9 @@ On the netlist with the reset input on every cell, the short cascodes and the 6.
 | trap, trtol 1, 200 ps | 2.664 (2), +0.134 | 17.857 (17), +0.146 | 46.524 (46), -0.049 | 61.656 (61), -0.046 | no, at code 61 | 383 to 405 | 2,280 to 2,380 (770 to 820) | 12,400 to 13,100 |
 | trap, trtol 1, 1 ns | 2.809 (2), +0.279 | 17.837 (17), +0.125 | 46.544 (46), -0.029 | 61.417 (61), -0.284 | no, at code 61 | 373 to 393 | 1,990 to 2,080 (about 820) | 11,900 to 12,500 |
 | trap, 20 ps | 2.557 (2), +0.027 | 17.715 (17), +0.003 | 46.535 (46), -0.038 | 61.721 (62), +0.019 | yes | 592 to 659 | | |
+| trap, 25 ps | 2.572 (2), +0.042 | | | 61.604 (61), -0.097 | no, at code 61 (arbiter 62) | 553 to 572, two runs beside the end of a CI run | | |
 
-On this netlist the 40 ps bound misses the bar by more than before: its positions run about 1 % short of the reference's span (+0.17 LSB at code 2, -0.32 at code 61), so it reads the gain low, and at code 61 it captures 61 where the reference captures 62. Tightening the truncation error instead of the step (trtol 1 with a 200 ps or 1 ns bound) gives fewer accepted timepoints, but about a third of all timepoints are rejected and each accepted one takes six iterations, so the cost is no lower and the positions are no better. trtol 1 with the 40 ps bound comes within 0.130 LSB with every bit the same, at 1.5 times the CPU. The trapezoidal rule with a 20 ps bound and the default trtol holds: every position within 0.038 LSB of the reference and every bit the same, at about the reference's cost. **The converter decks use the trapezoidal rule with a 20 ps step bound** (`SETTINGS` in `scripts/benches.py`), chosen by this table and not by cost; the 40 ps bound that the decks used before is kept in the table as the measured miss.
+On this netlist the 40 ps bound misses the bar by more than before: its positions run about 1 % short of the reference's span (+0.17 LSB at code 2, -0.32 at code 61), so it reads the gain low, and at code 61 it captures 61 where the reference captures 62. Tightening the truncation error instead of the step (trtol 1 with a 200 ps or 1 ns bound) gives fewer accepted timepoints, but about a third of all timepoints are rejected and each accepted one takes six iterations, so the cost is no lower and the positions are no better. trtol 1 with the 40 ps bound comes within 0.130 LSB with every bit the same, at 1.5 times the CPU. A 25 ps bound, run afterwards at the two ends (`--settings reference,trap_25p --codes 61,2 --reuse --jobs 2`), misses at code 61, where arbiter 62 decides the other way, at only about 10 % less CPU. The trapezoidal rule with a 20 ps bound and the default trtol holds: every position within 0.038 LSB of the reference and every bit the same, at about the reference's cost. **The converter decks use the trapezoidal rule with a 20 ps step bound** (`SETTINGS` in `scripts/benches.py`), chosen by this table and not by cost; the 40 ps bound that the decks used before is kept in the table as the measured miss.
 
 Where the CPU goes (`rusage all`, trap 40 ps at the centre of code 17, one of two runs side by side): 286 s in all, of which 19 s expand the subcircuits, 7 s parse the netlist, about 6 s find the operating point and 261 s run the transient. Of the transient, 202 s (77 %) load the matrix, that is, evaluate every device at every Newton iteration (18.6 ms an iteration for 34,620 equations), 19 s factor it and 6 s solve it. The decks already use KLU (`.option klu`); the same deck on Sparse 1.3, ngspice's default on this machine, had not finished its transient when the KLU run was done. Every timepoint at 40 ps is set by the step bound (3,179 accepted, 4 rejected), so the cost of a conversion is its length in time over the step bound, times about 3.4 Newton iterations, times one evaluation of every transistor.
 
@@ -73,7 +74,7 @@ The dc runs in `signoff sim` (nine conversions from one operating point, five ru
 
 The plan's target of at most 110 s of CPU for one conversion at tt is not met: with the settings chosen above, a conversion costs about 240 s. The converter benches therefore go into CI in part: dc (three runs of nine conversions), the first in the plan's order, and power (one run of three conversions at tt), which is cheap, are in `signoff/alltap.toml`. offset, wake and fsdrift stay outside CI as make targets (`make offset`, `make wake`, `make fsdrift`, from `bench/converter.toml`), with their rows on the open list. The offset bench still has to be rebuilt with the chains' draw on VREF and the bracketed bisection, and the wake bench with gated conversions past 2 us, before their cost can be set against the budget.
 
-With the 20 ps bound that the table above now requires, a conversion costs about as much as the reference, 590 to 660 CPU s with five runs side by side against 320 to 380 s at 40 ps, so the target of 110 s is missed by a factor of five to six. The levers that remain are transistors: the 63 capture flops (1,512 transistors, which the benches must keep) and the chains' kick drivers (496). Together they are under a third of the iterations' cost, so no lever measured or left would bring a conversion to the target; the plan's budget does not hold with this circuit and these settings. dc at the three corners and power at tt stay in CI, which then takes about twice as long as at 40 ps; offset, wake and fsdrift stay outside it.
+With the 20 ps bound that the table above now requires, a conversion costs about as much as the reference, 590 to 660 CPU s with five runs side by side against 320 to 380 s at 40 ps, so the target of 110 s is missed by a factor of five to six. The levers that remain are transistors: the 63 capture flops (1,512 transistors, which the benches must keep) and the chains' kick drivers (496). Together they are under a third of the iterations' cost, so no lever measured or left would bring a conversion to the target; the plan's budget does not hold with this circuit and these settings. dc at the three corners and power at tt stay in CI, which then takes 91 minutes (below); offset, wake and fsdrift stay outside it, since any one of them would take CI past the 100 minutes that every landing must stay under.
 
 ## CI
 
@@ -82,3 +83,6 @@ With the 20 ps bound that the table above now requires, a conversion costs about
 After the fix of the memory of the previous conversion (commit 52e6e6d: reset input on every cell, short cascodes, 3.6 pF on NBC), `.ci/run` on a clean clone with an empty HOME took 36 min 28 s of wall time and 116 min of CPU with `signoff run -j 5`, with the same benches as above. A converter run now holds 4.14 GB. Three conversions in one run (`make sequence`, tt, one run beside three dc runs and a power run) took 804 CPU s with the operating point, so one conversion still costs about 240 CPU s, against the plan's 110 s.
 
 The rebuilt offset bench (the mid-scale path with all four chains, four conversions a sample) took 972 CPU s for two samples at tt, about 8 minutes a sample, so its 30 samples would add about 4 CPU hours and it stays outside CI. `signoff sim` runs the samples of a row side by side on every core unless given `-j`: eight samples of 2.4 GB each started at once and the kernel killed two dc runs beside them, so `make offset` must be run with the machine otherwise idle. The rebuilt wake bench holds 3 us of idle time under the 40 ps step bound, which would cost about as much as 15 conversions; it has not been run.
+
+With the 20 ps step bound (commit 76238fe), `.ci/run` on a clean clone with an empty HOME took 91 min 23 s of wall time and 295 min of CPU with `signoff run -j 5`, the same benches as above, and ended SIGNOFF OPEN with exit 0. The three dc runs set the wall time, at about 85 to 91 CPU minutes each (nine conversions, about 570 s each), and the power run took about 33 minutes. The machine was not idle throughout: for the last 50 minutes three offset samples and then two single-conversion runs of `scripts/accuracy.py` ran beside it, so the wall time alone would be somewhat shorter. This is 9 minutes under the 100 minutes that every landing must stay under and 31 minutes over the 60 minutes aimed at, with only dc and power of the converter benches in it.
+

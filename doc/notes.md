@@ -87,3 +87,7 @@ NBC stood at 1.329 V as the first conversion started and at 1.55 to 1.56 V as th
 Second, the chains recharged from VREF in a ripple down each chain that ended about 3 ns before the track pulse did, and VHR was held 11.5 mV below VREF, against 0.2 mV in the first conversion. Every chain cell now has a reset input on its input gate (R, held low through RST), so that all 124 recharge together at the start of the track pulse and VREF has settled before the reference track-and-hold opens. The lines tie R high. A first try pulled the chain taps low from outside with RST instead, against each cell's output driver, and active_power rose to 546.6 uW at tt (`bench/power.sp`).
 
 After both changes three conversions of the centre of code 46 in one run (`make sequence`, tt, schematic) gave positions 46.98, 46.95 and 47.00, NBC 1.400, 1.426 and 1.439 V as they started and VHR within 0.31 mV of VREF, and the dc bench met dc_codes_tt (`doc/attempts.md`).
+
+### Step bound that held on one netlist and not on the next
+
+The 40 ps step bound of the converter decks had been chosen on the netlist before the fix of the memory of the previous conversion, where its positions came within 0.129 LSB of the tight reference. Rerun on the present netlist (`scripts/accuracy.py`, tt, schematic, `doc/cost.md`), the same bound read the span of the code positions about 1 % short of the reference's: +0.172 LSB at the centre of code 2, -0.324 LSB at the centre of code 61, where it captured 61 against the reference's 62. The error is a gain error of the simulation, which the dc bench's endpoint fit hides and the fs_drift and offset figures would not. Cause: the settings were judged once and not again after the cells changed. Fix: the converter decks use a 20 ps bound, within 0.038 LSB of the reference with every bit the same, and `make accuracy` is rerun whenever a block of the converter changes. The cost of a conversion nearly doubles.
