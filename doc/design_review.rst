@@ -101,14 +101,19 @@ The plan was reviewed before design work started, a second set of cases came fro
      - The offset bracket can clip the tails that set 3 sigma.
      - minor
      - The bracket runs 0.5 LSB beyond the estimate, and a sample whose bisection bits all equal the first conversion's bit fails.
-     - ``bench/offset.sp``, rebuilt with the bracket and the four chains, outside CI (``make offset``); two samples run, the 30-sample run not yet.
+     - ``bench/offset.sp``, rebuilt with the bracket and the four chains, outside CI (``make offset``): 30 samples at tt, none outside its bracket, mean minus and plus 3 sigma -1.638 and 1.670 LSB (schematic, 20 ps step bound).
    * - 19
      - The power bench under-counts when it starts from the operating point's reset state.
      - minor
      - Three conversions, the first not measured, and the current averaged over the two whole cycles after it.
-     - ``bench/power.sp``, row active_power in CI at tt (385.9 uW, schematic).
+     - ``bench/power.sp``, row active_power in CI at tt (382.5 uW, schematic, CI of commit 76238fe).
    * - 20
      - Each conversion depended on the one before: NBC was pumped by 0.4 V a cycle by the cascode gates, and the chains' recharge from VREF ended 3 ns before the reference track-and-hold opened, so the first conversion after the operating point read two codes below the ones that followed.
      - critical
      - Cascodes at l = 0.15 um, 3.6 pF and four legs on NBC, and every chain cell held reset through RST so that all recharge together at the start of the track pulse.
      - ``make sequence`` (``scripts/sequence.py``, tested in ``tests/test_sequence.py``) and the dc bench in CI (``doc/notes.md``, ``doc/attempts.md``).
+   * - 21
+     - The 40 ps step bound, chosen on an earlier netlist, ran the code positions of the present one about 1 % short of the tight reference (-0.324 LSB at the centre of code 61, where it captured 61 against 62), a gain error that the dc bench's endpoint fit hides.
+     - major
+     - The converter decks use a 20 ps bound, and the settings are judged again whenever a block of the converter changes (``doc/notes.md``). CI then takes 91 minutes with dc and power alone.
+     - ``make accuracy`` and the table in ``doc/cost.md``: at 20 ps every position at the centres of codes 2, 17, 46 and 61 is within 0.038 LSB of the reference with every bit the same; 25 ps misses at code 61.

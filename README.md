@@ -32,7 +32,7 @@ The figures of the rows in CI come from `.ci/run` on a clean clone of commit 762
 | active_power | at most 400 uW at tt | 382.5 uW | CI (bench/power.sp) |
 | dc_codes_tt, dc_codes | within 1 LSB after endpoint fit | tt 0 LSB (codes 2 9 17 24 32 39 46 54 61, met), ss_cold 0.525 LSB (codes 4 11 18 24 32 39 45 53 59, met), ff_hot 1.475 LSB (codes 0 7 16 24 32 40 48 57 63, missed: the gain is high); 52.0 / 22.5 / 61.2 ns from the last arbiter decision to the capture edge | CI (bench/dc.sp); `doc/attempts.md` |
 | th_tracking (the project's own row) | at most 0.1 LSB | 0.061 LSB tt, 0.85 LSB ss_cold (missed), 0.31 LSB ff_hot (missed) | CI (bench/track.sp) |
-| offset | within 2 LSB, 3 sigma about the mean | outside CI; see `signoff/pending` for the samples run so far | `make offset` |
+| offset | within 2 LSB, 3 sigma about the mean | mean 0.016 LSB, sigma 0.551 LSB, mean minus and plus 3 sigma -1.638 and 1.670 LSB over 30 samples at tt (met); samples from -1.200 to 1.064 LSB | `make offset` (bench/offset.sp, outside CI, commit 76238fe's decks) |
 | fs_drift, wakeup | see the specification | benches built, outside CI, not run yet | `signoff/pending` |
 | inl, dnl, sndr, model_match | on the model | model not built yet | `signoff/pending` |
 | encoder and flow rows | | encoder not built yet | `signoff/pending` |

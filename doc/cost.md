@@ -86,3 +86,5 @@ The rebuilt offset bench (the mid-scale path with all four chains, four conversi
 
 With the 20 ps step bound (commit 76238fe), `.ci/run` on a clean clone with an empty HOME took 91 min 23 s of wall time and 295 min of CPU with `signoff run -j 5`, the same benches as above, and ended SIGNOFF OPEN with exit 0. The three dc runs set the wall time, at about 85 to 91 CPU minutes each (nine conversions, about 570 s each), and the power run took about 33 minutes. The machine was not idle throughout: for the last 50 minutes three offset samples and then two single-conversion runs of `scripts/accuracy.py` ran beside it, so the wall time alone would be somewhat shorter. This is 9 minutes under the 100 minutes that every landing must stay under and 31 minutes over the 60 minutes aimed at, with only dc and power of the converter benches in it.
 
+
+`make offset` on commit 76238fe's decks (`signoff sim bench/converter.toml offset --corner tt -j 8`, the machine otherwise idle) ran the 30 samples eight at a time in about 82 minutes of wall time, about 20 CPU minutes a sample at the 20 ps bound; each run held about 2.4 GB. In CI it would add about 600 CPU minutes, or about two hours on five memory slots, so it stays outside.
