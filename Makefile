@@ -8,7 +8,7 @@ JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ {j = int($$2 / (4300 * 
 # offset samples hold the mid-scale path and the chains, about 2.4 GB each
 OFFSET_JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ {j = int($$2 / (2600 * 1024)); if (j > cores) j = cores; if (j < 1) j = 1; print j}' /proc/meminfo)
 
-.PHONY: all setup netlists tables convert scan sequence accuracy dc fsdrift offset power wake test clean
+.PHONY: all setup netlists tables crossings convert scan sequence accuracy restart dc fsdrift offset power wake test clean
 
 all: netlists
 
@@ -25,6 +25,10 @@ netlists:
 tables: setup
 	$(PYTHON) scripts/gmid.py --corner $(CORNER)
 	$(PYTHON) scripts/vdc_table.py
+
+# the shortest bench of the cell, the track-and-hold and the bias at the crossings of the ranges
+crossings: setup
+	$(PYTHON) scripts/crossings.py --jobs $$(nproc)
 
 # nine DC inputs converted at one corner, one run each side by side, codes printed
 convert: setup netlists
@@ -43,12 +47,20 @@ sequence: setup netlists
 accuracy: setup netlists
 	$(PYTHON) scripts/accuracy.py
 
+# the wake bench's segments (idle step bound, restart from node voltages) against one continuous run
+restart: setup netlists
+	$(PYTHON) scripts/restart.py --corner $(CORNER)
+
 # converter benches at one corner; offset, wake and fsdrift are too slow for CI yet
 dc power: setup netlists
 	signoff sim signoff/alltap.toml $@ --corner $(CORNER)
 
-fsdrift wake: setup netlists
+fsdrift: setup netlists
 	signoff sim bench/converter.toml $@ --corner $(CORNER) -j $(JOBS)
+
+# one run of segments one after another, so one converter's memory
+wake: setup netlists
+	signoff sim bench/converter.toml $@ --corner $(CORNER)
 
 # thirty samples side by side, bounded by memory; run it with the machine otherwise idle
 offset: setup netlists

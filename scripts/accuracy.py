@@ -9,13 +9,13 @@ the same, at every input.
 
 import argparse
 import os
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(__file__))
 import benches  # noqa: E402
 import fsdrift  # noqa: E402
 import kit  # noqa: E402
+import spice  # noqa: E402
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 CELLS = os.path.join(kit.PDK_ROOT, "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
@@ -36,20 +36,21 @@ SETTINGS = {
     "trap_25p": ("trap", "25p"),
 }
 TOLERANCE = 0.1
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 EDGES = ("xafe.outi", "xafe.outr", "xafe.xtdc.is31", "xafe.xtdc.if31", "xafe.xtdc.rs31", "xafe.xtdc.rf31")
 CAPTURE = benches.T0 + benches.PERIOD
 
 
-def conversion(code, method, tmax, corner="tt"):
-    """A whole deck: one conversion of the centre of a code, with its edges and bits echoed."""
+def measures(edge, end, tmax):
+    """Control lines of a run that converts once from the clock edge at edge (ns) and echoes its
+    edges, arbiter bits and captured bits; the run ends at end (ns) with the step bound tmax."""
     arbiters = benches.ARBITERS
+    capture = edge + benches.PERIOD
     saves = " ".join(f"v({n})" for n in EDGES) + " " + " ".join(f"v(t{j}) v(q{j})" for j in arbiters)
-    edges = "\n".join(f"meas tran e{k} when v({n})=$&h rise=1 from={benches.T0}n" for k, n in enumerate(EDGES))
-    bits = "\n".join(f"meas tran b{j} find v(t{j}) at={CAPTURE - 2}n" for j in arbiters)
-    captured = "\n".join(f"meas tran c{j} find v(q{j}) at={CAPTURE + 5}n" for j in arbiters)
-    control = f"""save v(vdda) {saves}
-{benches.tran(CAPTURE + 6, tmax)}
+    edges = "\n".join(f"meas tran e{k} when v({n})=$&h rise=1 from={edge:g}n" for k, n in enumerate(EDGES))
+    bits = "\n".join(f"meas tran b{j} find v(t{j}) at={capture - 2:g}n" for j in arbiters)
+    captured = "\n".join(f"meas tran c{j} find v(q{j}) at={capture + 5:g}n" for j in arbiters)
+    return f"""save v(vdda) {saves}
+{benches.tran(end, tmax)}
 meas tran vddv find v(vdda) at=1n
 let h = vddv / 2
 {edges}
@@ -60,6 +61,11 @@ echo "bits $&h {' '.join(f'$&b{j}' for j in arbiters)}"
 echo "captured $&h {' '.join(f'$&c{j}' for j in arbiters)}"
 rusage all
 """
+
+
+def conversion(code, method, tmax, corner="tt"):
+    """A whole deck: one conversion of the centre of a code, with its edges and bits echoed."""
+    control = measures(benches.T0, CAPTURE + 6, tmax)
     return standalone(benches.deck(f"alltap, one conversion of the centre of code {code}", benches.level(code),
                                     control=control, method=method), corner)
 
@@ -100,19 +106,7 @@ def parse(text):
 
 def run(folder, text):
     """Run a deck in batch; its log text, CPU seconds and peak memory in GB. A failed run raises."""
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(text)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(SPICEINIT)
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    with open(os.path.join(folder, "run.log")) as log:
-        text = log.read()
-    if status != 0:
-        raise RuntimeError(f"ngspice failed in {folder}")
-    cpu, memory = usage.ru_utime + usage.ru_stime, usage.ru_maxrss / 1e6
+    text, cpu, memory = spice.batch(folder, text)
     with open(os.path.join(folder, "usage.txt"), "w") as handle:
         handle.write(f"{cpu} {memory}\n")
     return text, cpu, memory

@@ -1,4 +1,4 @@
-"""Write the converter testbenches bench/{dc,power,pd,wake,fsdrift}.sp.
+"""Write the converter testbenches bench/{dc,power,pd,fsdrift,offset}.sp.
 
 Every deck starts from the operating point with PD low and the clock low, where the
 control holds START low until the end of the first track pulse, so that every cell sits
@@ -72,16 +72,11 @@ XPDB PDS VSS VSS VDDD VDDD PD sky130_fd_sc_hd__buf_2
 """
 
 
-def deck(title, vin, pd="0", control="", method=None, clock=None):
+def circuit(vin, pd="0", clock=None):
+    """The bench's sources, the converter and its capture register, as every converter deck holds them."""
     tports = " ".join(f"T{j}" for j in ARBITERS)
     flops = "\n".join(f"XF{j} CLK T{j} VSS VSS VDDD VDDD Q{j} sky130_fd_sc_hd__dfxtp_1" for j in ARBITERS)
-    return f"""{title}
-* written by scripts/benches.py
-
-.include "../spice/alltap_afe.spice"
-.option klu method={method or SETTINGS["method"]}
-
-{sources(vin, pd, clock)}
+    return f"""{sources(vin, pd, clock)}
 XAFE VDDA VDDD VSS VIN VREF CLK PD {tports} alltap_afe
 
 * the start latch can hold either state with PD low, and a nodeset alone left it at its midpoint or let
@@ -90,7 +85,17 @@ XAFE VDDA VDDD VSS VIN VREF CLK PD {tports} alltap_afe
 
 * capture register
 {flops}
+"""
 
+
+def deck(title, vin, pd="0", control="", method=None, clock=None):
+    return f"""{title}
+* written by scripts/benches.py
+
+.include "../spice/alltap_afe.spice"
+.option klu method={method or SETTINGS["method"]}
+
+{circuit(vin, pd, clock)}
 .control
 set num_threads=1
 {control}.endc
@@ -143,55 +148,12 @@ echo "i_pd_ua = $&i_pd_ua"
                 pd="{vdd}", control=control)
 
 
-WAKE_SAMPLES = (0.5, 1.0, 1.5, 2.0, 3.0)  # us after the power-down release
-WAKE_RELEASE = 100  # ns
-
-
 def gated_clock(supply, edges):
     """PWL points of a clock that is low but for a 50 ns pulse at each edge (ns)."""
     points = ["0", "0"]
     for t in edges:
         points += [f"{t:g}e-9", "0", f"{t + 0.1:g}e-9", supply, f"{t + 50:g}e-9", supply, f"{t + 50.1:g}e-9", "0"]
     return " ".join(points)
-
-
-def wake():
-    # each sample is a conversion started by one clock edge and captured by the next, 100 ns later;
-    # the clock is held low in between, so that the lines and chains stay idle while the bias settles
-    edges = [WAKE_RELEASE + round(s * 1000) for s in WAKE_SAMPLES]
-    clock = []
-    for t in edges:
-        clock += [t, t + PERIOD]
-    end = clock[-1] + 10
-    saves = " ".join(f"v(q{j})" for j in ARBITERS)
-    reads = "\n".join(
-        f"meas tran code{k} find qsum at={t + PERIOD + 5}n\necho \"wake code {k} $&code{k} {t}e-9\""
-        for k, t in enumerate(edges, start=1))
-    control = f"""save v(clk) v(vdda) v(pd) {saves}
-
-* settled code, from the operating point with PD low
-{tran(T0 + PERIOD + 10)}
-meas tran vddv find v(vdda) at=1n
-let h = vddv / 2
-let qsum = {ones('q')}
-meas tran settled find qsum at={T0 + PERIOD + 5}n
-echo "wake settled $&settled"
-set supply = "$&vddv"
-destroy all
-
-* from power-down, released at {WAKE_RELEASE} ns, with conversions at {', '.join(f'{s:g}' for s in WAKE_SAMPLES)} us after it
-alter @VPDS[pwl] = [ 0 $supply {WAKE_RELEASE}e-9 $supply {WAKE_RELEASE + 0.2:g}e-9 0 ]
-alter @VCLKS[pwl] = [ {gated_clock("$supply", clock)} ]
-{tran(end)}
-meas tran vddv find v(vdda) at=1n
-let h = vddv / 2
-let qsum = {ones('q')}
-meas tran release when v(pd)=$&h fall=1
-echo "wake release $&release"
-{reads}
-"""
-    return deck("alltap, power-down release at the centre of code 61 and conversions at chosen instants", level(61),
-                pd="PWL(0 0 10u 0)", control=control, clock=f"PWL({gated_clock('{vdd}', [T0, T0 + PERIOD])})")
 
 
 def fsdrift():
@@ -311,7 +273,7 @@ end
 """
 
 
-BENCHES = {"dc": dc, "power": power, "pd": pd, "wake": wake, "fsdrift": fsdrift, "offset": offset}
+BENCHES = {"dc": dc, "power": power, "pd": pd, "fsdrift": fsdrift, "offset": offset}
 
 
 def main(argv=None):

@@ -6,7 +6,14 @@ from dataclasses import dataclass
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 COMBINED = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "combined")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-RESCAP = {"typical": "res_typical__cap_typical", "high": "res_high__cap_high", "low": "res_low__cap_low"}
+# resistor and capacitor corners: (resistor, capacitor) parameter files and the kit's rescap file
+RESCAP = {
+    "typical": ("nom", "nom", "res_typical__cap_typical"),
+    "high": ("high", "high", "res_high__cap_high"),
+    "low": ("low", "low", "res_low__cap_low"),
+    "res_high_cap_low": ("high", "low", "res_high__cap_low"),
+    "res_low_cap_high": ("low", "high", "res_low__cap_high"),
+}
 
 
 @dataclass(frozen=True)
@@ -26,6 +33,17 @@ CORNERS = {
 }
 EXTREMES = [(vdd, temp) for vdd in (1.62, 1.98) for temp in (-40, 125)]
 
+# the crossings that the ranges allow: slow transistors at the high supply, fast ones at the
+# low supply, and resistors and capacitors high against low with slow and fast transistors
+CROSSINGS = {
+    "ss_cold_1v98": Corner("ss_cold_1v98", "ss", 1.98, -40, "high"),
+    "ff_hot_1v62": Corner("ff_hot_1v62", "ff", 1.62, 125, "low"),
+    "ss_cold_rhcl": Corner("ss_cold_rhcl", "ss", 1.62, -40, "res_high_cap_low"),
+    "ss_cold_rlch": Corner("ss_cold_rlch", "ss", 1.62, -40, "res_low_cap_high"),
+    "ff_hot_rhcl": Corner("ff_hot_rhcl", "ff", 1.98, 125, "res_high_cap_low"),
+    "ff_hot_rlch": Corner("ff_hot_rlch", "ff", 1.98, 125, "res_low_cap_high"),
+}
+
 
 def header(corner, mismatch=False, seed=1):
     """Lines that load the kit's models for one corner, as a deck's first lines."""
@@ -35,12 +53,11 @@ def header(corner, mismatch=False, seed=1):
         raise ValueError(f"unknown resistor and capacitor corner {corner.rescap!r}")
     if not os.path.isdir(COMBINED):
         raise FileNotFoundError(f"the kit's models are not at {COMBINED}")
-    rc = RESCAP[corner.rescap]
-    pr = {"typical": "nom"}.get(corner.rescap, corner.rescap)
+    res, cap, rc = RESCAP[corner.rescap]
     files = [
         f"continuous/parameters_fet_{corner.process}.spice",
-        f"continuous/parameters_res_{pr}.spice",
-        f"continuous/parameters_cap_{pr}.spice",
+        f"continuous/parameters_res_{res}.spice",
+        f"continuous/parameters_cap_{cap}.spice",
         "continuous/models_global.spice",
         "continuous/models_fet.spice",
         "continuous/models_bjt.spice",

@@ -52,6 +52,22 @@ Block figures from the design scripts and block runs (schematic):
 | arbiter time offset, sigma of 30 mismatch samples at tt; nominal at the two crossings above | 1.17 ps; -0.04 and -0.13 ps | block decks of the arbiter, run during design and not committed |
 | bias current I0, tt / ss_cold / ff_hot | 60.2 / 49.7 / 75.9 uA | block decks of the bias, run during design and not committed |
 
+The crossings that the ranges allow, from `make crossings` (`scripts/crossings.py`, schematic, run once outside CI on this commit's netlists; the three corners of the specification are run beside them and agree with CI's figures for startup and th_tracking). The benches are `scripts/vdc_table.py` for the cell, `bench/track.sp` for the track-and-hold (th_tracking, at most 0.1 LSB) and `bench/startup.sp` for the bias (startup, at most 2 us):
+
+| Corner or crossing | Process | VDD | T | Resistors, capacitors | VM | tr | Line nonlinearity | Track error | Start-up |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical | 0.654 V | 160 ps | 0.09 LSB | 0.061 LSB | 0.70 us |
+| ss_cold | ss | 1.62 V | -40 C | high | 0.652 V | 472 ps | 0.04 LSB | 0.850 LSB | 1.13 us |
+| ff_hot | ff | 1.98 V | 125 C | low | 0.598 V | 130 ps | 0.03 LSB | 0.306 LSB | 0.91 us |
+| ss_cold_1v98 | ss | 1.98 V | -40 C | high | 0.731 V | 96 ps | 0.20 LSB | 0.114 LSB | 0.80 us |
+| ff_hot_1v62 | ff | 1.62 V | 125 C | low | 0.556 V | 209 ps | 0.32 LSB | 0.183 LSB | 0.86 us |
+| ss_cold_rhcl | ss | 1.62 V | -40 C | resistors high, capacitors low | 0.652 V | 442 ps | 0.23 LSB | 0.935 LSB | 0.92 us |
+| ss_cold_rlch | ss | 1.62 V | -40 C | resistors low, capacitors high | 0.652 V | 431 ps | 0.10 LSB | 2.703 LSB | 1.04 us |
+| ff_hot_rhcl | ff | 1.98 V | 125 C | resistors high, capacitors low | 0.598 V | 135 ps | 0.09 LSB | 0.343 LSB | 1.19 us |
+| ff_hot_rlch | ff | 1.98 V | 125 C | resistors low, capacitors high | 0.598 V | 134 ps | 0.05 LSB | 0.266 LSB | 0.75 us |
+
+Start-up holds at every crossing. The track-and-hold misses th_tracking at every crossing, as at ss_cold and ff_hot; at ss with resistors low and capacitors high both held voltages fall short (the input by 25.3 mV and the reference by 9.4 mV at 1.0 V), which the open list carries (`doc/notes.md`).
+
 ## Use
 
 The tools that the project needs are ngspice, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command (`signoff help`). Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the open list in `signoff/pending`.
@@ -61,7 +77,9 @@ The tools that the project needs are ngspice, the SKY130 kit under `$PDK_ROOT`, 
 | `make convert` | sets up, then converts the nine DC inputs at the typical corner, one single-conversion run each side by side, and prints the codes and the endpoint-fit error (`CORNER=ss_cold` for another corner) |
 | `make test` | sets up, then runs the unit tests and `signoff run signoff/alltap.toml`, and prints the open list |
 | `make dc`, `make power` | one converter bench of CI at one corner (`CORNER=...`) |
-| `make offset`, `make wake`, `make fsdrift` | the converter benches that do not fit in CI yet |
+| `make offset`, `make wake`, `make fsdrift` | the converter benches that do not fit in CI yet (`CORNER=...`) |
+| `make restart` | the wake bench's segments against one continuous run (`doc/cost.md`) |
+| `make crossings` | the shortest bench of the cell, the track-and-hold and the bias at the crossings of the ranges |
 | `make scan` | converts the centres of codes 28 to 36 and prints each code and OUTI - OUTR |
 | `make accuracy` | one conversion at a tight reference and at candidate simulator settings, with CPU time and memory (`doc/cost.md`) |
 | `make tables` | gm/ID tables and the delay table of the cell |
@@ -73,8 +91,8 @@ The tools that the project needs are ngspice, the SKY130 kit under `$PDK_ROOT`, 
 | Folder | Contents |
 |---|---|
 | `spice/` | one block a file: alltap_vdc, alltap_line, alltap_core, alltap_th, alltap_arb, alltap_tdc (written by `scripts/tdc_netlist.py`), alltap_bias, alltap_ctl, alltap_afe |
-| `bench/` | ngspice testbenches; dc, power, pd, wake and fsdrift are written by `scripts/benches.py` |
-| `scripts/` | gm/ID and delay tables, bench measurements, netlist writers |
+| `bench/` | ngspice testbenches; dc, power, pd, fsdrift and offset are written by `scripts/benches.py`; the wake bench is a command bench, `scripts/wake.py` |
+| `scripts/` | gm/ID and delay tables, bench measurements, netlist writers, the wake bench, the crossings |
 | `signoff/` | configuration, locked limits, open list |
 | `doc/` | design review, design notes, limit attempts, simulation cost |
 | `tests/` | unit tests of the measurements, planted faults |

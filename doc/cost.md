@@ -54,6 +54,20 @@ On this netlist the 40 ps bound misses the bar by more than before: its position
 
 Where the CPU goes (`rusage all`, trap 40 ps at the centre of code 17, one of two runs side by side): 286 s in all, of which 19 s expand the subcircuits, 7 s parse the netlist, about 6 s find the operating point and 261 s run the transient. Of the transient, 202 s (77 %) load the matrix, that is, evaluate every device at every Newton iteration (18.6 ms an iteration for 34,620 equations), 19 s factor it and 6 s solve it. The decks already use KLU (`.option klu`); the same deck on Sparse 1.3, ngspice's default on this machine, had not finished its transient when the KLU run was done. Every timepoint at 40 ps is set by the step bound (3,179 accepted, 4 rejected), so the cost of a conversion is its length in time over the step bound, times about 3.4 Newton iterations, times one evaluation of every transistor.
 
+## The wake bench in segments
+
+A run of ngspice keeps one step bound from start to end (a control `tran` fixes it, and options changed before a `resume` do not reach it), so a single wake run at the converter's 20 ps bound would spend on its 3 us of idle time about as much as 30 conversions. The wake bench (`scripts/wake.py`, a command bench of `bench/converter.toml`) therefore runs in segments, each a run of its own: every idle stretch, with the clock held low, at a 1 ns bound, and every sampled conversion at the converter's 20 ps bound, from 2 ns before its clock edge to 10 ns after the edge that captures it. Each segment writes every node voltage over its last nanosecond (`save all` with a start time, an ASCII raw file), and the next one starts from the last of them as `.ic` of every circuit node without `uic`, so that its operating point holds them; only the devices' internal body nodes are left to that operating point.
+
+`make restart` (`scripts/restart.py --idle 1n,200p --jobs 3`, tt, three runs side by side beside two fsdrift runs) compared the first sampled conversion, 0.5 us after the release at the centre of code 61, with one continuous run from the power-down operating point at the 20 ps bound throughout:
+
+| Run | Position | Captured code | CPU s (idle stretch, conversion) | Every bit the same |
+|---|---|---|---|---|
+| reference: one run, 20 ps throughout | 56.129 | 56 | 2386 | |
+| idle stretch at 1 ns, conversion restarted from its node voltages | 56.093, -0.036 | 56 | 81, 649 | yes |
+| idle stretch at 200 ps, conversion restarted from its node voltages | 56.118, -0.011 | 56 | 237, 729 | yes |
+
+Both hold the accuracy bar of the table above (within 0.1 LSB, every bit the same) at a conversion taken while the bias is still moving, where a wrong restart or idle step would show most. **The idle stretches run at 1 ns** (`IDLE_TMAX` in `scripts/wake.py`): 598 ns of idle time, with the power-down release in it, cost 81 CPU s, against about 1,740 s in the continuous run (its 2,386 s less the 649 s of the restarted conversion, an estimate), so the idle time no longer costs as much as the conversions.
+
 ## Levers
 
 | Lever | What it gave |

@@ -91,3 +91,8 @@ After both changes three conversions of the centre of code 46 in one run (`make 
 ### Step bound that held on one netlist and not on the next
 
 The 40 ps step bound of the converter decks had been chosen on the netlist before the fix of the memory of the previous conversion, where its positions came within 0.129 LSB of the tight reference. Rerun on the present netlist (`scripts/accuracy.py`, tt, schematic, `doc/cost.md`), the same bound read the span of the code positions about 1 % short of the reference's: +0.172 LSB at the centre of code 2, -0.324 LSB at the centre of code 61, where it captured 61 against the reference's 62. The error is a gain error of the simulation, which the dc bench's endpoint fit hides and the fs_drift and offset figures would not. Cause: the settings were judged once and not again after the cells changed. Fix: the converter decks use a 20 ps bound, within 0.038 LSB of the reference with every bit the same, and `make accuracy` is rerun whenever a block of the converter changes. The cost of a conversion nearly doubles.
+
+## Track-and-hold at the crossings of the ranges
+
+`make crossings` (`scripts/crossings.py`, schematic) ran `bench/track.sp` at six crossings beside the three corners. th_tracking misses at every one of them: 0.114 LSB with ss transistors at -40 C and 1.98 V, 0.183 LSB with ff transistors at 125 C and 1.62 V, 0.935 and 0.343 LSB with resistors high and capacitors low at ss_cold and ff_hot, and 2.703 and 0.266 LSB with resistors low and capacitors high. The worst, ss_cold with resistors low and capacitors high, holds the input 25.3 mV short and the reference 9.4 mV short at 1.0 V, where ss_cold with both high holds them 8.0 and 2.1 mV short. The track pulse (a poly resistor charging a MIM capacitor) and the hold capacitor (MIM) both move with the passives, and the run does not separate the two. Not mended yet: the row stays on the open list with these figures, and the next step is a track-and-hold block deck that prints the track pulse beside the held voltage at that crossing.
+
