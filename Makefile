@@ -3,14 +3,18 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-# converter runs side by side, bounded by memory (about 3.9 GB a run) and by cores
+# converter runs side by side, bounded by memory (about 4.1 GB a run, 4300 MB with a margin) and by cores
 JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ {j = int($$2 / (4300 * 1024)); if (j > cores) j = cores; if (j < 1) j = 1; print j}' /proc/meminfo)
 # offset samples hold the mid-scale path and the chains, about 2.4 GB each
 OFFSET_JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ {j = int($$2 / (2600 * 1024)); if (j > cores) j = cores; if (j < 1) j = 1; print j}' /proc/meminfo)
 
-.PHONY: all setup netlists tables crossings convert scan sequence accuracy restart dc fsdrift offset power wake test clean
+.PHONY: jobs all setup netlists tables crossings convert scan sequence accuracy restart dc fsdrift offset power wake test clean
 
 all: netlists
+
+# the count of converter runs side by side, for .ci/run
+jobs:
+	@echo $(JOBS)
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt

@@ -16,12 +16,12 @@ The plan was reviewed before design work started, a second set of cases came fro
      - One absolute unit chain recharged to a rail derived from VREF lets VM and tr of the receiving stage into the LSB, and the full-scale code moves 4 to 7 LSB over supply and temperature.
      - critical
      - Vernier TDC of two chains of the delay cell, both recharged to VREF. The slow chain's kick capacitor adds CK VREF of charge per stage, so the step rests on VREF and the capacitor ratio.
-     - ``scripts/vdc_table.py`` prints VLSB at the four supply and temperature extremes (8.93 to 9.31 mV at tt, schematic). Row fs_drift through ``bench/fsdrift.sp``, built but not run yet (``signoff/pending``).
+     - ``scripts/vdc_table.py`` prints VLSB at the four supply and temperature extremes (8.93 to 9.31 mV at tt, schematic). Row fs_drift through ``bench/fsdrift.sp``, outside CI (``make fsdrift``, commit a37937b's decks, schematic): largest change 0.436 LSB at tt, 0.444 LSB at ss_cold and 0.496 LSB at ff_hot over 1.62 to 1.98 V and -40 to 125 C, met (``signoff/pending`` holds it only because it runs outside CI).
    * - 2
      - A drift figure taken from the captured code clips at code 63 and hides an upward drift.
      - critical
      - The figure is the change of the code position 32 + (OUTI - OUTR)/tu at the centre of code 63, with tu the mean Vernier step of the same conversion.
-     - ``bench/fsdrift.sp`` with ``scripts/fsdrift.py``, tested on known edge pairs in ``tests/test_fsdrift.py``.
+     - ``bench/fsdrift.sp`` with ``scripts/fsdrift.py``, tested on known edge pairs in ``tests/test_fsdrift.py``. At ff_hot every run captured code 63 at the centre of code 63 while the positions moved by up to 0.496 LSB (``make fsdrift``), so the position is what the row reads there.
    * - 3
      - The cycle overruns at ss_cold when a 25 ns one-shot and the conversion both slow down.
      - critical
@@ -31,7 +31,7 @@ The plan was reviewed before design work started, a second set of cases came fro
      - Regular transmission gates do not pass 1.0 V at ss_cold.
      - critical
      - nfet_01v8_lvt and pfet_01v8_lvt in the track-and-hold switches and the recharge gates.
-     - ``bench/track.sp`` and the project's own row th_tracking (held input and reference within 0.1 LSB of their sources at 0.7, 1.0 and 1.3 V), in CI at every corner. With the present control CI gives 0.061 LSB at tt, 0.86 LSB at ss_cold (the input held short at 1.0 V) and 0.31 LSB at ff_hot (``doc/notes.md``). The misses stand on the open list.
+     - ``bench/track.sp`` and the project's own row th_tracking (held input and reference within 0.1 LSB of their sources at 0.7, 1.0 and 1.3 V), in CI at every corner. With the present control CI gives 0.061 LSB at tt, 0.86 LSB at ss_cold (the input held short at 1.0 V) and 0.31 LSB at ff_hot (``doc/notes.md``), and ``make crossings`` gives 0.114 to 2.703 LSB at the six crossings of the ranges. The misses stand on the open list.
    * - 5
      - A regular receiving inverter with VM below 0.55 V is far too slow.
      - critical

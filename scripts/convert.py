@@ -2,7 +2,7 @@
 
 Each run starts from its own operating point with the bench settings of the converter
 decks and prints its captured code and the time by which the input line trails the
-reference line (OUTI - OUTR). For the nine inputs of the dc bench, the endpoint-fit
+reference line (OUTI - OUTR) with the code position 32 + (OUTI - OUTR)/tu. For the nine inputs of the dc bench, the endpoint-fit
 error of the codes follows.
 """
 
@@ -15,6 +15,7 @@ sys.path.insert(0, os.path.dirname(__file__))
 import accuracy  # noqa: E402
 import benches  # noqa: E402
 import dcfit  # noqa: E402
+import fsdrift  # noqa: E402
 import kit  # noqa: E402
 
 
@@ -33,14 +34,15 @@ def main(argv=None):
         text, cpu, memory = accuracy.run(folder, accuracy.conversion(code, method, tmax, args.corner))
         found = accuracy.parse(text)
         lag = found["edges"][0] - found["edges"][1]
-        return code, found["captured"].count("1"), lag, cpu
+        return code, found["captured"].count("1"), lag, fsdrift.position(found["edges"]), cpu
 
     with ThreadPoolExecutor(max_workers=args.jobs or accuracy.jobs_for_memory()) as pool:
         results = list(pool.map(one, codes))
-    for code, captured, lag, cpu in results:
-        print(f"centre of code {code}: code {captured}, OUTI - OUTR {lag * 1e12:.1f} ps ({cpu:.0f} CPU s)")
+    for code, captured, lag, position, cpu in results:
+        print(f"centre of code {code}: code {captured}, OUTI - OUTR {lag * 1e12:.1f} ps, position {position:.3f} "
+              f"({cpu:.0f} CPU s)")
     if tuple(codes) == dcfit.CODES:
-        errors = dcfit.endpoint_errors(dcfit.CODES, [captured for _, captured, _, _ in results])
+        errors = dcfit.endpoint_errors(dcfit.CODES, [r[1] for r in results])
         print(f"err_lsb = {max(abs(e) for e in errors):.4g}")
     return 0
 
