@@ -81,7 +81,7 @@ The plan was reviewed before design work started, a second set of cases came fro
      - Near mid-scale the two lines seemed to repel: at gear 200 ps the centres of codes 31, 32 and 33 read 31, 33 and 35.
      - major
      - With the start latch held disarmed at the operating point (``doc/notes.md``) and the trapezoidal rule, single conversions of the centres of codes 30 to 34 read 30 to 34, with OUTI - OUTR of -133.4, -31.5, 36.3, 210.2 and 312.7 ps. The step of 68 ps from 31 to 32 is about half of the 120 ps per LSB seen away from mid-scale, and the step from 32 to 33 is 174 ps. A run whose operating point had fallen back to a transient one read the centre of code 32 as 34. The remaining pull between the lines, and the same check on the chains, are still to be measured.
-     - Single conversions of ``scripts/convert.py`` at tt. The rest of the scan of the centres of codes 28 to 36 (``make scan``) is still to come.
+     - Single conversions of ``scripts/convert.py`` at tt. On the 20 ps step bound (commit a37937b's netlist) the centres of codes 28, 29, 35 and 36 read 28, 29, 35 and 36 (positions 28.674, 29.672, 35.623 and 36.609). The whole scan of 28 to 36 on one netlist (``make scan``) and the check of the chains are still to come.
    * - 15
      - The simulation budget rested on an unproven cost per conversion.
      - critical
@@ -91,12 +91,12 @@ The plan was reviewed before design work started, a second set of cases came fro
      - The wake bench can miss a late excursion between 2 us and the settled conversion.
      - major
      - Samples continue past 2 us before the settled conversion.
-     - ``bench/wake.sp``, rebuilt with samples at 0.5, 1.0, 1.5, 2.0 and 3.0 us; not run yet.
+     - ``scripts/wake.py``, the wake command bench, with samples at 0.5, 1.0, 1.5, 2.0 and 3.0 us after the release and the settled conversion from the operating point with PD low; ``make wake`` at the three corners (commit a37937b, schematic, outside CI) gave 1.5 us at tt, 2.0 us at ss_cold and 0.5 us at ff_hot, with no sample past the figure more than 1 LSB from the settled code. At ff_hot the settled code clips at 63, so that corner's figure sees less.
    * - 17
      - The idle time of the wake bench is not free under a small step bound.
      - minor
      - Idle stretches with a step bound that keeps them cheap, or their cost counted.
-     - Not done: ngspice keeps one step bound for a whole transient, so at 20 ps the 3 us of idle time cost about as much as 30 conversions, and trtol 1 with a long bound saved no iterations (``doc/cost.md``). The bench waits outside CI (``make wake``) and has not been run.
+     - ``scripts/wake.py`` runs each idle stretch as a run of its own at a 1 ns step bound and each sampled conversion at 20 ps, every segment from the node voltages at the end of the one before; ``make restart`` (``scripts/restart.py``, tt) put the restarted conversion 0.036 LSB from one continuous run at 20 ps with every bit the same (``doc/cost.md``). The idle stretches of a wake run cost 110 to 360 CPU s each against about 600 s a conversion; the bench still waits outside CI at about 75 CPU minutes a corner.
    * - 18
      - The offset bracket can clip the tails that set 3 sigma.
      - minor

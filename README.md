@@ -34,7 +34,7 @@ The figures of the rows in CI come from `.ci/run` on a clean clone of commit 762
 | th_tracking (the project's own row) | at most 0.1 LSB | 0.061 LSB tt, 0.85 LSB ss_cold (missed), 0.31 LSB ff_hot (missed) | CI (bench/track.sp) |
 | offset | within 2 LSB, 3 sigma about the mean | mean 0.016 LSB, sigma 0.551 LSB, mean minus and plus 3 sigma -1.638 and 1.670 LSB over 30 samples at tt (met); samples from -1.200 to 1.064 LSB | `make offset` (bench/offset.sp, outside CI, commit 76238fe's decks) |
 | fs_drift | full-scale code position within 2 LSB of its own 1.8 V, 27 C value over 1.62 to 1.98 V and -40 to 125 C | largest change 0.436 LSB at tt, 0.444 LSB at ss_cold, 0.496 LSB at ff_hot (met, and within the 1 LSB stretch goal); codes at the centre of code 63: 63 at tt and ff_hot, 61 at ss_cold, at every supply and temperature | `make fsdrift CORNER=...` (`signoff sim bench/converter.toml fsdrift`, outside CI, commit a37937b's decks) |
-| wakeup | see the specification | 1.5 us at tt, 2.0 us at ss_cold, 0.5 us at ff_hot (met); input at the centre of code 61, samples 0.5, 1.0, 1.5, 2.0 and 3.0 us after the release gave codes 56 60 61 61 61 at tt (settled 62), 43 53 57 59 60 at ss_cold (settled 59) and 62 63 63 63 63 at ff_hot (settled 63, clipped at full scale, so the figure there sees less than at the other corners); the true time lies between the figure's sample and the one before it | `make wake CORNER=...` (`scripts/wake.py` through `signoff sim bench/converter.toml wake`, outside CI, commit a37937b) |
+| wakeup | at most 2 us from the power-down release to a conversion within 1 LSB of its settled code | 1.5 us at tt, 2.0 us at ss_cold, 0.5 us at ff_hot (met); input at the centre of code 61, samples 0.5, 1.0, 1.5, 2.0 and 3.0 us after the release gave codes 56 60 61 61 61 at tt (settled 62), 43 53 57 59 60 at ss_cold (settled 59) and 62 63 63 63 63 at ff_hot (settled 63, clipped at full scale, so the figure there sees less than at the other corners); the true time lies between the figure's sample and the one before it | `make wake CORNER=...` (`scripts/wake.py` through `signoff sim bench/converter.toml wake`, outside CI, commit a37937b) |
 | inl, dnl, sndr, model_match | on the model | model not built yet | `signoff/pending` |
 | encoder and flow rows | | encoder not built yet | `signoff/pending` |
 

@@ -68,6 +68,8 @@ A run of ngspice keeps one step bound from start to end (a control `tran` fixes 
 
 Both hold the accuracy bar of the table above (within 0.1 LSB, every bit the same) at a conversion taken while the bias is still moving, where a wrong restart or idle step would show most. **The idle stretches run at 1 ns** (`IDLE_TMAX` in `scripts/wake.py`): 598 ns of idle time, with the power-down release in it, cost 81 CPU s, against about 1,740 s in the continuous run (its 2,386 s less the 649 s of the restarted conversion, an estimate), so the idle time no longer costs as much as the conversions.
 
+`make wake` on commit a37937b (`signoff sim bench/converter.toml wake --corner C`, the three corners side by side beside two fsdrift runs) took 4,550 CPU s at tt (1 h 16 min of wall time), 4,698 CPU s at ss_cold (1 h 18 min) and 4,344 CPU s at ff_hot (1 h 12 min). Of each, six conversions (the settled one and five samples) took 480 to 685 CPU s apiece and the five idle stretches 110 to 360 CPU s apiece, the longest for the 888 ns from 2.2 to 3.1 us; a run holds one converter's memory at a time. Its three runs would need three more memory slots for 72 to 78 minutes beside dc's three runs and power's, on a machine with five, which would take CI well past the 100 minutes that every landing must stay under, so it stays outside.
+
 ## Levers
 
 | Lever | What it gave |
