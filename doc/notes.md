@@ -94,5 +94,5 @@ The 40 ps step bound of the converter decks had been chosen on the netlist befor
 
 ## Track-and-hold at the crossings of the ranges
 
-`make crossings` (`scripts/crossings.py`, schematic) ran `bench/track.sp` at six crossings beside the three corners. th_tracking misses at every one of them: 0.114 LSB with ss transistors at -40 C and 1.98 V, 0.183 LSB with ff transistors at 125 C and 1.62 V, 0.935 and 0.343 LSB with resistors high and capacitors low at ss_cold and ff_hot, and 2.703 and 0.266 LSB with resistors low and capacitors high. The worst, ss_cold with resistors low and capacitors high, holds the input 25.3 mV short and the reference 9.4 mV short at 1.0 V, where ss_cold with both high holds them 8.0 and 2.1 mV short. The track pulse (a poly resistor charging a MIM capacitor) and the hold capacitor (MIM) both move with the passives. A copy of `bench/track.sp` that also prints the width of the second track pulse (run by hand through `scripts/crossings.py`'s `standalone`, not committed) gave 20.7 ns at ss_cold, 16.2 ns with resistors low and capacitors high and 16.6 ns with resistors high and capacitors low, against 14.6 ns at tt. The two crossings have nearly the same pulse, yet hold the input 25.3 and 8.8 mV short at 1.0 V, so the larger hold capacitor at its high corner, with the slow switch at -40 C, sets the worst case more than the shorter pulse. Not mended yet: the row stays on the open list with these figures; the next step is the switch's on-resistance against the hold capacitor at ss_cold with capacitors high, and a pulse that does not shrink with the resistors.
+`make crossings` (`scripts/crossings.py`, schematic) ran `bench/track.sp` at six crossings beside the three corners. th_tracking misses at every one of them: 0.114 LSB with ss transistors at -40 C and 1.98 V, 0.183 LSB with ff transistors at 125 C and 1.62 V, 0.935 and 0.343 LSB with resistors high and capacitors low at ss_cold and ff_hot, and 2.703 and 0.266 LSB with resistors low and capacitors high. The worst, ss_cold with resistors low and capacitors high, holds the input 25.3 mV short and the reference 9.4 mV short at 1.0 V, where ss_cold with both high holds them 8.0 and 2.1 mV short. The track pulse (a poly resistor charging a MIM capacitor) and the hold capacitor (MIM) both move with the passives. A copy of `bench/track.sp` that also prints the width of the second track pulse (run by hand through `scripts/crossings.py`'s `standalone`, not committed) gave 20.7 ns at ss_cold, 16.2 ns with resistors low and capacitors high and 16.6 ns with resistors high and capacitors low, against 14.6 ns at tt. The two crossings have nearly the same pulse, yet hold the input 25.3 and 8.8 mV short at 1.0 V, which points at the hold capacitor at its high corner, with the slow switch at -40 C, more than at the shorter pulse; no run has yet changed one of the two alone. Not mended yet: the row stays on the open list with these figures; the next step is the switch's on-resistance against the hold capacitor at ss_cold with capacitors high, and a pulse that does not shrink with the resistors.
 
