@@ -81,7 +81,7 @@ The plan was reviewed before design work started, a second set of cases came fro
      - Near mid-scale the two lines seemed to repel: at gear 200 ps the centres of codes 31, 32 and 33 read 31, 33 and 35.
      - major
      - With the start latch held disarmed at the operating point (``doc/notes.md``) and the trapezoidal rule, single conversions of the centres of codes 30 to 34 read 30 to 34, with OUTI - OUTR of -133.4, -31.5, 36.3, 210.2 and 312.7 ps. The step of 68 ps from 31 to 32 is about half of the 120 ps per LSB seen away from mid-scale, and the step from 32 to 33 is 174 ps. A run whose operating point had fallen back to a transient one read the centre of code 32 as 34. The remaining pull between the lines, and the same check on the chains, are still to be measured.
-     - Single conversions of ``scripts/convert.py`` at tt. On the 20 ps step bound (commit a37937b's netlist) the centres of codes 28, 29, 35 and 36 read 28, 29, 35 and 36 (positions 28.674, 29.672, 35.623 and 36.609). The whole scan of 28 to 36 on one netlist (``make scan``) and the check of the chains are still to come.
+     - Single conversions of ``scripts/convert.py`` at tt. ``make scan`` on the 20 ps step bound (commit a37937b's netlist, tt) reads the centres of codes 28 to 36 as 28 to 36, with OUTI - OUTR stepping by 105.8 to 108.9 ps a code and the positions by 0.975 to 1.004 LSB (``doc/notes.md``). The check of the chains is still to come.
    * - 15
      - The simulation budget rested on an unproven cost per conversion.
      - critical

@@ -51,6 +51,7 @@ Block figures from the design scripts and block runs (schematic):
 | track pulse, tt / ss_cold / ff_hot / ss 1.98 V -40 C / ff 1.62 V 125 C (passives typical) | 14.6 / 20.7 / 12.3 / 13.5 / 16.4 ns, and 10.5 to 20.7 ns with the passives at their other corner | block decks of the control, run during design and not committed |
 | RST after CLK, tt / ss_cold / ff_hot | 2.51 / 4.19 / 1.96 ns | block decks of the control, run during design and not committed |
 | arbiter time offset, sigma of 30 mismatch samples at tt; nominal at the two crossings above | 1.17 ps; -0.04 and -0.13 ps | block decks of the arbiter, run during design and not committed |
+| centres of codes 28 to 36 at tt, one conversion each | read as 28 to 36; OUTI - OUTR steps by 105.8 to 108.9 ps a code, with no pull between the lines beyond about 0.025 LSB | `make scan` (commit a37937b's netlist, 20 ps step bound) |
 | bias current I0, tt / ss_cold / ff_hot | 60.2 / 49.7 / 75.9 uA | block decks of the bias, run during design and not committed |
 
 The crossings that the ranges allow, from `make crossings` (`scripts/crossings.py`, schematic, run once outside CI on this commit's netlists; the three corners of the specification are run beside them and agree with CI's figures for startup and th_tracking). The benches are `scripts/vdc_table.py` for the cell, `bench/track.sp` for the track-and-hold (th_tracking, at most 0.1 LSB) and `bench/startup.sp` for the bias (startup, at most 2 us):

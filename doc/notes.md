@@ -70,6 +70,10 @@ The control held 845 transistors, 736 of them in 42 clkdlybuf4s50_1 and ten clkb
 
 With PD low the start latch of the new control can hold either state, and the operating point of a converter deck is not unique. A nodeset of 0 V on ARMED was not enough: runs at tt left ARMED at 0.79 V, or failed gmin and source stepping and fell back to a transient operating point with ARMED high. That run read the centre of code 32 as code 34, with the lines 234 ps apart, because the bias was still settling during the conversion, and its CPU time doubled. Every converter deck now holds ARMED at 0 V with `.ic` while the operating point is found, which is the state just after a power-down release. The same inputs then read 31 and 32 (OUTI - OUTR of -31.5 and 36.3 ps) and every operating point converged with dynamic gmin stepping.
 
+### The two lines near mid-scale
+
+The review saw the two line edges repel near mid-scale: with gear at 200 ps on the netlist before the control rewrite, the centres of codes 31, 32 and 33 read 31, 33 and 35. `make scan` on commit a37937b's netlist (`scripts/convert.py --codes 28,...,36`, tt, trapezoidal rule at 20 ps, one run a code from the operating point, schematic) reads every centre of codes 28 to 36 as its own code, with OUTI - OUTR of -360.2, -252.4, -143.5, -36.6, 71.5, 177.3, 284.1, 391.6 and 499.3 ps and positions 28.674 to 36.609. The steps from code to code are 105.8 to 108.9 ps (mean 107.4 ps), the smallest between 32 and 33, and the positions step by 0.975 to 1.004 LSB, so whatever pull remains between the lines is within about 0.025 LSB over the range where the edges come closest; that is the figure for the model to carry. The runs here do not reproduce the review's figures, so the cause of its repulsion is not pinned on a coupling in the circuit: two conditions known here move mid-scale codes by that much, an operating point that fell back to a transient one (the centre of code 32 read as 34, above) and gear's integration error (up to 0.57 LSB from the reference in `doc/cost.md`), and both are gone from the decks. The kick of the cells' starved sources on NB was not isolated by a run of its own. The four chains, which share NBU and NBC in the same way, are not checked yet.
+
 ### Track-and-hold with the new control
 
 With the new control th_tracking is 0.054 LSB at tt, but 0.88 LSB at ss_cold (the input held 8.2 mV short at 1.0 V) and 0.28 LSB at ff_hot (2.4 mV high at 1.3 V), against 0.41 and 0.062 LSB with the old control (`bench/track.sp`, schematic). The new CK and CKB edges are 96 to 140 ps at tt, where the old kit drivers gave 45 to 55 ps into the same loads, and the two cross 16 to 42 ps apart at ff_hot. A switch of twice the width brought ss_cold to 0.41 LSB, with the error then at 1.3 V (3.9 mV high from charge injection), and CK and CKB drivers of twice the width made ff_hot worse (0.45 LSB). Neither change was kept. In the CI run, with the 40 ps step bound, the same bench gave 0.061, 0.86 and 0.31 LSB. The row stays on the open list, and the injection balance of the switch and its dummies against the edge timing is the next step.
