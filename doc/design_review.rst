@@ -115,5 +115,5 @@ The plan was reviewed before design work started, a second set of cases came fro
    * - 21
      - The 40 ps step bound, chosen on an earlier netlist, ran the code positions of the present one about 1 % short of the tight reference (-0.324 LSB at the centre of code 61, where it captured 61 against 62), a gain error that the dc bench's endpoint fit hides.
      - major
-     - The converter decks use a 20 ps bound, and the settings are judged again whenever a block of the converter changes (``doc/notes.md``). CI then takes 91 minutes with dc and power alone.
+     - The converter decks use a 20 ps bound, and the settings are judged again whenever a block of the converter changes (``doc/notes.md``). CI then takes 71 to 91 minutes with dc and power alone (clean-clone runs of commits eca18b8 and 76238fe).
      - ``make accuracy`` and the table in ``doc/cost.md``: at 20 ps every position at the centres of codes 2, 17, 46 and 61 is within 0.038 LSB of the reference with every bit the same; 25 ps misses at code 61.

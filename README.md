@@ -23,7 +23,7 @@ Each CLK rising edge captures the previous result, then a track pulse of about 1
 
 Every figure below comes from the schematic, with estimated wire loads, in ngspice 45 through the kit's models. None comes from a layout, which is not drawn yet, and none from the model, which is not built yet.
 
-The figures of the rows in CI come from `.ci/run` on a clean clone of commit 76238fe (`signoff run signoff/alltap.toml`), with the converter decks on the trapezoidal rule and a 20 ps step bound (`doc/cost.md`).
+The figures of the rows in CI come from `.ci/run` on a clean clone of commit eca18b8 (`signoff run signoff/alltap.toml`), with the converter decks on the trapezoidal rule and a 20 ps step bound (`doc/cost.md`); they are the same, to the digits given, as those of the clean-clone run of commit 76238fe, whose netlist and decks they share.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|

@@ -90,7 +90,7 @@ The dc runs in `signoff sim` (nine conversions from one operating point, five ru
 
 The plan's target of at most 110 s of CPU for one conversion at tt is not met: with the settings chosen above, a conversion costs about 240 s. The converter benches therefore go into CI in part: dc (three runs of nine conversions), the first in the plan's order, and power (one run of three conversions at tt), which is cheap, are in `signoff/alltap.toml`. offset, wake and fsdrift stay outside CI as make targets (`make offset`, `make wake`, `make fsdrift`, from `bench/converter.toml`), with their rows on the open list. The offset bench still has to be rebuilt with the chains' draw on VREF and the bracketed bisection, and the wake bench with gated conversions past 2 us, before their cost can be set against the budget.
 
-With the 20 ps bound that the table above now requires, a conversion costs about as much as the reference, 590 to 660 CPU s with five runs side by side against 320 to 380 s at 40 ps, so the target of 110 s is missed by a factor of five to six. The levers that remain are transistors: the 63 capture flops (1,512 transistors, which the benches must keep) and the chains' kick drivers (496). Together they are under a third of the iterations' cost, so no lever measured or left would bring a conversion to the target; the plan's budget does not hold with this circuit and these settings. dc at the three corners and power at tt stay in CI, which then takes 91 minutes (below); offset, wake and fsdrift stay outside it, since any one of them would take CI past the 100 minutes that every landing must stay under.
+With the 20 ps bound that the table above now requires, a conversion costs about as much as the reference, 590 to 660 CPU s with five runs side by side against 320 to 380 s at 40 ps, so the target of 110 s is missed by a factor of five to six. The levers that remain are transistors: the 63 capture flops (1,512 transistors, which the benches must keep) and the chains' kick drivers (496). Together they are under a third of the iterations' cost, so no lever measured or left would bring a conversion to the target; the plan's budget does not hold with this circuit and these settings. dc at the three corners and power at tt stay in CI, which then takes 71 to 91 minutes (below, with and without other runs beside it); offset, wake and fsdrift stay outside it, since any one of them would take CI to or past the 100 minutes that every landing must stay under (fsdrift's twelve runs of about 18 minutes each, for instance, would fill the two slots beside dc's three for about 70 minutes and still leave about half of them).
 
 ## CI
 
@@ -102,6 +102,8 @@ The rebuilt offset bench (the mid-scale path with all four chains, four conversi
 
 With the 20 ps step bound (commit 76238fe), `.ci/run` on a clean clone with an empty HOME took 91 min 23 s of wall time and 295 min of CPU with `signoff run -j 5`, the same benches as above, and ended SIGNOFF OPEN with exit 0. The three dc runs set the wall time, at about 85 to 91 CPU minutes each (nine conversions, about 570 s each), and the power run took about 33 minutes. The machine was not idle throughout: for the last 50 minutes three offset samples and then two single-conversion runs of `scripts/accuracy.py` ran beside it, so the wall time alone would be somewhat shorter. This is 9 minutes under the 100 minutes that every landing must stay under and 31 minutes over the 60 minutes aimed at, with only dc and power of the converter benches in it.
 
+
+`.ci/run` on a clean clone of commit eca18b8 (the same netlist and converter decks, with the wake bench rebuilt outside CI), with an empty HOME, took 71 min 14 s of wall time and 234 min of CPU with `signoff run -j 5`, ended SIGNOFF OPEN with exit 0, and gave the same figures as the run above. Beside it ran only five single conversions of `make scan`, one at a time, so this is close to the wall time of CI alone: 29 minutes under the 100 minutes that every landing must stay under, and 11 minutes over the 60 minutes that the plan allows, with only dc and power of the converter benches in it.
 
 `make offset` on commit 76238fe's decks (`signoff sim bench/converter.toml offset --corner tt -j 8`, the machine otherwise idle) ran the 30 samples eight at a time in about 82 minutes of wall time, about 20 CPU minutes a sample at the 20 ps bound; each run held about 2.4 GB. In CI it would add about 600 CPU minutes, or about two hours on five memory slots, so it stays outside.
 
