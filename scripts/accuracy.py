@@ -9,6 +9,7 @@ the same, at every input.
 
 import argparse
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(__file__))
@@ -38,6 +39,7 @@ SETTINGS = {
 TOLERANCE = 0.1
 EDGES = ("xafe.outi", "xafe.outr", "xafe.xtdc.is31", "xafe.xtdc.if31", "xafe.xtdc.rs31", "xafe.xtdc.rf31")
 CAPTURE = benches.T0 + benches.PERIOD
+BLOCK_INCLUDE = re.compile(r'^\.include "\.\./spice/[^"]+"\n', re.M)
 
 
 def measures(edge, end, tmax):
@@ -71,11 +73,14 @@ def conversion(code, method, tmax, corner="tt"):
 
 
 def standalone(body, corner="tt"):
-    """A converter deck made runnable outside signoff: the kit's models, the cells and every block included."""
+    """A deck made runnable outside signoff: its includes of the project's blocks give way to the kit's
+    models for the corner (a name in kit.CORNERS or a kit.Corner), the kit's cells and every block."""
+    corner = kit.CORNERS[corner] if isinstance(corner, str) else corner
     title, rest = body.split("\n", 1)
-    rest = rest.replace('.include "../spice/alltap_afe.spice"\n', "")
+    if not BLOCK_INCLUDE.search(rest):
+        raise ValueError("the deck includes no block")
     includes = "".join(f".include {os.path.join(ROOT, 'spice', b + '.spice')}\n" for b in BLOCKS)
-    return f"{title}\n{kit.header(kit.CORNERS[corner])}.include {CELLS}\n{includes}{rest}"
+    return f"{title}\n{kit.header(corner)}.include {CELLS}\n{includes}{BLOCK_INCLUDE.sub('', rest)}"
 
 
 def parse(text):

@@ -72,17 +72,23 @@ XPDB PDS VSS VSS VDDD VDDD PD sky130_fd_sc_hd__buf_2
 """
 
 
-def circuit(vin, pd="0", clock=None):
-    """The bench's sources, the converter and its capture register, as every converter deck holds them."""
+DISARMED = """
+* the start latch can hold either state with PD low, and a nodeset alone left it at its midpoint or let
+* the operating point fail, so it is held disarmed there, as just after a release: START low, cells reset
+.ic v(xafe.xctl.armed)=0
+"""
+
+
+def circuit(vin, pd="0", clock=None, disarmed=True):
+    """The bench's sources, the converter and its capture register, as every converter deck holds them.
+
+    disarmed holds the start latch at 0 V for the operating point; a deck that starts from saved
+    node voltages leaves it out."""
     tports = " ".join(f"T{j}" for j in ARBITERS)
     flops = "\n".join(f"XF{j} CLK T{j} VSS VSS VDDD VDDD Q{j} sky130_fd_sc_hd__dfxtp_1" for j in ARBITERS)
     return f"""{sources(vin, pd, clock)}
 XAFE VDDA VDDD VSS VIN VREF CLK PD {tports} alltap_afe
-
-* the start latch can hold either state with PD low, and a nodeset alone left it at its midpoint or let
-* the operating point fail, so it is held disarmed there, as just after a release: START low, cells reset
-.ic v(xafe.xctl.armed)=0
-
+{DISARMED if disarmed else ""}
 * capture register
 {flops}
 """

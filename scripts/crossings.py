@@ -10,7 +10,6 @@ models loaded by scripts/kit.py.
 
 import argparse
 import os
-import re
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -27,16 +26,6 @@ ROOT = accuracy.ROOT
 BENCHES = {"track": "err_lsb", "startup": "t_start_us"}
 ROWS = {"track": "th_tracking", "startup": "startup"}
 CONFIGURATION = ("signoff/alltap.limits.toml", "signoff/alltap.toml")
-INCLUDE = re.compile(r'^\.include "\.\./spice/[^"]+"\n', re.M)
-
-
-def standalone(text, corner):
-    """A bench deck made runnable outside signoff: models, kit cells and every block included."""
-    title, rest = text.split("\n", 1)
-    if not INCLUDE.search(rest):
-        raise ValueError("the deck includes no block")
-    includes = "".join(f".include {os.path.join(ROOT, 'spice', b + '.spice')}\n" for b in accuracy.BLOCKS)
-    return f"{title}\n{kit.header(corner)}.include {accuracy.CELLS}\n{includes}{INCLUDE.sub('', rest)}"
 
 
 def limits(paths=CONFIGURATION):
@@ -54,7 +43,7 @@ def limits(paths=CONFIGURATION):
 
 def bench(name, corner, folder):
     with open(os.path.join(ROOT, "bench", f"{name}.sp")) as handle:
-        values = spice.run(standalone(handle.read(), corner), os.path.join(folder, name), settings=True)
+        values = spice.run(accuracy.standalone(handle.read(), corner), os.path.join(folder, name), settings=True)
     figure = BENCHES[name]
     if figure not in values:
         raise RuntimeError(f"{name} at {corner.name} printed no {figure}")

@@ -62,7 +62,7 @@ def segmented(folder, paths, sample, idle_tmax):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", default="tt", choices=sorted(kit.CORNERS))
     parser.add_argument("--sample", type=float, default=wake.SAMPLES[0], help="us after the release")
     parser.add_argument("--idle", default=",".join(IDLE), help="candidate step bounds of the idle stretch")
     parser.add_argument("--folder", default=os.path.join(accuracy.ROOT, "build", "restart"))

@@ -94,9 +94,8 @@ def deck(segment, includes, state=None, tmax=None, control=None, release=RELEASE
     if edge is not None:
         clock = f"PWL({benches.gated_clock('{vdd}', [edge - start, edge - start + benches.PERIOD])})"
     tmax = tmax or (IDLE_TMAX if kind == "idle" else benches.SETTINGS["tmax"])
-    body = benches.circuit(benches.level(CODE), pd=pd, clock=clock)
+    body = benches.circuit(benches.level(CODE), pd=pd, clock=clock, disarmed=state is None)
     if state is not None:
-        body = body.replace(".ic v(xafe.xctl.armed)=0\n", "")
         body += "\n* the node voltages at the end of the segment before\n" + "\n".join(ic_lines(state)) + "\n"
     if control is None:
         control = f"""save all

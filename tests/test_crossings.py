@@ -4,18 +4,19 @@ import sys
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import accuracy  # noqa: E402
 import crossings  # noqa: E402
 import kit  # noqa: E402
 
 
 def test_standalone_swaps_the_block_include_for_models_and_blocks():
     deck = 'bench title\n.include "../spice/alltap_core.spice"\nV1 a 0 1\n.end\n'
-    text = crossings.standalone(deck, kit.CROSSINGS["ss_cold_rhcl"])
+    text = accuracy.standalone(deck, kit.CROSSINGS["ss_cold_rhcl"])
     assert text.startswith("bench title\n")
     assert '"../spice/' not in text and "V1 a 0 1" in text
     assert "alltap_core.spice" in text and "sky130_fd_sc_hd.spice" in text
     with pytest.raises(ValueError):
-        crossings.standalone("title\nV1 a 0 1\n", kit.CORNERS["tt"])
+        accuracy.standalone("title\nV1 a 0 1\n", kit.CORNERS["tt"])
 
 
 def test_crossed_passives_take_their_own_files():
