@@ -1,4 +1,5 @@
-"""Figures of the DC bench: code errors after an endpoint fit, and the capture margin.
+"""Figures of the DC bench: code errors after an endpoint fit, the capture margin, and the
+shortest time from a clock edge to the first change of T[63:1].
 
 The deck writes the count of set capture flops, the count of set arbiter outputs and
 the clock with wrdata; each conversion is read 5 ns after the clock edge that
@@ -67,6 +68,33 @@ def conversions(time, captured, arbiters, clock, vdd, count, read_delay=5e-9):
     return codes, margins
 
 
+def first_changes(time, arbiters, clock, vdd):
+    """Time from each rising clock edge to the first change of the arbiter count after it.
+
+    The count is a step function sampled at the simulator's points, so a change is dated at the
+    last point that still holds the old count, which errs short, as a hold constraint wants.
+    Clock periods in which the count never changes give no value. The first edge is left out,
+    because the lines fire once from the operating point just before it."""
+    time = np.asarray(time, dtype=float)
+    count = np.round(np.asarray(arbiters, dtype=float))
+    edges = rising_edges(time, clock, vdd / 2)
+    if edges.size < 2:
+        raise ValueError("fewer than two clock edges")
+    delays = []
+    for i, edge in enumerate(edges[1:], start=1):
+        end = edges[i + 1] if i + 1 < edges.size else time[-1]
+        window = np.nonzero((time >= edge) & (time < end))[0]
+        if window.size < 2:
+            continue
+        old = count[window[0]]
+        moved = np.nonzero(count[window] != old)[0]
+        if moved.size:
+            delays.append(time[window[moved[0] - 1]] - edge)
+    if not delays:
+        raise ValueError("the arbiter count never changes after a clock edge")
+    return delays
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("path", nargs="?", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "dc.txt"))
@@ -76,11 +104,14 @@ def main(argv=None):
     if args.vdd is None:
         parser.error("no supply given (--vdd or SIGNOFF_VDD)")
     ideal = [int(c) for c in args.codes.split(",")]
-    codes, margins = conversions(*read_columns(args.path), vdd=args.vdd, count=len(ideal))
+    time, captured, arbiters, clock = read_columns(args.path)
+    codes, margins = conversions(time, captured, arbiters, clock, vdd=args.vdd, count=len(ideal))
+    changes = first_changes(time, arbiters, clock, args.vdd)
     errors = endpoint_errors(ideal, codes)
     print("codes: " + " ".join(map(str, codes)))
     print(f"err_lsb = {np.max(np.abs(errors)):.4g}")
     print(f"margin_ns = {min(margins) * 1e9:.4g}")
+    print(f"therm_min_delay_ns = {min(changes) * 1e9:.4g}")
     return 0
 
 

@@ -86,3 +86,34 @@ def test_garbled_file_fails(tmp_path):
         dcfit.read_columns(str(path))
     with pytest.raises(ValueError):
         dcfit.read_columns(str(tmp_path / "missing.txt"))
+
+
+def test_first_change_follows_the_reset():
+    time, captured, arbiters, clock = synthetic([5, 40, 12], [60e-9, 80e-9, 70e-9])
+    delays = dcfit.first_changes(time, arbiters, clock, vdd=1.8)
+    # every count is cleared 14 ns after the edge that captures it
+    assert min(delays) == pytest.approx(14e-9, abs=0.2e-9)
+
+
+def test_first_change_takes_the_earliest_in_either_order():
+    for order in ([3e-9, 9e-9], [9e-9, 3e-9]):
+        time = np.arange(0, 300e-9, 0.1e-9)
+        clock = np.where(((time - 10e-9) % 100e-9) < 50e-9, 1.8, 0.0)
+        clock[time < 10e-9] = 0
+        arbiters = np.zeros_like(time)
+        # a count set before the first edge must not count as a change after it
+        arbiters[time >= 5e-9] = 7
+        for k, delay in enumerate(order):
+            edge = 110e-9 + k * 100e-9
+            arbiters[time >= edge + delay] = 7 - 3 * (k + 1)
+        delays = dcfit.first_changes(time, arbiters, clock, vdd=1.8)
+        assert sorted(delays) == pytest.approx(sorted(order), abs=0.2e-9)
+
+
+def test_a_count_that_never_changes_fails():
+    time = np.arange(0, 300e-9, 0.1e-9)
+    clock = np.where(((time - 10e-9) % 100e-9) < 50e-9, 1.8, 0.0)
+    with pytest.raises(ValueError):
+        dcfit.first_changes(time, np.zeros_like(time), clock, vdd=1.8)
+    with pytest.raises(ValueError):
+        dcfit.first_changes(time, np.zeros_like(time), np.zeros_like(time), vdd=1.8)
