@@ -3,8 +3,9 @@
 Each input is converted once from the operating point at every setting. The fractional
 code position 32 + (OUTI - OUTR)/tu, every arbiter decision and every captured bit are
 compared with the reference setting, beside the CPU time and peak memory of the run.
-A setting holds where the position is within 0.1 LSB of the reference and every bit is
-the same, at every input.
+A setting holds where the position is within 0.1 LSB of the reference at every input, and
+a bit differs only where the reference's position lies within 0.1 LSB of that bit's
+threshold (arbiter j trips at position j).
 """
 
 import argparse
@@ -21,7 +22,7 @@ import spice  # noqa: E402
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 CELLS = os.path.join(kit.PDK_ROOT, "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
 BLOCKS = ("alltap_bias", "alltap_ctl", "alltap_th", "alltap_core", "alltap_tdc", "alltap_afe")
-CODES = (2, 17, 46, 61)
+CODES = (2, 9, 17, 46, 54, 61)
 RUN = ("reference", "trap_40p", "trap_20p")  # the settings that doc/cost.md reports by default
 SETTINGS = {
     "reference": ("trap trtol=1", "20p"),
@@ -128,6 +129,15 @@ def earlier(folder):
     return text, cpu, memory
 
 
+def stray_bits(bits, reference_bits, reference_position):
+    """Arbiters (1 to 63) that decide otherwise than the reference's although the reference's
+    position lies more than the tolerance from their threshold."""
+    if len(bits) != len(reference_bits):
+        raise ValueError("bit strings of different lengths")
+    return [j for j, (a, b) in enumerate(zip(bits, reference_bits), start=1)
+            if a != b and abs(reference_position - j) > TOLERANCE]
+
+
 def judge(results, reference="reference"):
     """For each setting, whether it holds against the reference at every input, and its worst position error."""
     verdict = {}
@@ -136,7 +146,8 @@ def judge(results, reference="reference"):
         for code, result in by_code.items():
             ref = results[reference][code]
             worst = max(worst, abs(result["position"] - ref["position"]))
-            same = same and result["bits"] == ref["bits"] and result["captured"] == ref["captured"]
+            for key in ("bits", "captured"):
+                same = same and not stray_bits(result[key], ref[key], ref["position"])
         verdict[setting] = (worst <= TOLERANCE and same, worst)
     return verdict
 

@@ -56,3 +56,16 @@ def test_one_changed_bit_fails_a_close_position():
     flipped = "1" * 16 + "0" * 47
     results = {"reference": {17: result(17.5, bits)}, "fast": {17: result(17.5, flipped)}}
     assert accuracy.judge(results)["fast"] == (False, 0.0)
+
+
+def test_a_bit_may_differ_only_beside_its_threshold():
+    bits = "1" * 17 + "0" * 46
+    flipped = "1" * 16 + "0" * 47
+    near = {"reference": {17: result(17.06, bits)}, "fast": {17: result(16.99, flipped)}}
+    assert accuracy.judge(near)["fast"][0]
+    far = {"reference": {17: result(17.2, bits)}, "fast": {17: result(17.15, flipped)}}
+    assert not accuracy.judge(far)["fast"][0]
+    assert accuracy.stray_bits(flipped, bits, 17.2) == [17]
+    assert accuracy.stray_bits(flipped, bits, 17.05) == []
+    with pytest.raises(ValueError):
+        accuracy.stray_bits(bits[:-1], bits, 17.0)
