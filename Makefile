@@ -8,7 +8,7 @@ JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ {j = int($$2 / (4300 * 
 # offset samples hold the mid-scale path and the chains, about 2.4 GB each
 OFFSET_JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ {j = int($$2 / (2600 * 1024)); if (j > cores) j = cores; if (j < 1) j = 1; print j}' /proc/meminfo)
 
-.PHONY: jobs all setup netlists tables crossings convert scan sequence accuracy restart dc fsdrift offset power wake test clean
+.PHONY: jobs all setup netlists tables crossings convert scan sequence accuracy restart dc dc-mismatch fsdrift offset power wake test clean
 
 all: netlists
 
@@ -58,6 +58,10 @@ restart: setup netlists
 # converter benches at one corner; offset, wake and fsdrift are too slow for CI yet
 dc power: setup netlists
 	signoff sim signoff/alltap.toml $@ --corner $(CORNER)
+
+# the dc bench on two fixed-seed mismatch samples and a nominal run at one corner, side by side
+dc-mismatch: setup netlists
+	signoff sim bench/converter.toml dc --corner $(CORNER) -j $(JOBS)
 
 fsdrift: setup netlists
 	signoff sim bench/converter.toml $@ --corner $(CORNER) -j $(JOBS)
