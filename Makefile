@@ -8,7 +8,7 @@ JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ {j = int($$2 / (4300 * 
 # offset samples hold the mid-scale path and the chains, about 2.4 GB each
 OFFSET_JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ {j = int($$2 / (2600 * 1024)); if (j > cores) j = cores; if (j < 1) j = 1; print j}' /proc/meminfo)
 
-.PHONY: jobs all setup netlists tables crossings convert scan sequence accuracy restart dc fsdrift offset power wake test clean
+.PHONY: jobs all setup netlists tables crossings convert scan sequence accuracy restart dc fsdrift offset power wake rtl-check rtl-reset flow cosim test clean
 
 all: netlists
 
@@ -18,13 +18,14 @@ jobs:
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
-	@for tool in ngspice signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in ngspice signoff iverilog vvp openroad yosys; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 # generated netlists and decks, checked against the committed copies
 netlists:
 	$(PYTHON) scripts/tdc_netlist.py spice/alltap_tdc.spice
 	$(PYTHON) scripts/benches.py bench
-	git diff --exit-code -- spice/alltap_tdc.spice bench
+	$(PYTHON) scripts/enc_tree.py rtl/alltap_enc.sv
+	git diff --exit-code -- spice/alltap_tdc.spice bench rtl/alltap_enc.sv
 
 tables: setup
 	$(PYTHON) scripts/gmid.py --corner $(CORNER)
@@ -69,6 +70,19 @@ wake: setup netlists
 # thirty samples side by side, bounded by memory; run it with the machine otherwise idle
 offset: setup netlists
 	signoff sim bench/converter.toml offset --corner $(CORNER) -j $(OFFSET_JOBS)
+
+# encoder: cocotb against the reference count, the reset test, the stock flow, the deck through d_cosim
+rtl-check:
+	$(PYTHON) tb/run_cocotb.py
+
+rtl-reset:
+	$(PYTHON) tb/reset.py
+
+flow:
+	$(PYTHON) flow/enc_flow.py
+
+cosim:
+	$(PYTHON) bench/enc_cosim.py --corner $(CORNER)
 
 test: setup netlists
 	$(PYTHON) -m pytest -q tests
