@@ -5,9 +5,8 @@ set clock_period 100.0
 # latest change of therm, from the converter's margin of 10 ns before the capture edge at ss_cold
 set therm_max_delay 90.0
 
-# earliest change of therm after clk; stands in for the converter's own figure until the dc bench
-# measures it at every corner: RST follows CLK by 1.96 ns at ff_hot in the control's block decks,
-# and the arbiters cannot change before RST releases them
+# earliest change of therm after clk. No arbiter can change before RST, which follows CLK by 1.96 ns
+# at ff_hot in the control's block decks. Replace it with the figure that the dc bench measures.
 set therm_min_delay 1.96
 
 # code is read by the receiver's own logic, which is given half a period

@@ -27,6 +27,7 @@ def run(build_dir):
         test_dir=ROOT / "tb",
         build_dir=build_dir,
         seed=1361,
+        results_xml=str(build_dir / "results.xml"),
     )
     return get_results(results)
 
