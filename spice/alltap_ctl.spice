@@ -8,10 +8,12 @@ XPDL PD CLK VSS VSS VDDD VDDD PDL sky130_fd_sc_hd__dlxtn_1
 XGATE PDL CLK VSS VSS VDDD VDDD CLKGB sky130_fd_sc_hd__nand2b_1
 
 * track one-shot
-* RAMP charges through the poly resistor while the gated clock is high and is cleared while it is low. the pulse ends
+* RAMP charges through XOSP and the poly resistor while the gated clock is high and is cleared while it is low. the pulse ends
 * when RAMP reaches the threshold of XENP/XENN, 0.40 to 0.45 VDDD over the corners.
-XOSP RAMPIN CLKGB VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kohm, small beside the resistor
-XOSR RAMPIN RAMP VSS sky130_fd_pr__res_high_po w=0.35 l=112 $ 113 kohm, 14.6 ns at tt, 10.5 to 20.7 ns over the corners
+* XOSP is a long pfet in series with the poly resistor and takes a large share of the ramp resistance,
+* so that the pulse follows the transistor corner and no longer shrinks by a quarter with the resistors low
+XOSP RAMPIN CLKGB VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=1.4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ standard vt, hvt at this length runs away at ss_cold
+XOSR RAMPIN RAMP VSS sky130_fd_pr__res_high_po w=0.35 l=86 $ 87 kohm, 15.2 ns at tt, 24.9 ns at ss_cold, 12.5 ns at ff_hot
 XOSC RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 206 fF
 XOSN RAMP CLKGB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ clears RAMP to 2 % in 1.7 ns at tt, 2.2 ns at ss_cold
 XENP ENDB RAMP VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ large for matching, pulse sigma 0.6 %
