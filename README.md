@@ -36,7 +36,10 @@ The figures of the rows in CI come from `.ci/run` on a clean clone of commit eca
 | fs_drift | full-scale code position within 2 LSB of its own 1.8 V, 27 C value over 1.62 to 1.98 V and -40 to 125 C | largest change 0.436 LSB at tt, 0.444 LSB at ss_cold, 0.496 LSB at ff_hot (met, and within the 1 LSB stretch goal); codes at the centre of code 63: 63 at tt and ff_hot, 61 at ss_cold, at every supply and temperature | `make fsdrift CORNER=...` (`signoff sim bench/converter.toml fsdrift`, outside CI, commit a37937b's decks) |
 | wakeup | at most 2 us from the power-down release to a conversion within 1 LSB of its settled code | 1.5 us at tt, 2.0 us at ss_cold, 0.5 us at ff_hot (met); input at the centre of code 61, samples 0.5, 1.0, 1.5, 2.0 and 3.0 us after the release gave codes 56 60 61 61 61 at tt (settled 62), 43 53 57 59 60 at ss_cold (settled 59) and 62 63 63 63 63 at ff_hot (settled 63, clipped at full scale, so the figure there sees less than at the other corners); the true time lies between the figure's sample and the one before it | `make wake CORNER=...` (`scripts/wake.py` through `signoff sim bench/converter.toml wake`, outside CI, commit a37937b) |
 | inl, dnl, sndr, model_match | on the model | model not built yet | `signoff/pending` |
-| encoder and flow rows | | encoder not built yet | `signoff/pending` |
+| rtl_reset | no unknown output after reset | 0 unknown outputs (met) | `tb/reset.py` in Icarus, command bench rtl |
+| flow_violations, flow_setup, flow_hold | routed with no violation, no negative slack at the slow and fast corners with a 5 % derate | 0 violations; worst setup slack 9.18 ns (slow), worst hold slack 0.34 ns (fast) | `flow/enc_flow.py`, the stock OpenROAD flow on sky130hd, command bench flow |
+| encoder_power (reported) | | 90.1 uW at 10 MS/s, typical Liberty, activity from a gate-level run of the routed netlist on random thermometer words | `flow/enc_flow.py` |
+| rtl_bench | bench around the model | the model is not built yet; the cocotb bench against the reference count passes (all 64 thermometer codes, 186 codes with bubbles, 2,000 fixed-seed random words) | `make rtl-check`, `signoff/pending` |
 
 With the 40 ps step bound that the decks used before, dc read 1.119 LSB at ss_cold and 2.475 LSB at ff_hot; that bound ran the code positions about 1 % short of the tight reference's, and the 20 ps bound does not (`doc/cost.md`). Three conversions of the centre of code 46 in one run (`make sequence`, tt, 40 ps bound, before the kick capacitor trim) gave positions 46.98, 46.95 and 47.00, so a conversion no longer depends on the one before it (`doc/notes.md`).
 
@@ -85,6 +88,10 @@ The tools that the project needs are ngspice, the SKY130 kit under `$PDK_ROOT`, 
 | `make scan` | converts the centres of codes 28 to 36 and prints each code and OUTI - OUTR |
 | `make accuracy` | one conversion at a tight reference and at candidate simulator settings, with CPU time and memory (`doc/cost.md`) |
 | `make tables` | gm/ID tables and the delay table of the cell |
+| `make rtl-check`, `make rtl-reset` | the encoder's cocotb bench against the reference count, and its reset test, in Icarus |
+| `make flow` | the stock OpenROAD flow on the encoder, with its violations, slacks and power |
+| `make cosim` | the capture register and encoder through d_cosim in ngspice, on thermometer words driven through real edges (`CORNER=...`) |
+| `make dc-mismatch` | the dc bench on two fixed-seed mismatch samples and a nominal run at one corner |
 
 `.ci/run` does what `make test` does, for every configuration in `signoff/`.
 
