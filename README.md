@@ -31,7 +31,7 @@ The figures of the rows in CI come from `.ci/run` on a clean clone of commit eca
 | pd_current | at most 20 uA at 125 C | 0.074 uA tt, 0.046 uA ss_cold, 0.36 uA ff_hot | CI (bench/pd.sp) |
 | active_power | at most 400 uW at tt | 382.5 uW | CI (bench/power.sp) |
 | dc_codes_tt, dc_codes | within 1 LSB after endpoint fit | tt 0 LSB (codes 2 9 17 24 32 39 46 54 61, met), ss_cold 0.525 LSB (codes 4 11 18 24 32 39 45 53 59, met), ff_hot 1.475 LSB (codes 0 7 16 24 32 40 48 57 63, missed: the gain is high); 52.0 / 22.5 / 61.2 ns from the last arbiter decision to the capture edge | CI (bench/dc.sp); `doc/attempts.md` |
-| th_tracking (the project's own row) | at most 0.1 LSB | 0.061 LSB tt, 0.85 LSB ss_cold (missed), 0.31 LSB ff_hot (missed) | CI (bench/track.sp) |
+| th_tracking (the project's own row) | at most 0.1 LSB | 0.042 LSB tt, 0.058 LSB ss_cold, 0.092 LSB ff_hot (met) | `signoff sim signoff/alltap.toml track` on this netlist (bench/track.sp, schematic); CI |
 | offset | within 2 LSB, 3 sigma about the mean | mean 0.016 LSB, sigma 0.551 LSB, mean minus and plus 3 sigma -1.638 and 1.670 LSB over 30 samples at tt (met); samples from -1.200 to 1.064 LSB | `make offset` (bench/offset.sp, outside CI, commit 76238fe's decks) |
 | fs_drift | full-scale code position within 2 LSB of its own 1.8 V, 27 C value over 1.62 to 1.98 V and -40 to 125 C | largest change 0.436 LSB at tt, 0.444 LSB at ss_cold, 0.496 LSB at ff_hot (met, and within the 1 LSB stretch goal); codes at the centre of code 63: 63 at tt and ff_hot, 61 at ss_cold, at every supply and temperature | `make fsdrift CORNER=...` (`signoff sim bench/converter.toml fsdrift`, outside CI, commit a37937b's decks) |
 | wakeup | at most 2 us from the power-down release to a conversion within 1 LSB of its settled code | 1.5 us at tt, 2.0 us at ss_cold, 0.5 us at ff_hot (met); input at the centre of code 61, samples 0.5, 1.0, 1.5, 2.0 and 3.0 us after the release gave codes 56 60 61 61 61 at tt (settled 62), 43 53 57 59 60 at ss_cold (settled 59) and 62 63 63 63 63 at ff_hot (settled 63, clipped at full scale, so the figure there sees less than at the other corners); the true time lies between the figure's sample and the one before it | `make wake CORNER=...` (`scripts/wake.py` through `signoff sim bench/converter.toml wake`, outside CI, commit a37937b) |
@@ -51,27 +51,27 @@ Block figures from the design scripts and block runs (schematic):
 | line nonlinearity, endpoint fit, tt / ss_cold / ff_hot | 0.09 / 0.05 / 0.04 LSB (before the kick capacitor trim) | `scripts/vdc_table.py` |
 | receiving threshold VM, tt / ss_cold / ff_hot | 0.654 / 0.652 / 0.598 V | `scripts/vdc_table.py` |
 | receiving delay tr, from X at 0.6 V, tt / ss_cold / ff_hot | 159 / 475 / 134 ps | `scripts/vdc_table.py` |
-| track pulse, tt / ss_cold / ff_hot / ss 1.98 V -40 C / ff 1.62 V 125 C (passives typical) | 14.6 / 20.7 / 12.3 / 13.5 / 16.4 ns, and 10.5 to 20.7 ns with the passives at their other corner | block decks of the control, run during design and not committed |
+| track pulse, tt / ss_cold / ff_hot, and at the six crossings | 15.2 / 24.9 / 12.5 ns; 14.7 to 23.8 ns at the crossings (ss_cold_rlch 23.8 ns, where the last control gave 16.2 ns) | block decks of the control with both track-and-holds, run during design and not committed |
 | RST after CLK, tt / ss_cold / ff_hot | 2.51 / 4.19 / 1.96 ns | block decks of the control, run during design and not committed |
 | arbiter time offset, sigma of 30 mismatch samples at tt; nominal at the two crossings above | 1.17 ps; -0.04 and -0.13 ps | block decks of the arbiter, run during design and not committed |
 | centres of codes 28 to 36 at tt, one conversion each | read as 28 to 36; OUTI - OUTR steps by 105.8 to 108.9 ps a code, with no pull between the lines beyond about 0.025 LSB | `make scan` (commit a37937b's netlist, 20 ps step bound) |
 | bias current I0, tt / ss_cold / ff_hot | 60.2 / 49.7 / 75.9 uA | block decks of the bias, run during design and not committed |
 
-The crossings that the ranges allow, from `make crossings` (`scripts/crossings.py`, schematic, run once outside CI on this commit's netlists; the three corners of the specification are run beside them and agree with CI's figures for startup and th_tracking). The benches are `scripts/vdc_table.py` for the cell, `bench/track.sp` for the track-and-hold (th_tracking, at most 0.1 LSB) and `bench/startup.sp` for the bias (startup, at most 2 us):
+The crossings that the ranges allow, from `make crossings` (`scripts/crossings.py`, schematic, run once outside CI on commit 4f3eb19's netlists; the three corners of the specification are run beside them and agree with CI's figures for startup). The benches are `scripts/vdc_table.py` for the cell, `bench/track.sp` for the track-and-hold (th_tracking, at most 0.1 LSB) and `bench/startup.sp` for the bias (startup, at most 2 us):
 
 | Corner or crossing | Process | VDD | T | Resistors, capacitors | VM | tr | Line nonlinearity | Track error | Start-up |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | tt | 1.8 V | 27 C | typical | 0.654 V | 160 ps | 0.09 LSB | 0.061 LSB | 0.70 us |
-| ss_cold | ss | 1.62 V | -40 C | high | 0.652 V | 472 ps | 0.04 LSB | 0.850 LSB | 1.13 us |
-| ff_hot | ff | 1.98 V | 125 C | low | 0.598 V | 130 ps | 0.03 LSB | 0.306 LSB | 0.91 us |
-| ss_cold_1v98 | ss | 1.98 V | -40 C | high | 0.731 V | 96 ps | 0.20 LSB | 0.114 LSB | 0.80 us |
-| ff_hot_1v62 | ff | 1.62 V | 125 C | low | 0.556 V | 209 ps | 0.32 LSB | 0.183 LSB | 0.86 us |
-| ss_cold_rhcl | ss | 1.62 V | -40 C | resistors high, capacitors low | 0.652 V | 442 ps | 0.23 LSB | 0.935 LSB | 0.92 us |
-| ss_cold_rlch | ss | 1.62 V | -40 C | resistors low, capacitors high | 0.652 V | 431 ps | 0.10 LSB | 2.703 LSB | 1.04 us |
-| ff_hot_rhcl | ff | 1.98 V | 125 C | resistors high, capacitors low | 0.598 V | 135 ps | 0.09 LSB | 0.343 LSB | 1.19 us |
-| ff_hot_rlch | ff | 1.98 V | 125 C | resistors low, capacitors high | 0.598 V | 134 ps | 0.05 LSB | 0.266 LSB | 0.75 us |
+| tt | tt | 1.8 V | 27 C | typical | 0.654 V | 160 ps | 0.09 LSB | 0.042 LSB | 0.70 us |
+| ss_cold | ss | 1.62 V | -40 C | high | 0.652 V | 472 ps | 0.04 LSB | 0.058 LSB | 1.13 us |
+| ff_hot | ff | 1.98 V | 125 C | low | 0.598 V | 130 ps | 0.03 LSB | 0.092 LSB | 0.91 us |
+| ss_cold_1v98 | ss | 1.98 V | -40 C | high | 0.731 V | 96 ps | 0.20 LSB | 0.094 LSB | 0.80 us |
+| ff_hot_1v62 | ff | 1.62 V | 125 C | low | 0.556 V | 209 ps | 0.32 LSB | 0.324 LSB | 0.86 us |
+| ss_cold_rhcl | ss | 1.62 V | -40 C | resistors high, capacitors low | 0.652 V | 442 ps | 0.23 LSB | 0.047 LSB | 0.92 us |
+| ss_cold_rlch | ss | 1.62 V | -40 C | resistors low, capacitors high | 0.652 V | 431 ps | 0.10 LSB | 0.088 LSB | 1.04 us |
+| ff_hot_rhcl | ff | 1.98 V | 125 C | resistors high, capacitors low | 0.598 V | 135 ps | 0.09 LSB | 0.157 LSB | 1.19 us |
+| ff_hot_rlch | ff | 1.98 V | 125 C | resistors low, capacitors high | 0.598 V | 134 ps | 0.05 LSB | 0.053 LSB | 0.75 us |
 
-Start-up holds at every crossing. The track-and-hold misses th_tracking at every crossing, as at ss_cold and ff_hot; at ss with resistors low and capacitors high both held voltages fall short (the input by 25.3 mV and the reference by 9.4 mV at 1.0 V), which the open list carries (`doc/notes.md`).
+Start-up holds at every crossing. The track error column comes from a copy of `bench/track.sp` with extra prints, on the present track-and-hold and control, run at each crossing through the same kit header as `scripts/crossings.py` (block runs of the schematic, not through `make crossings` itself and not committed; at the three corners it agrees with `signoff sim`); the other columns are from `make crossings` on commit 4f3eb19, whose cell and bias are unchanged. th_tracking is met at the three corners and four crossings, and missed with ff transistors at 1.62 V and 125 C (1.3 V held 3.0 mV high) and at ff_hot with resistors high and capacitors low (1.5 mV high), both from charge injection at the switch (`doc/notes.md`).
 
 ## Use
 
@@ -104,4 +104,7 @@ The tools that the project needs are ngspice, the SKY130 kit under `$PDK_ROOT`, 
 | `scripts/` | gm/ID and delay tables, bench measurements, netlist writers, the wake bench, the crossings |
 | `signoff/` | configuration, locked limits, open list |
 | `doc/` | design review, design notes, limit attempts, simulation cost |
+| `rtl/` | the encoder alltap_enc (written by `scripts/enc_tree.py`) |
+| `tb/` | the encoder's cocotb bench and reset test |
+| `flow/` | the stock OpenROAD flow of the encoder, its constraints and report readers |
 | `tests/` | unit tests of the measurements, planted faults |
