@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work started, a second set of cases came from a later reading of the plan, and rows 12 to 19 from a review of the first converter and of the simulation budget. Each row gives the failing case, its severity, the fix, and the test or run that covers it. A run named as still to come does not exist yet.
+The plan was reviewed before design work started, a second set of cases came from a later reading of the plan, rows 12 to 21 from a review of the first converter and of the simulation budget, and rows 22 to 30 from a review of the first converter at the corners and of the plan revised after it. Each row gives the failing case, its severity, the fix, and the test or run that covers it. A run named as still to come does not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,48 @@ The plan was reviewed before design work started, a second set of cases came fro
      - major
      - The converter decks use a 20 ps bound, and the settings are judged again whenever a block of the converter changes (``doc/notes.md``). CI then takes 71 to 91 minutes with dc and power alone (clean-clone runs of commits eca18b8 and 76238fe).
      - ``make accuracy`` and the table in ``doc/cost.md``: at 20 ps every position at the centres of codes 2, 17, 46 and 61 is within 0.038 LSB of the reference with every bit the same; 25 ps misses at code 61.
+   * - 22
+     - The LSB follows the capacitor corner: CK is a 1.61 um MIM plate and the bulk of CX a 4 um plate whose edge terms move differently, and about 15 fF of the 56 fF on X are devices. Block runs: LSB +8.6 % at ss_cold and -8.7 % at ff_hot; the end codes clip at ff_hot.
+     - critical
+     - CK and the line's linear CX from identical MIM units, the device share of the line's X under about 15 %; the LSB within 3 % at the corners and crossings.
+     - Not covered in the converter yet. A cell on like 2.2 um units (branch wip_cell, commit 26a75c2, block runs of the schematic) held the LSB within 3 % at 8 of 11 corners and crossings and was not merged, because its line X broke th_tracking at tt (``doc/notes.md``, ``doc/attempts.md``). The block bench ``bench/lsb.sp`` and its row come with the cell; open item cell_lsb_corners, and dc_codes at ff_hot (1.475 LSB) in CI.
+   * - 23
+     - The Vernier stage mismatch is 18.7 ps (0.18 LSB) at tt; 86 % of converters drawn from it miss INL 0.75 LSB and 29 % miss DNL 0.5 LSB.
+     - critical
+     - At most 6 ps: widen the timed devices at l = 0.15 and give the chain cells less capacitance on X.
+     - ``scripts/vernier_draw.py`` (fixed seed, tested in ``tests/test_vernier_draw.py``) reproduces the draw: 86.1 % above 0.75 LSB INL and 28.8 % above 0.5 LSB DNL at 18.7 ps, 99.4 % of converters within both at 6 ps, on a 103.7 ps step. The first redesign gave 23.1 ps on a 189 ps step and was not merged. The block bench ``bench/stage.sp`` and its 30-sample row come with the cell; open item stage_mismatch. inl and dnl wait for the model.
+   * - 24
+     - The line and chain currents come from separate replicas, so their ratio, the converter gain, moves 12 to 13.5 % (1 sigma) at tt; the offset bench cannot see it.
+     - critical
+     - One replica for both, its decoupling holding the kicks of cells starting on the shared node; ratio at most 1.5 %, gain under 2 %.
+     - Built with the redesigned cell on branch wip_cell (NBU removed, 4.4 pF on NB) and not merged; the ratio and the gain sigma are not measured yet (open item gain_mismatch). The dc rows on mismatch samples: ``make dc-mismatch`` exists and has not been run.
+   * - 25
+     - A 40 ps step bound held four inputs within 0.32 LSB but moved a position by 0.22 LSB, and its code, at an input the project had never run.
+     - major
+     - The bound stays at 20 ps until a setting holds six inputs within 0.1 LSB, with a bit differing only within 0.1 LSB of its threshold.
+     - ``scripts/accuracy.py`` now converts the centres of codes 2, 9, 17, 46, 54 and 61 and judges bits that way (tested in ``tests/test_accuracy.py``); it has not been run on the present netlist, whose track-and-hold and control changed, and the converter decks keep 20 ps.
+   * - 26
+     - The 6 ps target and the power budget collide: 17.5 uW are left at tt.
+     - critical
+     - Act on C_X/CK in the chain cells first, widen only the timed devices, carry 382.5 uW as the power baseline.
+     - active_power in CI at tt (``bench/power.sp``), margin_ns printed by ``bench/dc.sp`` at every corner. The first redesign's block power came to about -1 uW against the landed cell, at 23.1 ps.
+   * - 27
+     - The revised CI structure cannot run under the locked rows, and its minutes do not add up: the nine-conversion run alone takes 85 to 91 minutes at 20 ps.
+     - critical
+     - Lock changes with the CI work that uses them; the budget counts signoff's runs and takes the longest run as the floor; a bench goes in only after a clean-clone CI stays under 100 minutes.
+     - The clean-clone CI time of each landing in ``doc/cost.md``. This landing adds only short benches (rtl, flow, the d_cosim deck) to CI.
+   * - 28
+     - A voltage-set Vernier step needs a rail that holds 1 % while the chains recharge 3 pC a conversion: 2.8 mA, 2.8 nF or a buffer with rows of its own.
+     - major
+     - Not taken unless those costs are met and budgeted; like units and a small device share on X instead.
+     - Not taken. The block LSB at the corners of the like-unit cell (``doc/notes.md``).
+   * - 29
+     - A reduced wake bench without the omitted chains' loads on NBU and NBC settles about 40 % faster and can read 1.5 us where the converter needs 2.0 us at ss_cold.
+     - major
+     - Keep each omitted cell's starving stack as load, and check the reduced bench on the wake figure itself at ss_cold.
+     - Still to come with the next CI work; the wake bench runs the whole converter today (``make wake``).
+   * - 30
+     - A block deck draws other mismatch values than the converter deck with the same seed, so model_match would compare two mismatch instances.
+     - major
+     - The model's mismatch-bearing parameters come from a calibration run of the unchanged converter netlist; a test shows one device giving the same threshold in both.
+     - Still to come with the model (model_match and its test).

@@ -25,3 +25,19 @@ The lower three inputs convert exactly and the upper five read high by one to th
 The same netlist as attempt 3, remeasured with the converter decks on a 20 ps step bound instead of 40 ps (the 40 ps bound read the code positions about 1 % short of the tight reference, `doc/cost.md`); no change to the circuit, so not an attempt: 0 LSB at tt (codes 2 9 17 24 32 39 46 54 61, margin 52.0 ns), 0.525 LSB at ss_cold (codes 4 11 18 24 32 39 45 53 59, margin 22.5 ns, met), 1.475 LSB at ff_hot (codes 0 7 16 24 32 40 48 57 63, margin 61.2 ns), schematic, `.ci/run` on a clean clone of commit 76238fe. The best figure at ff_hot is 1.475 LSB.
 
 At ff_hot the gain is about 10 % high and code 61 clips at 63, and at ss_cold the low end reads high. The row stays on the open list after three attempts; the next step is the gain of the Vernier against the lines over the corners. At ss_cold the input track-and-hold holds 1.0 V 8.2 mV short (th_tracking), which accounts for part of the error there.
+
+The cause is now known from block runs of the landed netlist: the LSB is CK VREF/(12 CX) with CK a 1.61 um MIM plate and the bulk of CX a 4 um plate, whose edge terms move differently with the capacitor corner, and about 15 fF of the 56 fF on X are device capacitances that do not follow it, so the LSB moves +8.6 % at ss_cold and -8.7 % at ff_hot (`scripts/vdc_table.py`, `lsb_at`).
+
+| Attempt | What changed | Figure | Run |
+|---|---|---|---|
+| 4 | The delay cell on like MIM units: the kick capacitor one 2.2 um unit, seven more units on a line stage's X and three on a chain cell's, smaller devices on X, the chains on NB from one replica (branch wip_cell, commit 26a75c2) | block LSB against tt -0.3 % at ff_hot and +0.3 % at ss_cold (was -8.7 % and +8.6 %), within 3 % at 8 of 11 corners and crossings; no dc figure, because the converter runs were stopped once the same netlist held 1.3 V 30 mV short at tt in `bench/track.sp` (th_tracking 3.16 LSB), and the cell was not merged | `lsb_at` of `scripts/vdc_table.py` at each corner (block runs of the schematic); `signoff sim signoff/alltap.toml track --corner tt` on that commit |
+
+The best converter figure at ff_hot stays 1.475 LSB. The like-unit cell comes back with less capacitance on the line X before it goes into the converter (`doc/notes.md`).
+
+## th_tracking (the project's own row: held input and reference within 0.1 LSB of their sources)
+
+| Attempt | What changed | Figure | Run |
+|---|---|---|---|
+| 1 | A switch of twice the width, with the control of 73 transistors | 0.41 LSB at ss_cold, the error moved to 1.3 V (3.9 mV high from charge injection) | `bench/track.sp`, schematic (`doc/notes.md`) |
+| 2 | CK and CKB drivers of twice the width | 0.45 LSB at ff_hot | the same |
+| 3 | The pfet switch 20 um wide, its dummy trimmed to 9.3 um, 0.5 pF on the switch's source side so that the 1 kOhm input and the 100 Ohm reference see the same injection, and a track one-shot that charges through a long pfet in series with a shorter poly resistor, so that the pulse follows the transistors and no longer shrinks with the resistors | met at the three corners: 0.042 LSB tt, 0.058 LSB ss_cold, 0.092 LSB ff_hot; at the crossings 0.047 to 0.094 LSB at four and missed at two, 0.324 LSB with ff at 1.62 V and 125 C and 0.157 LSB at ff_hot with resistors high and capacitors low | `signoff sim signoff/alltap.toml track --corner ...`; the crossings with a copy of the bench with extra prints (block runs of the schematic) |

@@ -98,5 +98,12 @@ The 40 ps step bound of the converter decks had been chosen on the netlist befor
 
 ## Track-and-hold at the crossings of the ranges
 
-`make crossings` (`scripts/crossings.py`, schematic) ran `bench/track.sp` at six crossings beside the three corners. th_tracking misses at every one of them: 0.114 LSB with ss transistors at -40 C and 1.98 V, 0.183 LSB with ff transistors at 125 C and 1.62 V, 0.935 and 0.343 LSB with resistors high and capacitors low at ss_cold and ff_hot, and 2.703 and 0.266 LSB with resistors low and capacitors high. The worst, ss_cold with resistors low and capacitors high, holds the input 25.3 mV short and the reference 9.4 mV short at 1.0 V, where ss_cold with both high holds them 8.0 and 2.1 mV short. The track pulse (a poly resistor charging a MIM capacitor) and the hold capacitor (MIM) both move with the passives. A copy of `bench/track.sp` that also prints the width of the second track pulse (run by hand through `scripts/crossings.py`'s `standalone`, not committed) gave 20.7 ns at ss_cold, 16.2 ns with resistors low and capacitors high and 16.6 ns with resistors high and capacitors low, against 14.6 ns at tt. The two crossings have nearly the same pulse, yet hold the input 25.3 and 8.8 mV short at 1.0 V, which points at the hold capacitor at its high corner, with the slow switch at -40 C, more than at the shorter pulse; no run has yet changed one of the two alone. Not mended yet: the row stays on the open list with these figures; the next step is the switch's on-resistance against the hold capacitor at ss_cold with capacitors high, and a pulse that does not shrink with the resistors.
+`make crossings` (`scripts/crossings.py`, schematic) ran `bench/track.sp` at six crossings beside the three corners on commit 4f3eb19, and th_tracking missed at every one of them, up to 2.703 LSB with ss transistors at -40 C and resistors low and capacitors high, where the input was held 25.3 mV short at 1.0 V. Three causes were separated there, one change at a time, in copies of the bench with extra prints (block runs of the schematic). First, the switch's on-resistance: at 1.0 V and ss_cold the lvt nfet is nearly off and the 8 um pfet carried the input alone, about 2 kOhm at the end of the pulse with a settling time constant near 4.5 ns. A pfet three times wider brought that crossing to 4.25 mV short but held 1.3 V 6.8 mV high at ss_cold. Second, the injection depends on the source: through 1 kOhm the clock edges swing the switch's source side and push charge onto VH, which the 100 Ohm reference does not, so larger hold-side dummies mended the input and pulled the reference low (-6.2 mV at ff_hot), and dummies on the source side made the input worse. 0.5 pF on the source side of each switch makes the two inject alike. Third, the track pulse shrank by a quarter with the resistors low (16.2 ns against 20.7 ns at ss_cold), because the one-shot is a poly resistor charging a MIM. The ramp now charges through a long standard-vt pfet in series with a shorter resistor, so that the pulse follows the transistors: 15.2 ns at tt, 24.9 ns at ss_cold, 12.5 ns at ff_hot and 14.7 to 23.8 ns at the crossings (control block decks, not committed). The fix is a 20 um pfet switch, a 9.3 um pfet dummy trimmed at ss_cold with resistors low and capacitors high and at ff_hot, the 0.5 pF source capacitor and the new one-shot. `signoff sim signoff/alltap.toml track` then gives 0.042, 0.058 and 0.092 LSB at tt, ss_cold and ff_hot, and the crossings 0.047 to 0.094 LSB at four of six. It still misses with ff transistors at 1.62 V and 125 C (0.324 LSB, 1.3 V held 3.0 mV high) and at ff_hot with resistors high and capacitors low (0.157 LSB, 1.5 mV high), where the pfet alone carries 1.3 V and is under-compensated; no dummy size suits both these and ff_hot (9.6 um gave ff_hot 0.028 LSB), so the next step is the CK and CKB skew at ff. The wider switch moves the CK and CKB crossing to -5, -32 and +8 ps at tt, ss_cold and ff_hot, RST now follows CLK by 2.57, 4.30 and 2.01 ns, and pd_current at ff_hot is 0.356 uA. The longer pulse at ss_cold takes about 4.2 ns from the margin to the capture edge, which the dc bench prints. The noise frozen on VH is kT over the hold capacitor and the twelve X nodes, about 1.03 pF at tt, 63 uV, worked out and not simulated; the source capacitor adds nothing to it.
 
+### Delay cell on like capacitor units, first round
+
+A cell whose kick capacitor is one 2.2 um MIM unit, with seven more units on a line stage's X and three on a chain cell's, and the chains on NB from one replica (branch wip_cell, commit 26a75c2), held the block LSB within 3 % of its tt value at 8 of 11 corners and crossings (`lsb_at`; -0.3 % at ff_hot and +0.3 % at ss_cold against -8.7 % and +8.6 %), and `bench/lsb.sp` at 9.442, 9.489 and 9.332 mV at tt, ss_cold and ff_hot. It failed in three ways and was not merged. The input track-and-hold held 1.3 V 30 mV short at tt (`bench/track.sp` on that commit, th_tracking 3.16 LSB), because the line's X grew to about 100 fF a stage, 1.2 pF in all against the 0.25 pF hold capacitor, the reset ripple reached the last stage about 6 ns into the pulse, and the X nodes, still 16 mV below VH when the switch opened, then shared their charge with it. The Vernier step doubled with the larger unit (178 to 189 ps at tt), so the stage mismatch in picoseconds rose to 23.1 ps (`bench/stage.sp`, 30 samples), although relative to the step it fell from 0.18 to 0.128 LSB; 15.9 ps of it moves every stage of a sample together and comes from the shared replica, which scales the lines by the same factor and so cancels in the LSB. The line at code 63 grew 10 ns slower at ss_cold, which with the longer track pulse would leave about 5 ns of the 10 ns margin that the conversion must keep. Along the way, with little capacitance on the chain X the kick current made the plain chain's K sag about 60 mV below VREF while X fell, so that the LSB followed I0 (-4.0 % at ss_cold with resistors low and capacitors high); the plain cell now returns its kick capacitor to VREF through a matched pfet held on, which makes the sag equal in both chains. Kicking the fast chain down instead gave -5.4 % at ss_cold and 1.98 V, where the receiving threshold is 0.73 V and the kicked X starts too close to it. The next round keeps the like units and the one replica and brings the line's X and the step back down (`doc/attempts.md`).
+
+### Encoder bench and the d_cosim bridge
+
+The first cocotb run failed every word, because the bench read the code one cycle early: the capture register and the output register put the code two clock edges after the word, as the converter's timing says. In the d_cosim deck the digital nodes t1 to t63 were the analog T1 to T63, since ngspice ignores case, and T read 3.2 V until they were renamed. Icarus's bridge packs each port into one 32-bit word, so a 65-bit input vector never reached the Verilog; the deck now has three input vectors (clock and reset, T[63:33], T[32:1]) and one output vector, in declared order, which Icarus keeps. At a 1 ps timescale the bridge printed time-reversal errors, so the encoder uses 1 ns / 100 ps. OpenSTA's vectorless power estimate of the routed encoder, with every input toggling half the cycles, gave 397 uW, because it adds toggle rates through the adder tree as if glitches were free; the flow bench reports 90.1 uW from the activity of a gate-level run of the routed netlist on random thermometer words.
