@@ -17,7 +17,16 @@ alltap is a 6-bit, 10 MS/s time-domain ADC hard macro on SKY130 for the built-in
 
 A delay cell discharges its node X, charged to its control voltage VC, with a constant, cascoded current I0 until the receiving stage trips. Its delay is CX (VC - VM)/I0 + tr, so the difference of the two line delays is 12 CX (VH - VHR)/I0 and VM and tr cancel between the lines. The chains are built from the same cell at VREF. Each kicked-chain cell gets CK VREF of extra charge through its kick capacitor as it starts, so the two chains of a pair differ by tu = CK VREF/I0 a stage and the LSB rests on VREF and the ratio CK/CX. Arbiter 32 + k sets its bit when the input edge trails the reference edge by more than k tu. The code is the number of set bits.
 
-Each CLK rising edge captures the previous result, then a track pulse of about 14.6 ns closes the track-and-hold switches, resets the lines through START and resets the arbiters. The pulse is timed by a poly resistor charging a MIM capacitor, and START rises about 1.5 ns after it ends. A line cell is lifted by about 0.2 V through its kick capacitor as it starts, so that X begins well above the receiving threshold (0.60 to 0.65 V), which the kit's lvt nfet does not allow below 0.55 V at a useful speed (`doc/notes.md`).
+Each CLK rising edge captures the previous result, then a track pulse of about 15 ns closes the track-and-hold switches, resets the lines through START and resets the arbiters. The pulse is timed by a long pfet and a poly resistor in series charging a MIM capacitor, and START rises about 1.5 ns after it ends. A line cell is lifted by about 0.2 V through its kick capacitor as it starts, so that X begins well above the receiving threshold (0.60 to 0.65 V), which the kit's lvt nfet does not allow below 0.55 V at a useful speed (`doc/notes.md`).
+
+The encoder `alltap_enc` (SystemVerilog, `rtl/`) captures T[63:1] on the rising clock edge that starts the next conversion, counts the set bits in a Wallace tree of 54 full and 14 half adders, and registers the 6-bit code, which appears two clock cycles after its sampling instant. Both registers clear on a synchronous active-low reset.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | conversion clock, 10 MHz |
+| rst_n | input | synchronous reset, active low |
+| therm[62:0] | input | arbiter outputs T63 to T1 (T1 is therm[0]) |
+| code[5:0] | output | count of set bits, 0 to 63 |
 
 ## Results
 
