@@ -41,3 +41,15 @@ The best converter figure at ff_hot stays 1.475 LSB. The like-unit cell comes ba
 | 1 | A switch of twice the width, with the control of 73 transistors | 0.41 LSB at ss_cold, the error moved to 1.3 V (3.9 mV high from charge injection) | `bench/track.sp`, schematic (`doc/notes.md`) |
 | 2 | CK and CKB drivers of twice the width | 0.45 LSB at ff_hot | the same |
 | 3 | The pfet switch 20 um wide, its dummy trimmed to 9.3 um, 0.5 pF on the switch's source side so that the 1 kOhm input and the 100 Ohm reference see the same injection, and a track one-shot that charges through a long pfet in series with a shorter poly resistor, so that the pulse follows the transistors and no longer shrinks with the resistors | met at the three corners: 0.042 LSB tt, 0.058 LSB ss_cold, 0.092 LSB ff_hot; at the crossings 0.047 to 0.094 LSB at four and missed at two, 0.324 LSB with ff at 1.62 V and 125 C and 0.157 LSB at ff_hot with resistors high and capacitors low | `signoff sim signoff/alltap.toml track --corner ...`; the crossings with a copy of the bench with extra prints (block runs of the schematic) |
+
+## Vernier stage mismatch (the project's target: 6 ps sigma at tt, 30 samples of `bench/stage.sp`)
+
+The landed cell measures 18.7 ps on a 103.7 ps step (design review). None of the attempts below is in the converter, because each left the line's X at about 100 fF a stage, and the input track-and-hold then held 1.3 V about 30 mV short at tt (`doc/notes.md`).
+
+| Attempt | What changed | Figure | Run |
+|---|---|---|---|
+| 1 | The cell on like 2.2 um MIM units, three on a chain cell's X and seven on a line stage's, smaller devices on X, the chains on NB (branch wip_cell, commit 26a75c2) | 23.1 ps on a 178 to 189 ps step (0.128 LSB); 15.9 ps common to a sample, from the shared replica; block power about -1 uW against the landed cell; LSB within 3 % at 8 of 11 corners and crossings | `signoff sim signoff/alltap.toml stage --corner tt --samples 30` on that commit (block runs of the schematic) |
+| 2 | The starved current 1.5 times larger, two units on a chain cell's X, XIAN, XIRN and XB1N wider (branch wip_cell2, commit fa4e130) | 12.4 ps on a 137.5 ps step (0.090 LSB), 7.1 ps of it common to a sample; +4.5 uW; LSB within 3 % at 9 of 11 | the same on that commit |
+| 3 | As 2 with every timed device two to three times wider and a 6 um kick pull-up | 9.95 ps at +105 uW against attempt 1 | the same, on a copy not committed |
+
+The row and its bench come with the cell. The next round acts on the line's X and the cascode headroom (`doc/notes.md`).
