@@ -32,14 +32,14 @@ The encoder `alltap_enc` (SystemVerilog, `rtl/`) captures T[63:1] on the rising 
 
 Every figure below comes from the schematic, with estimated wire loads, in ngspice 45 through the kit's models. None comes from a layout, which is not drawn yet, and none from the model, which is not built yet.
 
-The figures of the rows in CI come from `.ci/run` on a clean clone of commit eca18b8 (`signoff run signoff/alltap.toml`), with the converter decks on the trapezoidal rule and a 20 ps step bound (`doc/cost.md`); they are the same, to the digits given, as those of the clean-clone run of commit 76238fe, whose netlist and decks they share.
+The figures of the rows in CI come from `.ci/run` on a clean clone of commit 54356ae (`signoff run signoff/alltap.toml`), with the converter decks on the trapezoidal rule and a 20 ps step bound (`doc/cost.md`). That commit carries the mended track-and-hold and control and the encoder; the delay cell, bias and TDC are those of the earlier runs.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
 | startup | at most 2 us | 0.70 us tt, 1.13 us ss_cold, 0.91 us ff_hot | CI (bench/startup.sp) |
 | pd_current | at most 20 uA at 125 C | 0.074 uA tt, 0.046 uA ss_cold, 0.36 uA ff_hot | CI (bench/pd.sp) |
-| active_power | at most 400 uW at tt | 382.5 uW | CI (bench/power.sp) |
-| dc_codes_tt, dc_codes | within 1 LSB after endpoint fit | tt 0 LSB (codes 2 9 17 24 32 39 46 54 61, met), ss_cold 0.525 LSB (codes 4 11 18 24 32 39 45 53 59, met), ff_hot 1.475 LSB (codes 0 7 16 24 32 40 48 57 63, missed: the gain is high); 52.0 / 22.5 / 61.2 ns from the last arbiter decision to the capture edge | CI (bench/dc.sp); `doc/attempts.md` |
+| active_power | at most 400 uW at tt | 382.7 uW | CI (bench/power.sp) |
+| dc_codes_tt, dc_codes | within 1 LSB after endpoint fit | tt 0 LSB (codes 2 9 17 24 32 39 46 54 61, met), ss_cold 0.509 LSB (codes 4 11 18 24 32 38 45 52 59, met), ff_hot 1.475 LSB (codes 0 7 16 23 32 40 48 57 63, missed: the gain is high); 51.3 / 18.2 / 60.8 ns from the last arbiter decision to the capture edge; the shortest time from a clock edge to the first change of T[63:1] 3.07 / 5.23 / 2.32 ns | CI (bench/dc.sp); `doc/attempts.md` |
 | th_tracking (the project's own row) | at most 0.1 LSB | 0.042 LSB tt, 0.058 LSB ss_cold, 0.092 LSB ff_hot (met) | `signoff sim signoff/alltap.toml track` on this netlist (bench/track.sp, schematic); CI |
 | offset | within 2 LSB, 3 sigma about the mean | mean 0.016 LSB, sigma 0.551 LSB, mean minus and plus 3 sigma -1.638 and 1.670 LSB over 30 samples at tt (met); samples from -1.200 to 1.064 LSB | `make offset` (bench/offset.sp, outside CI, commit 76238fe's decks) |
 | fs_drift | full-scale code position within 2 LSB of its own 1.8 V, 27 C value over 1.62 to 1.98 V and -40 to 125 C | largest change 0.436 LSB at tt, 0.444 LSB at ss_cold, 0.496 LSB at ff_hot (met, and within the 1 LSB stretch goal); codes at the centre of code 63: 63 at tt and ff_hot, 61 at ss_cold, at every supply and temperature | `make fsdrift CORNER=...` (`signoff sim bench/converter.toml fsdrift`, outside CI, commit a37937b's decks) |
