@@ -26,7 +26,7 @@ The plan was reviewed before design work started, a second set of cases came fro
      - The cycle overruns at ss_cold when a 25 ns one-shot and the conversion both slow down.
      - critical
      - A track one-shot of 14.6 ns at tt (20.7 ns at ss_cold, 12.3 ns at ff_hot, block decks of the control) and a conversion path printed as the margin to the capture edge.
-     - ``margin_ns``, printed by ``bench/dc.sp`` through ``scripts/dcfit.py`` in CI at every corner (46.1 ns at tt, 16.0 ns at ss_cold and 55.9 ns at ff_hot, schematic).
+     - ``margin_ns``, printed by ``bench/dc.sp`` through ``scripts/dcfit.py`` in CI at every corner (51.3 ns at tt, 18.2 ns at ss_cold and 60.8 ns at ff_hot, schematic, CI of commit 54356ae).
    * - 4
      - Regular transmission gates do not pass 1.0 V at ss_cold.
      - critical

@@ -98,7 +98,7 @@ The 40 ps step bound of the converter decks had been chosen on the netlist befor
 
 ## Track-and-hold at the crossings of the ranges
 
-`make crossings` (`scripts/crossings.py`, schematic) ran `bench/track.sp` at six crossings beside the three corners on commit 4f3eb19, and th_tracking missed at every one of them, up to 2.703 LSB with ss transistors at -40 C and resistors low and capacitors high, where the input was held 25.3 mV short at 1.0 V. Three causes were separated there, one change at a time, in copies of the bench with extra prints (block runs of the schematic). First, the switch's on-resistance: at 1.0 V and ss_cold the lvt nfet is nearly off and the 8 um pfet carried the input alone, about 2 kOhm at the end of the pulse with a settling time constant near 4.5 ns. A pfet three times wider brought that crossing to 4.25 mV short but held 1.3 V 6.8 mV high at ss_cold. Second, the injection depends on the source: through 1 kOhm the clock edges swing the switch's source side and push charge onto VH, which the 100 Ohm reference does not, so larger hold-side dummies mended the input and pulled the reference low (-6.2 mV at ff_hot), and dummies on the source side made the input worse. 0.5 pF on the source side of each switch makes the two inject alike. Third, the track pulse shrank by a quarter with the resistors low (16.2 ns against 20.7 ns at ss_cold), because the one-shot is a poly resistor charging a MIM. The ramp now charges through a long standard-vt pfet in series with a shorter resistor, so that the pulse follows the transistors: 15.2 ns at tt, 24.9 ns at ss_cold, 12.5 ns at ff_hot and 14.7 to 23.8 ns at the crossings (control block decks, not committed). The fix is a 20 um pfet switch, a 9.3 um pfet dummy trimmed at ss_cold with resistors low and capacitors high and at ff_hot, the 0.5 pF source capacitor and the new one-shot. `signoff sim signoff/alltap.toml track` then gives 0.042, 0.058 and 0.092 LSB at tt, ss_cold and ff_hot, and the crossings 0.047 to 0.094 LSB at four of six. It still misses with ff transistors at 1.62 V and 125 C (0.324 LSB, 1.3 V held 3.0 mV high) and at ff_hot with resistors high and capacitors low (0.157 LSB, 1.5 mV high), where the pfet alone carries 1.3 V and is under-compensated; no dummy size suits both these and ff_hot (9.6 um gave ff_hot 0.028 LSB), so the next step is the CK and CKB skew at ff. The wider switch moves the CK and CKB crossing to -5, -32 and +8 ps at tt, ss_cold and ff_hot, RST now follows CLK by 2.57, 4.30 and 2.01 ns, and pd_current at ff_hot is 0.356 uA. The longer pulse at ss_cold takes about 4.2 ns from the margin to the capture edge, which the dc bench prints. The noise frozen on VH is kT over the hold capacitor and the twelve X nodes, about 1.03 pF at tt, 63 uV, worked out and not simulated; the source capacitor adds nothing to it.
+`make crossings` (`scripts/crossings.py`, schematic) ran `bench/track.sp` at six crossings beside the three corners on commit 4f3eb19, and th_tracking missed at every one of them, up to 2.703 LSB with ss transistors at -40 C and resistors low and capacitors high, where the input was held 25.3 mV short at 1.0 V. Three causes were separated there, one change at a time, in copies of the bench with extra prints (block runs of the schematic). First, the switch's on-resistance: at 1.0 V and ss_cold the lvt nfet is nearly off and the 8 um pfet carried the input alone, about 2 kOhm at the end of the pulse with a settling time constant near 4.5 ns. A pfet three times wider brought that crossing to 4.25 mV short but held 1.3 V 6.8 mV high at ss_cold. Second, the injection depends on the source: through 1 kOhm the clock edges swing the switch's source side and push charge onto VH, which the 100 Ohm reference does not, so larger hold-side dummies mended the input and pulled the reference low (-6.2 mV at ff_hot), and dummies on the source side made the input worse. 0.5 pF on the source side of each switch makes the two inject alike. Third, the track pulse shrank by a quarter with the resistors low (16.2 ns against 20.7 ns at ss_cold), because the one-shot is a poly resistor charging a MIM. The ramp now charges through a long standard-vt pfet in series with a shorter resistor, so that the pulse follows the transistors: 15.2 ns at tt, 24.9 ns at ss_cold, 12.5 ns at ff_hot and 14.7 to 23.8 ns at the crossings (control block decks, not committed). The fix is a 20 um pfet switch, a 9.3 um pfet dummy trimmed at ss_cold with resistors low and capacitors high and at ff_hot, the 0.5 pF source capacitor and the new one-shot. `signoff sim signoff/alltap.toml track` then gives 0.042, 0.058 and 0.092 LSB at tt, ss_cold and ff_hot, and the crossings 0.047 to 0.094 LSB at four of six. It still misses with ff transistors at 1.62 V and 125 C (0.324 LSB, 1.3 V held 3.0 mV high) and at ff_hot with resistors high and capacitors low (0.157 LSB, 1.5 mV high), where the pfet alone carries 1.3 V and is under-compensated; no dummy size suits both these and ff_hot (9.6 um gave ff_hot 0.028 LSB), so the next step is the CK and CKB skew at ff. The wider switch moves the CK and CKB crossing to -5, -32 and +8 ps at tt, ss_cold and ff_hot, RST now follows CLK by 2.57, 4.30 and 2.01 ns, and pd_current at ff_hot is 0.356 uA. The longer pulse at ss_cold takes about 4.2 ns from the margin to the capture edge, which the dc bench in CI then read as 18.2 ns at ss_cold (22.5 ns before). The noise frozen on VH is kT over the hold capacitor and the twelve X nodes, about 1.03 pF at tt, 63 uV, worked out and not simulated; the source capacitor adds nothing to it.
 
 ### Delay cell on like capacitor units, first round
 
