@@ -136,7 +136,7 @@ The plan was reviewed before design work started, a second set of cases came fro
      - A 40 ps step bound held four inputs within 0.32 LSB but moved a position by 0.22 LSB, and its code, at an input the project had never run.
      - major
      - The bound stays at 20 ps until a setting holds six inputs within 0.1 LSB, with a bit differing only within 0.1 LSB of its threshold.
-     - ``scripts/accuracy.py`` now converts the centres of codes 2, 9, 17, 46, 54 and 61 and judges bits that way (tested in ``tests/test_accuracy.py``); it has not been run on the present netlist, whose track-and-hold and control changed, and the converter decks keep 20 ps.
+     - ``scripts/accuracy.py`` now converts the centres of codes 2, 9, 17, 46, 54 and 61 and judges bits that way (tested in ``tests/test_accuracy.py``); on the netlist with the mended track-and-hold and control (commit 563432b) the 20 ps bound held all six within 0.039 LSB with every bit the same (``doc/cost.md``), and the converter decks keep it.
    * - 26
      - The 6 ps target and the power budget collide: 17.5 uW are left at tt.
      - critical

@@ -110,3 +110,17 @@ With the 20 ps step bound (commit 76238fe), `.ci/run` on a clean clone with an e
 `make fsdrift` on commit a37937b's decks (`signoff sim bench/converter.toml fsdrift --corner C`, four runs a corner of two conversions each, one at the row's supply and temperature and one at 1.8 V and 27 C) took 4,042 CPU s at tt (four runs side by side, 17 min 25 s), 4,653 CPU s at ss_cold (two side by side, 39 min 28 s) and 4,320 CPU s at ff_hot (two invocations of two runs one after the other, `--at vdd=1.62` and `--at vdd=1.98`, beside the wake runs), about 217 CPU minutes for the twelve runs, or about 540 s a conversion. In CI it would add about 45 minutes of wall time on five memory slots beside dc and power, so it stays outside.
 
 `.ci/run` on a clean clone of commit 54356ae (the mended track-and-hold and control, the encoder with its rtl and flow benches and the d_cosim deck, the same cell, bias and TDC), with an empty HOME, took 71 min 2 s of wall time with `signoff run -j 5` and ended SIGNOFF OPEN with exit 0. The three dc runs set it, at 65 to 71 minutes each; the power run took 27 minutes, the flow bench about 1.5 minutes (the stock flow 89 s), the rtl bench and the d_cosim deck (10.5 s) seconds. The helpers' block runs of the delay cell ran beside it on two cores, so the wall time alone would be a little shorter. The new benches cost CI almost nothing; the bound is still the nine-conversion dc run.
+
+`make accuracy` on commit 563432b's netlist (the mended track-and-hold and control, `python3 scripts/accuracy.py --settings reference,trap_20p --jobs 5`, tt, schematic, five runs side by side beside two block runs) at the centres of codes 2, 9, 17, 46, 54 and 61:
+
+| Input, centre of code | Reference position | 20 ps position | Captured code, both | Reference CPU s | 20 ps CPU s |
+|---|---|---|---|---|---|
+| 2 | 2.490 | 2.521 | 2 | 543 | 482 |
+| 9 | 9.563 | 9.571 | 9 | 550 | 479 |
+| 17 | 17.554 | 17.593 | 17 | 551 | 492 |
+| 46 | 46.491 | 46.471 | 46 | 575 | 503 |
+| 54 | 54.492 | 54.473 | 54 | 574 | 530 |
+| 61 | 61.512 | 61.510 | 61 | 551 | 527 |
+
+The 20 ps bound holds: every position within 0.039 LSB of the reference and every bit the same. A conversion costs about 480 to 530 CPU s at it, with the operating point, and a run holds 4.14 GB.
+
