@@ -44,12 +44,13 @@ The best converter figure at ff_hot stays 1.475 LSB. The like-unit cell comes ba
 
 ## Vernier stage mismatch (the project's target: 6 ps sigma at tt, 30 samples of `bench/stage.sp`)
 
-The landed cell measures 18.7 ps on a 103.7 ps step (design review). None of the attempts below is in the converter, because each left the line's X at about 100 fF a stage, and the input track-and-hold then held 1.3 V about 30 mV short at tt (`doc/notes.md`).
+The landed cell measures 18.7 ps on a 103.7 ps step (design review). None of the attempts below is in the converter: the first three left the line's X at about 100 fF a stage, and the input track-and-hold then held 1.3 V about 30 mV short at tt; the fourth mends that at the cost of the mismatch and the LSB spread (`doc/notes.md`).
 
 | Attempt | What changed | Figure | Run |
 |---|---|---|---|
 | 1 | The cell on like 2.2 um MIM units, three on a chain cell's X and seven on a line stage's, smaller devices on X, the chains on NB (branch wip_cell, commit 26a75c2) | 23.1 ps on a 178 to 189 ps step (0.128 LSB); 15.9 ps common to a sample, from the shared replica; block power about -1 uW against the landed cell; LSB within 3 % at 8 of 11 corners and crossings | `signoff sim signoff/alltap.toml stage --corner tt --samples 30` on that commit (block runs of the schematic) |
 | 2 | The starved current 1.5 times larger, two units on a chain cell's X, XIAN, XIRN and XB1N wider (branch wip_cell2, commit fa4e130) | 12.4 ps on a 137.5 ps step (0.090 LSB), 7.1 ps of it common to a sample; +4.5 uW; LSB within 3 % at 9 of 11 | the same on that commit |
 | 3 | As 2 with every timed device two to three times wider and a 6 um kick pull-up | 9.95 ps at +105 uW against attempt 1 | the same, on a copy not committed |
+| 4 | Two 1.22 um kick units, thirteen more on a line stage's X (about 65 fF) and eight on a chain cell's, the receiving stage at half width, a wider recharge gate and a faster reset ripple (branch wip_cell3, commit d4886ba) | 19.1 ps on a 98.9 ps step (0.19 LSB), 6.1 ps common to a sample; th_tracking met at the three corners (0.076 / 0.087 / 0.087 LSB); LSB within 3 % at 6 of 11; block power about +9.7 uW (estimate from one chain pair and one line stage) | the same on that commit |
 
 The row and its bench come with the cell. The next round acts on the line's X and the cascode headroom (`doc/notes.md`).

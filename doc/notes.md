@@ -102,7 +102,7 @@ The 40 ps step bound of the converter decks had been chosen on the netlist befor
 
 ### Delay cell on like capacitor units, first round
 
-A cell whose kick capacitor is one 2.2 um MIM unit, with seven more units on a line stage's X and three on a chain cell's, and the chains on NB from one replica (branch wip_cell, commit 26a75c2), held the block LSB within 3 % of its tt value at 8 of 11 corners and crossings (`lsb_at`; -0.3 % at ff_hot and +0.3 % at ss_cold against -8.7 % and +8.6 %), and `bench/lsb.sp` at 9.442, 9.489 and 9.332 mV at tt, ss_cold and ff_hot. It failed in three ways and was not merged. The input track-and-hold held 1.3 V 30 mV short at tt (`bench/track.sp` on that commit, th_tracking 3.16 LSB), because the line's X grew to about 100 fF a stage, 1.2 pF in all against the 0.25 pF hold capacitor, the reset ripple reached the last stage about 6 ns into the pulse, and the X nodes, still 16 mV below VH when the switch opened, then shared their charge with it. The Vernier step doubled with the larger unit (178 to 189 ps at tt), so the stage mismatch in picoseconds rose to 23.1 ps (`bench/stage.sp`, 30 samples), although relative to the step it fell from 0.18 to 0.128 LSB; 15.9 ps of it moves every stage of a sample together and comes from the shared replica, which scales the lines by the same factor and so cancels in the LSB. The line at code 63 grew 10 ns slower at ss_cold, which with the longer track pulse would leave about 5 ns of the 10 ns margin that the conversion must keep. Along the way, with little capacitance on the chain X the kick current made the plain chain's K sag about 60 mV below VREF while X fell, so that the LSB followed I0 (-4.0 % at ss_cold with resistors low and capacitors high); the plain cell now returns its kick capacitor to VREF through a matched pfet held on, which makes the sag equal in both chains. Kicking the fast chain down instead gave -5.4 % at ss_cold and 1.98 V, where the receiving threshold is 0.73 V and the kicked X starts too close to it. A second round (branch wip_cell2, commit fa4e130) raised the starved current 1.5 times (XMS 12/1 and nine replica legs at the same density), cut the chain cells to two extra units, and widened XIAN, XIRN and XB1N: the line stage at 1.3 V and ss_cold took 1.959 ns against 2.548 ns and the kicked chain cell 0.985 ns against 1.357 ns, an estimated margin of about 24 ns at ss_cold with the longer pulse; tu fell to 137.5 ps, the stage mismatch to 12.4 ps (7.1 ps of it common to a sample, 11.4 ps within one), the block power came to +4.5 uW against the landed cell, and `bench/lsb.sp` read 9.407, 9.379 and 9.336 mV. The LSB still missed 3 % at ss_cold with resistors high and capacitors low (0.934 against tt) and at ff_hot with resistors low and capacitors high (1.036), where the device share of the line's X is largest, and the line-to-chain current ratio moved 2.48 % (1 sigma, 30 seeds), because NBC was left as it was and the cascode at the higher current leaves the source too little headroom (the cells drew 77.6 uA rather than 90 uA). Devices two to three times wider on every timed edge gave 9.95 ps at +105 uW and were not kept. A current twice as large with one chain unit let the kicked X fall to 0.56 V at ff_hot before its kick landed. Its line X is the first round's, and `signoff sim signoff/alltap.toml track --corner tt` on that commit gave 3.40 LSB, so it was not merged either. The X of a line stage must come back to about the landed 65 fF, which on like units means units of about the landed kick capacitor's size and fewer or smaller devices on X to keep their share under about 15 %, and the line's reset ripple, about 6 ns to the last stage, has to shorten, since the hold is only settled once every X node has caught up with VH (`doc/attempts.md`).
+A cell whose kick capacitor is one 2.2 um MIM unit, with seven more units on a line stage's X and three on a chain cell's, and the chains on NB from one replica (branch wip_cell, commit 26a75c2), held the block LSB within 3 % of its tt value at 8 of 11 corners and crossings (`lsb_at`; -0.3 % at ff_hot and +0.3 % at ss_cold against -8.7 % and +8.6 %), and `bench/lsb.sp` at 9.442, 9.489 and 9.332 mV at tt, ss_cold and ff_hot. It failed in three ways and was not merged. The input track-and-hold held 1.3 V 30 mV short at tt (`bench/track.sp` on that commit, th_tracking 3.16 LSB), because the line's X grew to about 100 fF a stage, 1.2 pF in all against the 0.25 pF hold capacitor, the reset ripple reached the last stage about 6 ns into the pulse, and the X nodes, still 16 mV below VH when the switch opened, then shared their charge with it. The Vernier step doubled with the larger unit (178 to 189 ps at tt), so the stage mismatch in picoseconds rose to 23.1 ps (`bench/stage.sp`, 30 samples), although relative to the step it fell from 0.18 to 0.128 LSB; 15.9 ps of it moves every stage of a sample together and comes from the shared replica, which scales the lines by the same factor and so cancels in the LSB. The line at code 63 grew 10 ns slower at ss_cold, which with the longer track pulse would leave about 5 ns of the 10 ns margin that the conversion must keep. Along the way, with little capacitance on the chain X the kick current made the plain chain's K sag about 60 mV below VREF while X fell, so that the LSB followed I0 (-4.0 % at ss_cold with resistors low and capacitors high); the plain cell now returns its kick capacitor to VREF through a matched pfet held on, which makes the sag equal in both chains. Kicking the fast chain down instead gave -5.4 % at ss_cold and 1.98 V, where the receiving threshold is 0.73 V and the kicked X starts too close to it. A second round (branch wip_cell2, commit fa4e130) raised the starved current 1.5 times (XMS 12/1 and nine replica legs at the same density), cut the chain cells to two extra units, and widened XIAN, XIRN and XB1N: the line stage at 1.3 V and ss_cold took 1.959 ns against 2.548 ns and the kicked chain cell 0.985 ns against 1.357 ns, an estimated margin of about 24 ns at ss_cold with the longer pulse; tu fell to 137.5 ps, the stage mismatch to 12.4 ps (7.1 ps of it common to a sample, 11.4 ps within one), the block power came to +4.5 uW against the landed cell, and `bench/lsb.sp` read 9.407, 9.379 and 9.336 mV. The LSB still missed 3 % at ss_cold with resistors high and capacitors low (0.934 against tt) and at ff_hot with resistors low and capacitors high (1.036), where the device share of the line's X is largest, and the line-to-chain current ratio moved 2.48 % (1 sigma, 30 seeds), because NBC was left as it was and the cascode at the higher current leaves the source too little headroom (the cells drew 77.6 uA rather than 90 uA). Devices two to three times wider on every timed edge gave 9.95 ps at +105 uW and were not kept. A current twice as large with one chain unit let the kicked X fall to 0.56 V at ff_hot before its kick landed. Its line X is the first round's, and `signoff sim signoff/alltap.toml track --corner tt` on that commit gave 3.40 LSB, so it was not merged either. The X of a line stage must come back to about the landed 65 fF, which on like units means units of about the landed kick capacitor's size and fewer or smaller devices on X to keep their share under about 15 %, and the line's reset ripple, about 6 ns to the last stage, has to shorten, since the hold is only settled once every X node has caught up with VH. A third round (branch wip_cell3, commit d4886ba) did that: two 1.22 um units kick every cell, a line stage carries thirteen more (about 65 fF on X), a chain cell eight, the receiving stage is at half width, the recharge gate wider, and the reset reaches the last line stage 2.5 ns into the pulse instead of 5.7 ns. th_tracking then read 0.076, 0.087 and 0.087 LSB at tt, ss_cold and ff_hot (`signoff sim signoff/alltap.toml track`, on that commit), `bench/lsb.sp` 9.306, 9.386 and 9.139 mV, and the estimated ss_cold margin about 21 ns, but the stage mismatch rose to 19.1 ps on a 98.9 ps step, the LSB missed 3 % at 5 of 11 cases (ss_cold with resistors high and capacitors low 0.903, ff_hot with resistors low and capacitors high 1.060), the line nonlinearity at ss_cold reached 0.36 LSB, where the wide recharge pfet's channel charge bends the curve, and tr reached 224 ps at tt, so it was not merged either. One kick unit over eight line units fixes the device share on X at about 6 %, so X stays near 17 times the device capacitance whatever the plate, which is why the third round kicks through two units. No recharge-gate size suited both ss_cold (the gate barely conducts) and ff_hot (injection on a smaller X). The about 9 fF of devices on X ties the tracking, the LSB spread, the nonlinearity and the mismatch together; the next round takes the receiving gate off X or stops X discharging once the cell has fired, so that the track pulse recharges much less (`doc/attempts.md`).
 
 ### Encoder bench and the d_cosim bridge
 
