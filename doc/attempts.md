@@ -32,7 +32,9 @@ The cause is now known from block runs of the landed netlist: the LSB is CK VREF
 |---|---|---|---|
 | 4 | The delay cell on like MIM units: the kick capacitor one 2.2 um unit, seven more units on a line stage's X and three on a chain cell's, smaller devices on X, the chains on NB from one replica (branch wip_cell, commit 26a75c2) | block LSB against tt -0.3 % at ff_hot and +0.3 % at ss_cold (was -8.7 % and +8.6 %), within 3 % at 8 of 11 corners and crossings; no dc figure, because the converter runs were stopped once the same netlist held 1.3 V 30 mV short at tt in `bench/track.sp` (th_tracking 3.16 LSB), and the cell was not merged | `lsb_at` of `scripts/vdc_table.py` at each corner (block runs of the schematic); `signoff sim signoff/alltap.toml track --corner tt` on that commit |
 
-The best converter figure at ff_hot stays 1.475 LSB. The like-unit cell comes back with less capacitance on the line X before it goes into the converter (`doc/notes.md`).
+| 5 | The fourth-round cell: the chain cells recharge under the chain reset and float, the slow and fast chains kicked once by two drivers from VREF, D tied to X, X on shared drains, a wider receiving stage, the line's 22 metering plates of 0.8 um against a 1.22 um kick plate so that the capacitor corner leaves the LSB alone, the track-and-hold's pfet dummy at 9.45 um (branch wip_cell4, commit f838b86) | ff_hot met at 0.763 LSB (codes 3 9 17 24 32 39 46 54 60); tt 1.254 LSB (codes 2 8 16 24 32 39 47 55 62) and ss_cold 1.254 LSB (codes 2 9 16 24 32 39 47 55 62) missed; active_power 420.2 uW, missed; not merged | `signoff sim signoff/alltap.toml dc` and `power --corner tt` on that commit (schematic) |
+
+The best converter figure at ff_hot on main stays 1.475 LSB. The fourth-round cell meets ff_hot and the block lsb row at the three corners, but misses dc at tt and ss_cold and the power limit, so it waits on its branch (`doc/notes.md`).
 
 ## th_tracking (the project's own row: held input and reference within 0.1 LSB of their sources)
 
@@ -53,4 +55,6 @@ The landed cell measures 18.7 ps on a 103.7 ps step (design review). None of the
 | 3 | As 2 with every timed device two to three times wider and a 6 um kick pull-up | 9.95 ps at +105 uW against attempt 1 | the same, on a copy not committed |
 | 4 | Two 1.22 um kick units, thirteen more on a line stage's X (about 65 fF) and eight on a chain cell's, the receiving stage at half width, a wider recharge gate and a faster reset ripple (branch wip_cell3, commit d4886ba) | 19.1 ps on a 98.9 ps step (0.19 LSB), 6.1 ps common to a sample; th_tracking met at the three corners (0.076 / 0.087 / 0.087 LSB); LSB within 3 % at 6 of 11; block power about +9.7 uW (estimate from one chain pair and one line stage) | the same on that commit |
 
-The row and its bench come with the cell. The next round acts on the line's X and the cascode headroom (`doc/notes.md`).
+| 5 | The fourth-round cell: chain cells that float after the chain reset and are kicked once by two drivers from VREF, about 19 fF on a chain X, the receiving stage at XRN 3 um, XRP 1.5 um and XRE 3 um after a split showed it gave most of the mismatch (branch wip_cell4, commit f838b86) | 6.34 ps at the fourth stage on an 86.0 ps step (0.074 LSB); 7.24 ps over the eight positions; 6.03 ps about each sample's own mean step, 4.64 ps common to a sample from the shared replica; `scripts/vernier_draw.py` 95.2 % of converters within INL and DNL at 6.34 ps (98 % wanted); not merged, because the converter misses dc at tt and ss_cold and active_power (420.2 uW) | `signoff sim signoff/alltap.toml stage --corner tt --samples 30` on that commit (block runs of the schematic) |
+
+The row and its bench come with the cell. The next round acts on the start of a kicked chain cell, the headroom of XMS and the chains' VREF current inside the converter (`doc/notes.md`).

@@ -104,6 +104,39 @@ The 40 ps step bound of the converter decks had been chosen on the netlist befor
 
 A cell whose kick capacitor is one 2.2 um MIM unit, with seven more units on a line stage's X and three on a chain cell's, and the chains on NB from one replica (branch wip_cell, commit 26a75c2), held the block LSB within 3 % of its tt value at 8 of 11 corners and crossings (`lsb_at`; -0.3 % at ff_hot and +0.3 % at ss_cold against -8.7 % and +8.6 %), and `bench/lsb.sp` at 9.442, 9.489 and 9.332 mV at tt, ss_cold and ff_hot. It failed in three ways and was not merged. The input track-and-hold held 1.3 V 30 mV short at tt (`bench/track.sp` on that commit, th_tracking 3.16 LSB), because the line's X grew to about 100 fF a stage, 1.2 pF in all against the 0.25 pF hold capacitor, the reset ripple reached the last stage about 6 ns into the pulse, and the X nodes, still 16 mV below VH when the switch opened, then shared their charge with it. The Vernier step doubled with the larger unit (178 to 189 ps at tt), so the stage mismatch in picoseconds rose to 23.1 ps (`bench/stage.sp`, 30 samples), although relative to the step it fell from 0.18 to 0.128 LSB; 15.9 ps of it moves every stage of a sample together and comes from the shared replica, which scales the lines by the same factor and so cancels in the LSB. The line at code 63 grew 10 ns slower at ss_cold, which with the longer track pulse would leave about 5 ns of the 10 ns margin that the conversion must keep. Along the way, with little capacitance on the chain X the kick current made the plain chain's K sag about 60 mV below VREF while X fell, so that the LSB followed I0 (-4.0 % at ss_cold with resistors low and capacitors high); the plain cell now returns its kick capacitor to VREF through a matched pfet held on, which makes the sag equal in both chains. Kicking the fast chain down instead gave -5.4 % at ss_cold and 1.98 V, where the receiving threshold is 0.73 V and the kicked X starts too close to it. A second round (branch wip_cell2, commit fa4e130) raised the starved current 1.5 times (XMS 12/1 and nine replica legs at the same density), cut the chain cells to two extra units, and widened XIAN, XIRN and XB1N: the line stage at 1.3 V and ss_cold took 1.959 ns against 2.548 ns and the kicked chain cell 0.985 ns against 1.357 ns, an estimated margin of about 24 ns at ss_cold with the longer pulse; tu fell to 137.5 ps, the stage mismatch to 12.4 ps (7.1 ps of it common to a sample, 11.4 ps within one), the block power came to +4.5 uW against the landed cell, and `bench/lsb.sp` read 9.407, 9.379 and 9.336 mV. The LSB still missed 3 % at ss_cold with resistors high and capacitors low (0.934 against tt) and at ff_hot with resistors low and capacitors high (1.036), where the device share of the line's X is largest, and the line-to-chain current ratio moved 2.48 % (1 sigma, 30 seeds), because NBC was left as it was and the cascode at the higher current leaves the source too little headroom (the cells drew 77.6 uA rather than 90 uA). Devices two to three times wider on every timed edge gave 9.95 ps at +105 uW and were not kept. A current twice as large with one chain unit let the kicked X fall to 0.56 V at ff_hot before its kick landed. Its line X is the first round's, and `signoff sim signoff/alltap.toml track --corner tt` on that commit gave 3.40 LSB, so it was not merged either. The X of a line stage must come back to about the landed 65 fF, which on like units means units of about the landed kick capacitor's size and fewer or smaller devices on X to keep their share under about 15 %, and the line's reset ripple, about 6 ns to the last stage, has to shorten, since the hold is only settled once every X node has caught up with VH. A third round (branch wip_cell3, commit d4886ba) did that: two 1.22 um units kick every cell, a line stage carries thirteen more (about 65 fF on X), a chain cell eight, the receiving stage is at half width, the recharge gate wider, and the reset reaches the last line stage 2.5 ns into the pulse instead of 5.7 ns. th_tracking then read 0.076, 0.087 and 0.087 LSB at tt, ss_cold and ff_hot (`signoff sim signoff/alltap.toml track`, on that commit), `bench/lsb.sp` 9.306, 9.386 and 9.139 mV, and the estimated ss_cold margin about 21 ns, but the stage mismatch rose to 19.1 ps on a 98.9 ps step, the LSB missed 3 % at 5 of 11 cases (ss_cold with resistors high and capacitors low 0.903, ff_hot with resistors low and capacitors high 1.060), the line nonlinearity at ss_cold reached 0.36 LSB, where the wide recharge pfet's channel charge bends the curve, and tr reached 224 ps at tt, so it was not merged either. One kick unit over eight line units fixes the device share on X at about 6 %, so X stays near 17 times the device capacitance whatever the plate, which is why the third round kicks through two units. No recharge-gate size suited both ss_cold (the gate barely conducts) and ff_hot (injection on a smaller X). The about 9 fF of devices on X ties the tracking, the LSB spread, the nonlinearity and the mismatch together; the next round takes the receiving gate off X or stops X discharging once the cell has fired, so that the track pulse recharges much less (`doc/attempts.md`).
 
+### Delay cell, fourth round: chains that float and are kicked once
+
+The fourth round (branch wip_cell4, commit f838b86) changes how the chains are kicked. Every chain cell's recharge gate now takes its gates from the chain reset (new ports TN and TP; a line stage ties them to its own INB and IN as before), so all 124 chain cells recharge from VREF while RST is high and then float. Two drivers from VREF, four gates after RSTB rises, then lift the kick node KS of both slow chains from VSS to VREF and drop the node KF of both fast chains from VREF to VSS, so that a slow cell waits at about VREF + 0.2 V and a fast one at about VREF - 0.2 V, and the step is 2 CK VREF/I0 whenever each cell starts. The kick no longer races the threshold crossing, the chains need no kick inverter per cell, and their X carries only the kick plate and two 1.22 um units (about 19 fF, against 46 fF in the third round), which is what the threshold mismatch acts through. Four things failed on the way, each in block runs of the schematic (`scripts/vdc_table.py` `lsb_at` at the eleven corners and crossings, and the stage bench):
+
+- A one-sided kick of VREF on a chain X of about 12 fF lifted the slow X to 1.68 V, above VDDA - |Vtp| at 1.62 V and 125 C, and the recharge pfet let it back: the LSB there fell to 0.78 of tt. The kick is now split between the two chains, each by CK VREF on about 19 fF.
+- With D parked at VC, the cascode of a chain cell kicked away from VC conducted from D to X or from X to D while the cell waited: the Vernier step at ss_cold fell from 114.2 to 106.3 ps when the cells waited 20 ns after the kick instead of 3 ns. D now follows X through XDP while the cell is idle, and the step no longer depends on the wait (118.8 ps both ways at ss_cold).
+- Half-size dummies on the recharge gate did not straighten the low end of the line at ss_cold and were not kept. The line's gain at the low end is about 5 % below the rest at ss_cold (line nonlinearity 0.44 LSB); the probes showed X starting at 0.82 V at the lowest input, where the cascode of XMC (w = 1, l = 0.3 at 84 uA, 1.18 V of gate drive at tt) has left saturation, and XMS itself sits at 0.18 V of drain voltage, in triode. A wider cascode (2/0.15, then 3/0.15 with NBC 0.13 V lower) put XMS in saturation but raised the current by 12 % and cut the step to 60 to 65 ps: the slow and fast cells start from X levels 0.4 V apart, and the start-up of D and S then differs between them. Neither was kept; the starved source's headroom and the start of a kicked cell are the next step.
+- A replica XMB of four times the area moved I0 and the step by 11 % at tt and 36 % at ss_cold and was not kept.
+
+The device capacitance on the line's X, about 11 fF out of 64 fF, does not follow the capacitor corner. The line's metering plates are now smaller than the kick plate (22 plates of 0.8 um against a 1.22 um kick plate, with a second 1.22 um plate on the line's kick node). The kit's MIM is ca (w + dw)(l + dw), and dw moves with the corner, so a smaller plate moves more with the capacitor corner, by about as much as the devices move less: with resistors and capacitors both high or both low at tt the LSB moved +0.01 % and -1.3 % (with sixteen plates of 1.0 um in their place, +2.0 % and -3.3 %). The kit's dw is a model parameter, so this holds only as far as the model's geometry term does; a drawn core has to keep the plates' edges as drawn.
+
+The receiving stage gave most of the stage mismatch: with its devices' mismatch switched off (the kit's mult set to 1e12 on XRN, XRP, XRE and XRR, 20 seeds) the within-sample step sigma fell from 8.7 to 5.2 ps; the output buffer, the input phases and the starved source gave about 3, 3 and 2 ps each. XRN is now 3 um (two fingers), XRP 1.5 um and XRE 3 um.
+
+In block runs of commit f838b86 (schematic): the LSB from `lsb_at` is 9.409 mV at tt, 9.336 mV at ss_cold and 9.555 mV at ff_hot, so the project's lsb row (within 3 % of 9.375 mV) would be met at the three corners, and it stays within 3 % of its tt value at 7 of the 11 corners and crossings:
+
+| Corner or crossing | LSB, mV | tu, ps | against tt |
+|---|---|---|---|
+| tt | 9.409 | 81.3 | 1.000 |
+| ss_cold | 9.336 | 116.3 | 0.992 |
+| ff_hot | 9.555 | 67.4 | 1.015 |
+| ss, 1.98 V, -40 C | 8.681 | 99.1 | 0.923 |
+| ff, 1.62 V, 125 C | 9.220 | 70.2 | 0.980 |
+| ss_cold, resistors high, capacitors low | 8.777 | 68.3 | 0.933 |
+| ss_cold, resistors low, capacitors high | 9.857 | 93.8 | 1.048 |
+| ff_hot, resistors high, capacitors low | 9.535 | 80.7 | 1.013 |
+| ff_hot, resistors low, capacitors high | 10.063 | 113.1 | 1.069 |
+| tt, resistors and capacitors high | 9.410 | 114.1 | 1.000 |
+| tt, resistors and capacitors low | 9.289 | 56.8 | 0.987 |
+
+The misses no longer come from the capacitor corner but from the Vernier step against its ideal 2 CK VREF/I0: with I0 measured in the cell at X = 1.0 V, the step times the current is 6.8 fC at tt against 7.5 fC, 6.3 fC at tt and -40 C and 7.0 fC at ff_hot, while the line's gain times the current stays within 2 % of 68 fF at every corner. The slow and fast cells start 0.4 V apart, and the start of the cascode and of XMS, which sits in triode at tt (0.18 V on its drain), then differs between them; this is the next step. The stage bench (`signoff sim signoff/alltap.toml stage --corner tt --samples 30`) gives 6.34 ps at the fourth stage (the row's figure, against at most 6), 7.24 ps over the eight positions, and 6.03 ps about each sample's own mean step, on a mean step of 86.0 ps; the other 4.64 ps move every step of a sample together, come from the bias replica that the lines share, and so cancel against the lines' gain. `scripts/vernier_draw.py` gives 95.2 % of converters within INL 0.75 and DNL 0.5 LSB at 6.34 ps on 86.0 ps and 96.7 % at 6.03 ps, against 98 %. The line cell's starved current against a chain cell's (X held at 0.8 V, 30 seeds at tt) moves 2.04 % (1 sigma) against 1.5 %, and 1.97 % with XMS of 18/1.5, so XMS's area is not the cause; the cell's share of it is the source's headroom above. From the three terms of the issue, the ratio 2.04 %, the stage mismatch averaged over 31 stages (6.03 ps on 86.0 ps, 1.26 %) and the line cells' own current averaged over 12 (1.44 % a cell, 0.42 %), the gain sigma is 2.43 % in root-sum-square against 2 %. With the pfet dummy of the input track-and-hold at 9.45 um, th_tracking is 0.064, 0.069 and 0.059 LSB at tt, ss_cold and ff_hot, and `make crossings` misses it at four crossings (0.210 LSB at ss, 1.98 V, -40 C, 0.316 LSB at ff, 1.62 V, 125 C, 0.105 and 0.131 LSB with the resistors and capacitors crossed) where the landed netlist misses at two; the line nonlinearity is 0.14, 0.44 and 0.24 LSB at tt, ss_cold and ff_hot and up to 0.91 LSB at ss_cold with resistors high and capacitors low, against 0.09, 0.05 and 0.04 LSB on the landed cell.
+
+In the converter (`signoff sim signoff/alltap.toml dc`, power, pd and startup on that commit, schematic) the cell is not ready. dc reads 1.254 LSB at tt (codes 2 8 16 24 32 39 47 55 62), 1.254 LSB at ss_cold (2 9 16 24 32 39 47 55 62) and 0.763 LSB at ff_hot (3 9 17 24 32 39 46 54 60): ff_hot is met for the first time, tt, met on the landed netlist, is missed. The margin to the capture edge grows to 61.5, 36.7 and 68.6 ns (18.2 ns at ss_cold on the landed netlist), and therm_min_delay is 3.149, 5.35 and 2.403 ns. active_power is 420.2 uW against 400 (VDDA 301.4 uW, VREF 118.8 uW; the landed netlist 291.2 and 91.5 uW). A deck of the TDC alone with ideal line edges draws 37.8 uW from VREF against 87.7 uW for the landed TDC, but inside the converter the TDC draws 109.5 uW from VREF (a 0 V source on its VREF pin in a copy of the power bench), so something in the converter's timing keeps current flowing from VREF into the chains that the block deck does not show; that is not found yet. pd_current (0.349 uA at ff_hot) and startup (1.137 us at ss_cold) are met. The cell is therefore not merged: it stays on branch wip_cell4 with its block benches, its tests and its row, and the landed converter keeps its cell. Next: the VREF current of the chains inside the converter, the start of a kicked cell and the headroom of XMS, then the converter's dc at tt.
+
 ### Encoder bench and the d_cosim bridge
 
 The first cocotb run failed every word, because the bench read the code one cycle early: the capture register and the output register put the code two clock edges after the word, as the converter's timing says. In the d_cosim deck the digital nodes t1 to t63 were the analog T1 to T63, since ngspice ignores case, and T read 3.2 V until they were renamed. Icarus's bridge packs each port into one 32-bit word, so a 65-bit input vector never reached the Verilog; the deck now has three input vectors (clock and reset, T[63:33], T[32:1]) and one output vector, in declared order, which Icarus keeps. At a 1 ps timescale the bridge printed time-reversal errors, so the encoder uses 1 ns / 100 ps. OpenSTA's vectorless power estimate of the routed encoder, with every input toggling half the cycles, gave 397 uW, because it adds toggle rates through the adder tree as if glitches were free; the flow bench reports 90.1 uW from the activity of a gate-level run of the routed netlist on random thermometer words.
