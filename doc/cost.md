@@ -111,7 +111,7 @@ With the 20 ps step bound (commit 76238fe), `.ci/run` on a clean clone with an e
 
 `.ci/run` on a clean clone of commit 54356ae (the mended track-and-hold and control, the encoder with its rtl and flow benches and the d_cosim deck, the same cell, bias and TDC), with an empty HOME, took 71 min 2 s of wall time with `signoff run -j 5` and ended SIGNOFF OPEN with exit 0. The three dc runs set it, at 65 to 71 minutes each; the power run took 27 minutes, the flow bench about 1.5 minutes (the stock flow 89 s), the rtl bench and the d_cosim deck (10.5 s) seconds. The helpers' block runs of the delay cell ran beside it on two cores, so the wall time alone would be a little shorter. The new benches cost CI almost nothing; the bound is still the nine-conversion dc run.
 
-`.ci/run` on a clean clone of commit 759ac61 (the same netlists as 54356ae; documents only since), with an empty HOME, took 69 min 20 s of wall time and ended SIGNOFF OPEN with exit 0, with the same dc figures (0, 0.509 and 1.475 LSB at tt, ss_cold and ff_hot). Beside it ran the cell branch's block runs and, for its last 45 minutes, two converter runs of that branch (a power run and a dc run at tt), so the wall time alone would be a little shorter; 31 minutes under the 100 minutes that every landing must stay under.
+`.ci/run` on a clean clone of commit 759ac61 (the same netlists as 54356ae; documents only since), with an empty HOME, took 69 min 20 s of wall time and ended SIGNOFF OPEN with exit 0, with the same dc figures (0, 0.509 and 1.475 LSB at tt, ss_cold and ff_hot). Beside it ran converter runs of the cell branch (a power run in its first 10 minutes, another from its 33rd to its 58th minute, a dc run at tt from its 59th) and a few block runs, so the wall time alone would be a little shorter; 31 minutes under the 100 minutes that every landing must stay under.
 
 `make accuracy` on commit 563432b's netlist (the mended track-and-hold and control, `python3 scripts/accuracy.py --settings reference,trap_20p --jobs 5`, tt, schematic, five runs side by side beside two block runs) at the centres of codes 2, 9, 17, 46, 54 and 61:
 
