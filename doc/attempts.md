@@ -32,7 +32,7 @@ The cause is now known from block runs of the landed netlist: the LSB is CK VREF
 |---|---|---|---|
 | 4 | The delay cell on like MIM units: the kick capacitor one 2.2 um unit, seven more units on a line stage's X and three on a chain cell's, smaller devices on X, the chains on NB from one replica (branch wip_cell, commit 26a75c2) | block LSB against tt -0.3 % at ff_hot and +0.3 % at ss_cold (was -8.7 % and +8.6 %), within 3 % at 8 of 11 corners and crossings; no dc figure, because the converter runs were stopped once the same netlist held 1.3 V 30 mV short at tt in `bench/track.sp` (th_tracking 3.16 LSB), and the cell was not merged | `lsb_at` of `scripts/vdc_table.py` at each corner (block runs of the schematic); `signoff sim signoff/alltap.toml track --corner tt` on that commit |
 
-| 5 | The fourth-round cell: the chain cells recharge under the chain reset and float, the slow and fast chains kicked once by two drivers from VREF, D tied to X, X on shared drains, a wider receiving stage, the line's 22 metering plates of 0.8 um against a 1.22 um kick plate so that the capacitor corner leaves the LSB alone, the track-and-hold's pfet dummy at 9.45 um (branch wip_cell4, commit f838b86) | ff_hot met at 0.763 LSB (codes 3 9 17 24 32 39 46 54 60); tt 1.254 LSB (codes 2 8 16 24 32 39 47 55 62) and ss_cold 1.254 LSB (codes 2 9 16 24 32 39 47 55 62) missed; active_power 420.2 uW, missed (359.8 uW, met, on commit 7b4f151, whose recharge gates open after the fired cells have stopped; its dc not rerun); not merged | `signoff sim signoff/alltap.toml dc` and `power --corner tt` on that commit (schematic) |
+| 5 | The fourth-round cell: the chain cells recharge under the chain reset and float, the slow and fast chains kicked once by two drivers from VREF, D tied to X, X on shared drains, a wider receiving stage, the line's 22 metering plates of 0.8 um against a 1.22 um kick plate so that the capacitor corner leaves the LSB alone, the track-and-hold's pfet dummy at 9.45 um (branch wip_cell4, commit f838b86) | ff_hot met at 0.763 LSB (codes 3 9 17 24 32 39 46 54 60); tt 1.254 LSB (codes 2 8 16 24 32 39 47 55 62) and ss_cold 1.254 LSB (codes 2 9 16 24 32 39 47 55 62) missed; active_power 420.2 uW, missed (359.8 uW, met, on commit 7b4f151, whose recharge gates open after the fired cells have stopped, but whose dc at tt reads 7.475 LSB); not merged | `signoff sim signoff/alltap.toml dc` and `power --corner tt` on that commit (schematic) |
 
 The best converter figure at ff_hot on main stays 1.475 LSB. The fourth-round cell meets ff_hot and the block lsb row at the three corners, but misses dc at tt and ss_cold and the power limit, so it waits on its branch (`doc/notes.md`).
 

@@ -135,7 +135,7 @@ In block runs of commit f838b86 (schematic): the LSB from `lsb_at` is 9.409 mV a
 
 The misses no longer come from the capacitor corner but from the Vernier step against its ideal 2 CK VREF/I0: with I0 measured in the cell at X = 1.0 V, the step times the current is 6.8 fC at tt against 7.5 fC, 6.3 fC at tt and -40 C and 7.0 fC at ff_hot, while the line's gain times the current stays within 2 % of 68 fF at every corner. The slow and fast cells start 0.4 V apart, and the start of the cascode and of XMS, which sits in triode at tt (0.18 V on its drain), then differs between them; this is the next step. The stage bench (`signoff sim signoff/alltap.toml stage --corner tt --samples 30`) gives 6.34 ps at the fourth stage (the row's figure, against at most 6), 7.24 ps over the eight positions, and 6.03 ps about each sample's own mean step, on a mean step of 86.0 ps; the other 4.64 ps move every step of a sample together, come from the bias replica that the lines share, and so cancel against the lines' gain. `scripts/vernier_draw.py` gives 95.2 % of converters within INL 0.75 and DNL 0.5 LSB at 6.34 ps on 86.0 ps and 96.7 % at 6.03 ps, against 98 %. The line cell's starved current against a chain cell's (X held at 0.8 V, 30 seeds at tt) moves 2.04 % (1 sigma) against 1.5 %, and 1.97 % with XMS of 18/1.5, so XMS's area is not the cause; the cell's share of it is the source's headroom above. From the three terms of the issue, the ratio 2.04 %, the stage mismatch averaged over 31 stages (6.03 ps on 86.0 ps, 1.26 %) and the line cells' own current averaged over 12 (1.44 % a cell, 0.42 %), the gain sigma is 2.43 % in root-sum-square against 2 %. With the pfet dummy of the input track-and-hold at 9.45 um, th_tracking is 0.064, 0.069 and 0.059 LSB at tt, ss_cold and ff_hot, and `make crossings` misses it at four crossings (0.210 LSB at ss, 1.98 V, -40 C, 0.316 LSB at ff, 1.62 V, 125 C, 0.105 and 0.131 LSB with the resistors and capacitors crossed) where the landed netlist misses at two; the line nonlinearity is 0.14, 0.44 and 0.24 LSB at tt, ss_cold and ff_hot and up to 0.91 LSB at ss_cold with resistors high and capacitors low, against 0.09, 0.05 and 0.04 LSB on the landed cell.
 
-In the converter (`signoff sim signoff/alltap.toml dc`, power, pd and startup on that commit, schematic) the cell is not ready. dc reads 1.254 LSB at tt (codes 2 8 16 24 32 39 47 55 62), 1.254 LSB at ss_cold (2 9 16 24 32 39 47 55 62) and 0.763 LSB at ff_hot (3 9 17 24 32 39 46 54 60): ff_hot is met for the first time, tt, met on the landed netlist, is missed. The margin to the capture edge grows to 61.5, 36.7 and 68.6 ns (18.2 ns at ss_cold on the landed netlist), and therm_min_delay is 3.149, 5.35 and 2.403 ns. active_power is 420.2 uW against 400 (VDDA 301.4 uW, VREF 118.8 uW; the landed netlist 291.2 and 91.5 uW). A deck of the TDC alone with ideal line edges draws 37.8 uW from VREF against 87.7 uW for the landed TDC, but inside the converter the TDC draws 109.5 uW from VREF (a 0 V source on its VREF pin in a copy of the power bench). The waveform of that pin showed 9.8 pC of the 10.9 pC a cycle within 5 ns of RST rising, with VREF dipping to 0.838 V: the recharge gates took RST and RSTB directly, so they opened while the cells fired in the last conversion still drew I0, until RSTB had stopped them about 1 ns later. In the TDC deck the chains' inputs fell well before RST and stopped the cells first, which is why it did not show. Commit 7b4f151 on the same branch opens the recharge gates two gates after RSTB falls (drivers TGP and TGN) and kicks two gates later than before: active_power is then 359.8 uW at tt (VDDA 313.1 uW, VREF 46.7 uW; `signoff sim signoff/alltap.toml power --corner tt`, schematic), met, 22.9 uW below the landed netlist. On the block bench `bench/lsb.sp` that commit reads 9.416, 9.431 and 9.884 mV at tt, ss_cold and ff_hot, against 9.435, 9.444 and 9.594 mV on commit f838b86, so ff_hot leaves the lsb row's 3 % and the kick's timing against the later recharge gate is to be checked. pd_current (0.349 uA at ff_hot) and startup (1.137 us at ss_cold) are met. The converter's dc was not rerun on commit 7b4f151 before this record. The cell is therefore not merged: it stays on branch wip_cell4 with its block benches, its tests and its row, and the landed converter keeps its cell. Next: the converter's dc at tt on commit 7b4f151, the start of a kicked cell and the headroom of XMS.
+In the converter (`signoff sim signoff/alltap.toml dc`, power, pd and startup on that commit, schematic) the cell is not ready. dc reads 1.254 LSB at tt (codes 2 8 16 24 32 39 47 55 62), 1.254 LSB at ss_cold (2 9 16 24 32 39 47 55 62) and 0.763 LSB at ff_hot (3 9 17 24 32 39 46 54 60): ff_hot is met for the first time, tt, met on the landed netlist, is missed. The margin to the capture edge grows to 61.5, 36.7 and 68.6 ns (18.2 ns at ss_cold on the landed netlist), and therm_min_delay is 3.149, 5.35 and 2.403 ns. active_power is 420.2 uW against 400 (VDDA 301.4 uW, VREF 118.8 uW; the landed netlist 291.2 and 91.5 uW). A deck of the TDC alone with ideal line edges draws 37.8 uW from VREF against 87.7 uW for the landed TDC, but inside the converter the TDC draws 109.5 uW from VREF (a 0 V source on its VREF pin in a copy of the power bench). The waveform of that pin showed 9.8 pC of the 10.9 pC a cycle within 5 ns of RST rising, with VREF dipping to 0.838 V: the recharge gates took RST and RSTB directly, so they opened while the cells fired in the last conversion still drew I0, until RSTB had stopped them about 1 ns later. In the TDC deck the chains' inputs fell well before RST and stopped the cells first, which is why it did not show. Commit 7b4f151 on the same branch opens the recharge gates two gates after RSTB falls (drivers TGP and TGN) and kicks two gates later than before: active_power is then 359.8 uW at tt (VDDA 313.1 uW, VREF 46.7 uW; `signoff sim signoff/alltap.toml power --corner tt`, schematic), met, 22.9 uW below the landed netlist. On the block bench `bench/lsb.sp` that commit reads 9.416, 9.431 and 9.884 mV at tt, ss_cold and ff_hot, against 9.435, 9.444 and 9.594 mV on commit f838b86, so ff_hot leaves the lsb row's 3 % and the kick's timing against the later recharge gate is to be checked. pd_current (0.349 uA at ff_hot) and startup (1.137 us at ss_cold) are met. The converter's dc at tt on commit 7b4f151 reads 7.475 LSB (codes 0 0 11 20 32 43 53 63 63, margin 61.5 ns; `signoff sim signoff/alltap.toml dc --corner tt`, schematic): the conversion gain is about 1.3 times too high. The Vernier step is therefore much shorter in the converter than on the block bench, most likely because the delayed recharge gates and kicks now overlap the start of the conversion. That commit is not a candidate as it stands. The cell is therefore not merged: it stays on branch wip_cell4 with its block benches, its tests and its row, and the landed converter keeps its cell. Next: the timing of the delayed recharge gates and kicks against START in the converter, the start of a kicked cell and the headroom of XMS.
 
 ### Encoder bench and the d_cosim bridge
 
