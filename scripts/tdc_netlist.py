@@ -1,17 +1,13 @@
 """Write spice/alltap_tdc.spice: four 31-cell Vernier chains and 63 arbiters.
 
-The kick pull-up is an lvt pfet because its gate drive is only VREF; an hvt one took
-half a nanosecond to lift K, after the cell had already crossed its threshold.
-
 Arbiter 32 + k compares the reference slow chain with the input fast chain at stage k,
 arbiter 32 - k the reference fast chain with the input slow chain, and arbiter 32 the
-two line outputs. Slow chains are kicked up by CK VREF as each cell starts; fast chains
-carry the same driver unloaded, so every tap sees the same load.
+two line outputs.
 
-Every chain cell is held reset while RST is high, so that all 124 recharge from VREF together
-early in the track pulse. Left to ripple down the chains, the recharge ended about 3 ns before
-the reference track-and-hold opened and left VHR 11 mV below VREF. Pulling the taps low from
-outside did the same, but against each cell's output driver, and cost 160 uW.
+Every chain cell recharges to VREF while RST is high and then floats. Once the chain reset has
+ended, two drivers from VREF lift the kick node of both slow chains from VSS to VREF and drop
+that of both fast chains from VREF to VSS, so that a slow cell waits CK VREF above a fast one's
+charge whenever it starts, and the step is 2 CK VREF/I0.
 """
 
 import sys
@@ -22,7 +18,10 @@ NMOS = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42"
 PMOS = "sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26"
 RESET_N = "sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 RESET_P = "sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58"
-KICK = "sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58"
+KICK_P = "sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32"
+KICK_N = "sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16"
+UNIT = "sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22"
+UNITS = 2
 
 
 def arbiter_inputs(j):
@@ -37,21 +36,46 @@ def arbiter_inputs(j):
     return f"RF{-k}", f"IS{-k}"
 
 
+def inverter(name, out, into, supply="VDDA", n=NMOS, p=PMOS):
+    return [f"X{name}N {out} {into} VSS VSS {n}", f"X{name}P {out} {into} {supply} {supply} {p}"]
+
+
+def drivers():
+    """Chain reset, recharge gate and kick drivers of the chains."""
+    out = ["", "* chain reset, low while RST is high", *inverter("RB", "RSTB", "RST", n=RESET_N, p=RESET_P),
+           "CWRSTB RSTB VSS 60f"]
+
+    # the recharge gates open only once the reset has stopped every fired cell, since a gate open on a
+    # running cell draws its starved current from VREF; the kicks follow the gates' own closing edge
+    out += ["", "* recharge gates, four gates behind the chain reset"]
+    out += inverter("TD1", "TD1", "RSTB") + inverter("TD2", "TD2", "TD1") + inverter("TD3", "TD3", "TD2")
+    out += inverter("TD4", "TD4", "TD3")
+    out += inverter("TGN", "TGN", "TD4", n=RESET_N, p=RESET_P) + inverter("TGP", "TGP", "TGN", n=RESET_N, p=RESET_P)
+    out += ["CWTGN TGN VSS 40f", "CWTGP TGP VSS 40f"]
+    out += ["", "* kicks from VREF once the gates are shut, slow chains up and fast chains down"]
+    out += inverter("KD1", "KD1", "TGP") + inverter("KD2", "KD2", "KD1")
+    out += inverter("KS", "KS", "KD1", "VREF", KICK_N, KICK_P) + inverter("KF", "KF", "KD2", "VREF", KICK_N, KICK_P)
+    out += ["CWKS KS VSS 40f", "CWKF KF VSS 40f"]
+    return out
+
+
+def chain(name, source, slow, stages=STAGES):
+    """Lines of one chain of cells, each with its plates on X and a wire estimate on its tap."""
+    out = ["", f"* chain {name}, {'slow' if slow else 'fast'}"]
+    for k in range(1, stages + 1):
+        a = source if k == 1 else f"{name}{k - 1}"
+        out.append(f"X{name}{k} VDDA VSS {a} {name}{k} VREF NB NBC {'KS' if slow else 'KF'} RSTB "
+                   f"{name}X{k} {name}B{k} TGN TGP alltap_vdc")
+        out += [f"X{name}{k}U{u} {name}X{k} VSS {UNIT}" for u in range(1, UNITS + 1)]
+        out.append(f"CW{name}{k} {name}{k} VSS 2f")
+    return out
+
+
 def chains():
-    """Lines of the four chains with their kick drivers, reset driver and wire estimates."""
-    out = ["", "* chain reset, low while RST is high", f"XRBN RSTB RST VSS VSS {RESET_N}",
-           f"XRBP RSTB RST VDDA VDDA {RESET_P}", "CWRSTB RSTB VSS 60f"]
-    for chain, (source, slow) in CHAINS.items():
-        out += ["", f"* chain {chain}, {'kicked' if slow else 'plain'}"]
-        for k in range(1, STAGES + 1):
-            a = source if k == 1 else f"{chain}{k - 1}"
-            kick = f"{chain}K{k}" if slow else "VSS"
-            out.append(f"X{chain}{k} VDDA VSS {a} {chain}{k} VREF NBU NBC {kick} RSTB alltap_vdc")
-            out.append(f"X{chain}{k}AN {chain}J{k} {a} VSS VSS {NMOS}")
-            out.append(f"X{chain}{k}AP {chain}J{k} {a} VDDA VDDA {PMOS}")
-            out.append(f"X{chain}{k}BN {chain}K{k} {chain}J{k} VSS VSS {NMOS}")
-            out.append(f"X{chain}{k}BP {chain}K{k} {chain}J{k} VREF VREF {KICK}")
-            out.append(f"CW{chain}{k} {chain}{k} VSS 2f")
+    """Lines of the four chains with their drivers."""
+    out = drivers()
+    for name, (source, slow) in CHAINS.items():
+        out += chain(name, source, slow)
     return out
 
 
@@ -63,7 +87,7 @@ def netlist():
         '.include "alltap_vdc.spice"',
         '.include "alltap_arb.spice"',
         "",
-        f".subckt alltap_tdc VDDA VSS OUTI OUTR VREF NBU NBC RST {ports}",
+        f".subckt alltap_tdc VDDA VSS OUTI OUTR VREF NB NBC RST {ports}",
     ]
     out += chains()
     out += ["", "* arbiters"]

@@ -15,6 +15,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(__file__))
 import kit  # noqa: E402
 import spice  # noqa: E402
+import tdc_netlist  # noqa: E402
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 CODES = (2, 9, 17, 24, 32, 39, 46, 54, 61)
@@ -22,7 +23,6 @@ LSB = 0.6 / 64
 STAGES = 12
 NMOS = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42"
 PMOS = "sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26"
-KICK = "sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58"
 
 
 def inputs(vref=1.0):
@@ -54,6 +54,7 @@ def preamble(corner):
     return f"""{kit.header(corner)}
 .include {ROOT}/spice/alltap_vdc.spice
 .include {ROOT}/spice/alltap_bias.spice
+.include {ROOT}/spice/alltap_line.spice
 .option klu
 VDD VDDA 0 {{vdd}}
 VSS VSS 0 0
@@ -67,22 +68,18 @@ XD1P IN INB0 VDDA VDDA {PMOS}
 
 
 def cell_deck(corner, vc_values):
-    """A line cell with its kick driver, driving a second cell, swept over the inputs."""
+    """A line stage driving a second one, swept over the inputs."""
     vdd2 = corner.vdd / 2
     values = " ".join(f"{v:.6f}" for v in vc_values)
     return f"""alltap_vdc delay against VC
 {preamble(corner)}VVC VC 0 1.0
-XKAN KB IN VSS VSS {NMOS}
-XKAP KB IN VDDA VDDA {PMOS}
-XKBN K KB VSS VSS {NMOS}
-XKBP K KB VDDA VDDA {PMOS}
-X1 VDDA VSS IN OUT VC NB NBC K VDDA alltap_vdc
-X2 VDDA VSS OUT OUT2 VC NB NBC VSS VDDA alltap_vdc
+X1 VDDA VSS IN OUT VC NB NBC alltap_lstage
+X2 VDDA VSS OUT OUT2 VC NB NBC alltap_lstage
 .control
 set num_threads=1
 foreach vc {values}
   alter VVC dc = $vc
-  tran 5p 14n
+  tran 5p 14n 0 5p
   meas tran d trig v(in) val={vdd2} rise=1 targ v(out) val={vdd2} rise=1
   meas tran tr trig v(x1.x) val=0.6 fall=1 targ v(out) val={vdd2} rise=1
   echo "cell $vc $&d $&tr"
@@ -93,29 +90,32 @@ end
 
 
 def vernier_deck(corner):
-    """A kicked and a plain chain cell at VREF, as in the converter's chains."""
+    """A slow and a fast chain cell, each loaded by the next, after a chain reset as in the converter."""
     vdd2 = corner.vdd / 2
+    cells = "\n".join(tdc_netlist.drivers() + tdc_netlist.chain("S", "IN", True, 2)
+                      + tdc_netlist.chain("F", "IN", False, 2))
     return f"""alltap_vdc vernier step
 {preamble(corner)}VREF VREF 0 {{vref}}
-XJN J IN VSS VSS {NMOS}
-XJP J IN VDDA VDDA {PMOS}
-XKN K J VSS VSS {NMOS}
-XKP K J VREF VREF {KICK}
-XJDN JD IN VSS VSS {NMOS}
-XJDP JD IN VDDA VDDA {PMOS}
-XKDN KD JD VSS VSS {NMOS}
-XKDP KD JD VREF VREF {KICK}
-XS VDDA VSS IN OUTS VREF NBU NBC K VDDA alltap_vdc
-XF VDDA VSS IN OUTF VREF NBU NBC VSS VDDA alltap_vdc
+VRST RST 0 PULSE(0 {{vdd}} 1n 100p 100p 4n 100n)
+{cells}
 .control
 set num_threads=1
-tran 5p 14n
-meas tran ts trig v(in) val={vdd2} rise=1 targ v(outs) val={vdd2} rise=1
-meas tran tf trig v(in) val={vdd2} rise=1 targ v(outf) val={vdd2} rise=1
+tran 5p 14n 0 5p
+meas tran ts trig v(in) val={vdd2} rise=1 targ v(s1) val={vdd2} rise=1
+meas tran tf trig v(in) val={vdd2} rise=1 targ v(f1) val={vdd2} rise=1
 echo "vernier $&ts $&tf"
 .endc
 .end
 """
+
+
+def receiving_stage():
+    """The cell's receiving stage with its pull-up enabled, as lines of a deck."""
+    with open(os.path.join(ROOT, "spice", "alltap_vdc.spice")) as handle:
+        lines = [line.split("$")[0].strip() for line in handle if line.split()[:1] in (["XRN"], ["XRP"], ["XRE"])]
+    if len(lines) != 3:
+        raise ValueError("the cell has no receiving stage XRN, XRP and XRE")
+    return "\n".join(" ".join("0" if node in ("VSS", "INB") else node for node in line.split()) for line in lines)
 
 
 def threshold_deck(corner):
@@ -124,9 +124,7 @@ def threshold_deck(corner):
 {kit.header(corner)}
 VDD VDDA 0 {{vdd}}
 VX X 0 0.5
-XRN Y X 0 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRP Y X M VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRE M 0 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+{receiving_stage()}
 .control
 set num_threads=1
 dc VX 0 1.5 0.001

@@ -16,8 +16,8 @@ XLI VDDA VSS GO OUTI VH NB NBC alltap_line
 XLR VDDA VSS GO OUTR VHR NB NBC alltap_line
 
 * end dummies, held idle
-XDI VDDA VSS VSS DUMI VSS NB NBC VSS VDDA alltap_vdc
-XDR VDDA VSS VSS DUMR VSS NB NBC VSS VDDA alltap_vdc
+XDI VDDA VSS VSS DUMI VSS NB NBC VSS VDDA DXI DBI DBI VSS alltap_vdc
+XDR VDDA VSS VSS DUMR VSS NB NBC VSS VDDA DXR DBR DBR VSS alltap_vdc
 
 * wire estimate, start and output routes
 CWG GO VSS 4f
