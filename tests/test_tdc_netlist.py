@@ -32,3 +32,25 @@ def test_netlist_has_every_arbiter_and_cell():
     text = tdc_netlist.netlist()
     assert text.count(" alltap_arb\n") == 63
     assert text.count(" alltap_vdc\n") == 124
+
+
+def test_slow_chains_take_the_rising_kick_and_fast_ones_the_falling_one():
+    for name, (_, slow) in tdc_netlist.CHAINS.items():
+        cells = [line.split() for line in tdc_netlist.chain(name, "IN", slow) if line.endswith(" alltap_vdc")]
+        assert len(cells) == tdc_netlist.STAGES
+        assert {cell[8] for cell in cells} == {"KS" if slow else "KF"}
+        assert {(cell[12], cell[13]) for cell in cells} == {("TGN", "TGP")}
+
+
+def test_every_chain_cell_carries_its_plates():
+    lines = tdc_netlist.chain("RS", "OUTR", True, 3)
+    for k in (1, 2, 3):
+        assert sum(line.startswith(f"XRS{k}U") and line.split()[1] == f"RSX{k}" for line in lines) == tdc_netlist.UNITS
+
+
+def test_kicks_follow_the_closing_recharge_gate():
+    devices = {line.split()[0]: line.split() for line in tdc_netlist.drivers() if line.startswith("X")}
+    assert devices["XKD1N"][2] == "TGP"
+    assert devices["XKSP"][2] == "KD1" and devices["XKSP"][3] == "VREF"
+    assert devices["XKFP"][2] == "KD2" and devices["XKFP"][3] == "VREF"
+    assert devices["XTD1N"][2] == "RSTB"

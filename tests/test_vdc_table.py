@@ -40,3 +40,15 @@ def test_bad_inputs_fail():
         vdc_table.rows("cell 1 2\n", "cell", 3)
     with pytest.raises(ValueError):
         vdc_table.rows("nothing here\n", "cell", 3)
+
+
+def test_receiving_stage_is_read_from_the_cell(tmp_path, monkeypatch):
+    lines = vdc_table.receiving_stage().splitlines()
+    assert [line.split()[0] for line in lines] == ["XRN", "XRP", "XRE"]
+    assert lines[0].split()[1:5] == ["Y", "X", "0", "0"]
+    assert lines[2].split()[1:5] == ["M", "0", "VDDA", "VDDA"]
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "alltap_vdc.spice").write_text("XRN Y X VSS VSS nfet\n")
+    monkeypatch.setattr(vdc_table, "ROOT", str(tmp_path))
+    with pytest.raises(ValueError):
+        vdc_table.receiving_stage()
