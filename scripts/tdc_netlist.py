@@ -37,21 +37,34 @@ def arbiter_inputs(j):
     return f"RF{-k}", f"IS{-k}"
 
 
+def chain_reset():
+    """The chain reset driver: RSTB, low while RST is high, with its wire estimate."""
+    return ["* chain reset, low while RST is high", f"XRBN RSTB RST VSS VSS {RESET_N}",
+            f"XRBP RSTB RST VDDA VDDA {RESET_P}", "CWRSTB RSTB VSS 60f"]
+
+
+def chain(name, source, slow, stages=STAGES):
+    """Lines of one chain from source, its cells with their kick drivers and tap wire estimates."""
+    if stages < 1:
+        raise ValueError(f"a chain needs at least one stage, not {stages}")
+    out = [f"* chain {name}, {'kicked' if slow else 'plain'}"]
+    for k in range(1, stages + 1):
+        a = source if k == 1 else f"{name}{k - 1}"
+        kick = f"{name}K{k}" if slow else "VSS"
+        out.append(f"X{name}{k} VDDA VSS {a} {name}{k} VREF NBU NBC {kick} RSTB alltap_vdc")
+        out.append(f"X{name}{k}AN {name}J{k} {a} VSS VSS {NMOS}")
+        out.append(f"X{name}{k}AP {name}J{k} {a} VDDA VDDA {PMOS}")
+        out.append(f"X{name}{k}BN {name}K{k} {name}J{k} VSS VSS {NMOS}")
+        out.append(f"X{name}{k}BP {name}K{k} {name}J{k} VREF VREF {KICK}")
+        out.append(f"CW{name}{k} {name}{k} VSS 2f")
+    return out
+
+
 def chains():
     """Lines of the four chains with their kick drivers, reset driver and wire estimates."""
-    out = ["", "* chain reset, low while RST is high", f"XRBN RSTB RST VSS VSS {RESET_N}",
-           f"XRBP RSTB RST VDDA VDDA {RESET_P}", "CWRSTB RSTB VSS 60f"]
-    for chain, (source, slow) in CHAINS.items():
-        out += ["", f"* chain {chain}, {'kicked' if slow else 'plain'}"]
-        for k in range(1, STAGES + 1):
-            a = source if k == 1 else f"{chain}{k - 1}"
-            kick = f"{chain}K{k}" if slow else "VSS"
-            out.append(f"X{chain}{k} VDDA VSS {a} {chain}{k} VREF NBU NBC {kick} RSTB alltap_vdc")
-            out.append(f"X{chain}{k}AN {chain}J{k} {a} VSS VSS {NMOS}")
-            out.append(f"X{chain}{k}AP {chain}J{k} {a} VDDA VDDA {PMOS}")
-            out.append(f"X{chain}{k}BN {chain}K{k} {chain}J{k} VSS VSS {NMOS}")
-            out.append(f"X{chain}{k}BP {chain}K{k} {chain}J{k} VREF VREF {KICK}")
-            out.append(f"CW{chain}{k} {chain}{k} VSS 2f")
+    out = [""] + chain_reset()
+    for name, (source, slow) in CHAINS.items():
+        out += [""] + chain(name, source, slow)
     return out
 
 
