@@ -1,6 +1,7 @@
-"""Write the converter testbenches bench/{dc,power,pd,fsdrift,offset}.sp.
+"""Write the converter testbenches bench/{dc,power,pd,fsdrift,offset}.sp and the delay cell's
+block benches bench/{lsb,stage}.sp.
 
-Every deck starts from the operating point with PD low and the clock low, where the
+Every converter deck starts from the operating point with PD low and the clock low, where the
 control holds START low until the end of the first track pulse, so that every cell sits
 reset and the bias is up. The integration method and the largest time step come from
 SETTINGS, which `scripts/accuracy.py` compares against a tight reference (doc/cost.md).
@@ -279,7 +280,137 @@ end
 """
 
 
-BENCHES = {"dc": dc, "power": power, "pd": pd, "fsdrift": fsdrift, "offset": offset}
+# block benches of the delay cell: edge time and run lengths (ns), line stages, measured chain stages
+EDGE = 2
+LSB_END = 8
+STAGE_END = 16
+LINE_STAGES = 12
+STAGE_TAPS = 8
+
+
+def block_sources(reset, edges=("IN",)):
+    """Supplies, VREF, RST, the bias block and the buffered start edges of a block bench."""
+    nmos, pmos = tdc_netlist.NMOS, tdc_netlist.PMOS
+    buffers = "\n".join(f"X{net}N {net} EDGEB VSS VSS {nmos}\nX{net}P {net} EDGEB VDDA VDDA {pmos}" for net in edges)
+    return f"""* supplies, reference and bias
+VDDA VDDA 0 {{vdd}}
+VSS VSS 0 0
+VREF VREF 0 {{vref}}
+VRST RST 0 {reset}
+XBIAS VDDA VSS VSS NB NBC NBU alltap_bias
+
+* buffered start {"edges" if len(edges) > 1 else "edge"}
+VEDGE EDGE 0 PULSE(0 {{vdd}} {EDGE}n 50p 50p 40n 80n)
+XEDGEN EDGEB EDGE VSS VSS {nmos}
+XEDGEP EDGEB EDGE VDDA VDDA {pmos}
+{buffers}
+"""
+
+
+def lsb():
+    nmos, pmos = tdc_netlist.NMOS, tdc_netlist.PMOS
+    chains = tdc_netlist.chain_reset() + [""] + tdc_netlist.chain("S", "INC", True, 1)
+    chains += [""] + tdc_netlist.chain("F", "INC", False, 1)
+    return f"""alltap, LSB from a line cell's delay gain between codes 2 and 61 and the Vernier step at VREF
+* written by scripts/benches.py
+
+.include "../spice/alltap_vdc.spice"
+.option klu
+
+{block_sources("0", ("IN", "INC"))}
+* line cell with its kick driver, loaded by a second cell
+VVC VC 0 {level(2)}
+XLKAN KB IN VSS VSS {nmos}
+XLKAP KB IN VDDA VDDA {pmos}
+XLKBN K KB VSS VSS {nmos}
+XLKBP K KB VDDA VDDA {pmos}
+XL1 VDDA VSS IN OUT VC NB NBC K VDDA alltap_vdc
+XL2 VDDA VSS OUT OUT2 VC NB NBC VSS VDDA alltap_vdc
+
+{chr(10).join(chains)}
+
+.control
+set num_threads=1
+save v(vdda) v(vref) v(in) v(inc) v(out) v(s1) v(f1)
+
+* code 2, and the chain cells
+{tran(LSB_END, "5p")}
+meas tran vddv find v(vdda) at=1n
+meas tran vr find v(vref) at=1n
+let h = vddv / 2
+meas tran dlow trig v(in) val=$&h rise=1 targ v(out) val=$&h rise=1
+meas tran tslow trig v(inc) val=$&h rise=1 targ v(s1) val=$&h rise=1
+meas tran tfast trig v(inc) val=$&h rise=1 targ v(f1) val=$&h rise=1
+let tu = tslow - tfast
+set tu = $&tu
+set dlow = $&dlow
+
+* code 61; vectors of the first run are gone with its plot, so its figures travel as variables
+let vc = vr + {61 - 31.5:g} * {LSB}
+alter VVC dc = $&vc
+{tran(LSB_END, "5p")}
+meas tran vddv find v(vdda) at=1n
+let h = vddv / 2
+meas tran dhigh trig v(in) val=$&h rise=1 targ v(out) val=$&h rise=1
+let gain = (dhigh - $dlow) / ({61 - 2} * {LSB})
+let tu_ps = $tu * 1e12
+let gain_ps_mv = gain * 1e9
+let lsb_mv = $tu / ({LINE_STAGES} * gain) * 1e3
+echo "tu_ps = $&tu_ps"
+echo "gain_ps_mv = $&gain_ps_mv"
+echo "lsb_mv = $&lsb_mv"
+.endc
+.end
+"""
+
+
+def stage():
+    taps = range(1, STAGE_TAPS + 1)
+    chains = tdc_netlist.chain_reset() + [""] + tdc_netlist.chain("S", "IN", True, STAGE_TAPS + 1)
+    chains += [""] + tdc_netlist.chain("F", "IN", False, STAGE_TAPS + 1)
+    arbiters = "\n".join(f"XA{k} VDDA VSS S{k} F{k} RST T{k} alltap_arb" for k in taps)
+    saves = " ".join(f"v(s{k}) v(f{k})" for k in taps)
+    edges = "\n".join(f"meas tran ts{k} when v(s{k})=$&h rise=1\nmeas tran tf{k} when v(f{k})=$&h rise=1"
+                       for k in taps)
+    steps = "\n".join(f"let step{k}_ps = ((ts{k} - tf{k}) - (ts{k - 1} - tf{k - 1})) * 1e12\n"
+                       f"echo \"step{k}_ps = $&step{k}_ps\"" for k in range(2, STAGE_TAPS + 1))
+    return f"""alltap, Vernier stage mismatch: a kicked and a plain chain from one edge, eight taps with their arbiters
+* written by scripts/benches.py
+
+.include "../spice/alltap_vdc.spice"
+.include "../spice/alltap_arb.spice"
+.option klu
+
+{block_sources(f"PULSE({{vdd}} 0 {EDGE / 2:g}n 100p 100p 100n 200n)")}
+{chr(10).join(chains)}
+
+* arbiters, the slow tap on A as in the upper half of the converter
+{arbiters}
+
+.control
+set num_threads=1
+save v(vdda) {saves}
+
+* the run stops once the last measured tap is high (1.3 V is above half of every corner's supply), and
+* ngspice then logs the stop as too many iterations without convergence, which is not a failure
+stop when v(s{STAGE_TAPS}) > 1.3
+{tran(STAGE_END, "5p")}
+meas tran vddv find v(vdda) at=1n
+let h = vddv / 2
+{edges}
+
+* steps, each the growth of the slow chain's lag over one stage
+let step1_ps = (ts1 - tf1) * 1e12
+echo "step1_ps = $&step1_ps"
+{steps}
+let mean_step_ps = (ts{STAGE_TAPS} - tf{STAGE_TAPS}) / {STAGE_TAPS} * 1e12
+echo "mean_step_ps = $&mean_step_ps"
+.endc
+.end
+"""
+
+
+BENCHES = {"dc": dc, "power": power, "pd": pd, "fsdrift": fsdrift, "offset": offset, "lsb": lsb, "stage": stage}
 
 
 def main(argv=None):
