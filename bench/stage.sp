@@ -156,22 +156,22 @@ stop when v(s8) > 1.3
 tran 5p 16n 0 5p
 meas tran vddv find v(vdda) at=1n
 let h = vddv / 2
-meas tran ts1 when v(s1)=$&h rise=1
-meas tran tf1 when v(f1)=$&h rise=1
-meas tran ts2 when v(s2)=$&h rise=1
-meas tran tf2 when v(f2)=$&h rise=1
-meas tran ts3 when v(s3)=$&h rise=1
-meas tran tf3 when v(f3)=$&h rise=1
-meas tran ts4 when v(s4)=$&h rise=1
-meas tran tf4 when v(f4)=$&h rise=1
-meas tran ts5 when v(s5)=$&h rise=1
-meas tran tf5 when v(f5)=$&h rise=1
-meas tran ts6 when v(s6)=$&h rise=1
-meas tran tf6 when v(f6)=$&h rise=1
-meas tran ts7 when v(s7)=$&h rise=1
-meas tran tf7 when v(f7)=$&h rise=1
-meas tran ts8 when v(s8)=$&h rise=1
-meas tran tf8 when v(f8)=$&h rise=1
+meas tran ts1 when v(s1)=$&h rise=1 from=2n
+meas tran tf1 when v(f1)=$&h rise=1 from=2n
+meas tran ts2 when v(s2)=$&h rise=1 from=2n
+meas tran tf2 when v(f2)=$&h rise=1 from=2n
+meas tran ts3 when v(s3)=$&h rise=1 from=2n
+meas tran tf3 when v(f3)=$&h rise=1 from=2n
+meas tran ts4 when v(s4)=$&h rise=1 from=2n
+meas tran tf4 when v(f4)=$&h rise=1 from=2n
+meas tran ts5 when v(s5)=$&h rise=1 from=2n
+meas tran tf5 when v(f5)=$&h rise=1 from=2n
+meas tran ts6 when v(s6)=$&h rise=1 from=2n
+meas tran tf6 when v(f6)=$&h rise=1 from=2n
+meas tran ts7 when v(s7)=$&h rise=1 from=2n
+meas tran tf7 when v(f7)=$&h rise=1 from=2n
+meas tran ts8 when v(s8)=$&h rise=1 from=2n
+meas tran tf8 when v(f8)=$&h rise=1 from=2n
 
 * steps, each the growth of the slow chain's lag over one stage
 let step1_ps = (ts1 - tf1) * 1e12

@@ -308,6 +308,8 @@ XEDGEP EDGEB EDGE VDDA VDDA {pmos}
 
 
 def lsb():
+    # the line cell and the chain cells have a buffer each, because on a shared one the chain cells'
+    # load slowed the edge and moved the line cell's gain by 0.35 %
     nmos, pmos = tdc_netlist.NMOS, tdc_netlist.PMOS
     chains = tdc_netlist.chain_reset() + [""] + tdc_netlist.chain("S", "INC", True, 1)
     chains += [""] + tdc_netlist.chain("F", "INC", False, 1)
@@ -370,8 +372,8 @@ def stage():
     chains += [""] + tdc_netlist.chain("F", "IN", False, STAGE_TAPS + 1)
     arbiters = "\n".join(f"XA{k} VDDA VSS S{k} F{k} RST T{k} alltap_arb" for k in taps)
     saves = " ".join(f"v(s{k}) v(f{k})" for k in taps)
-    edges = "\n".join(f"meas tran ts{k} when v(s{k})=$&h rise=1\nmeas tran tf{k} when v(f{k})=$&h rise=1"
-                       for k in taps)
+    edges = "\n".join(f"meas tran ts{k} when v(s{k})=$&h rise=1 from={EDGE}n\n"
+                       f"meas tran tf{k} when v(f{k})=$&h rise=1 from={EDGE}n" for k in taps)
     steps = "\n".join(f"let step{k}_ps = ((ts{k} - tf{k}) - (ts{k - 1} - tf{k - 1})) * 1e12\n"
                        f"echo \"step{k}_ps = $&step{k}_ps\"" for k in range(2, STAGE_TAPS + 1))
     return f"""alltap, Vernier stage mismatch: a kicked and a plain chain from one edge, eight taps with their arbiters
