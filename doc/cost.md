@@ -70,6 +70,10 @@ Both hold the accuracy bar of the table above (within 0.1 LSB, every bit the sam
 
 `make wake` on commit a37937b (`signoff sim bench/converter.toml wake --corner C`, the three corners side by side beside two fsdrift runs) took 4,550 CPU s at tt (1 h 16 min of wall time), 4,698 CPU s at ss_cold (1 h 18 min) and 4,344 CPU s at ff_hot (1 h 12 min). Of each, six conversions (the settled one and five samples) took 480 to 685 CPU s apiece and the five idle stretches 110 to 360 CPU s apiece, the longest for the 888 ns from 2.2 to 3.1 us; a run holds one converter's memory at a time. Its three runs would need three more memory slots for 72 to 78 minutes beside dc's three runs and power's, on a machine with five, which would take CI well past the 100 minutes that every landing must stay under, so it stays outside.
 
+## Block benches of the delay cell
+
+The lsb and stage benches run in CI beside dc and power, at a 5 ps step bound. The lsb bench (two transients of 8 ns) takes about 4 CPU s at each corner, signoff included. A stage sample (two nine-cell chains, eight arbiters and the bias, about 630 transistors) takes about 12 CPU s alone, because its transient stops once the eighth slow tap is high. Running on to a fixed 16 ns end took 25 s. The 30 samples at tt took 354 CPU s in all, two side by side, and 3 min 4 s of wall time (commit ed645d6).
+
 ## Levers
 
 | Lever | What it gave |
