@@ -8,11 +8,11 @@ alltap, LSB from a line cell's delay gain between codes 2 and 61 and the Vernier
 VDDA VDDA 0 {vdd}
 VSS VSS 0 0
 VREF VREF 0 {vref}
-VRST RST 0 0
+VRST RST 0 PULSE({vdd} 0 1n 100p 100p 100n 200n)
 XBIAS VDDA VSS VSS NB NBC NBU alltap_bias
 
 * buffered start edges
-VEDGE EDGE 0 PULSE(0 {vdd} 2n 50p 50p 40n 80n)
+VEDGE EDGE 0 PULSE(0 {vdd} 4n 50p 50p 40n 80n)
 XEDGEN EDGEB EDGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XEDGEP EDGEB EDGE VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XINN IN EDGEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -55,7 +55,7 @@ set num_threads=1
 save v(vdda) v(vref) v(in) v(inc) v(out) v(s1) v(f1)
 
 * code 2, and the chain cells
-tran 5p 8n 0 5p
+tran 5p 10n 0 5p
 meas tran vddv find v(vdda) at=1n
 meas tran vr find v(vref) at=1n
 let h = vddv / 2
@@ -69,7 +69,7 @@ set dlow = $&dlow
 * code 61; vectors of the first run are gone with its plot, so its figures travel as variables
 let vc = vr + 29.5 * 0.009375
 alter VVC dc = $&vc
-tran 5p 8n 0 5p
+tran 5p 10n 0 5p
 meas tran vddv find v(vdda) at=1n
 let h = vddv / 2
 meas tran dhigh trig v(in) val=$&h rise=1 targ v(out) val=$&h rise=1

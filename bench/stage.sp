@@ -13,7 +13,7 @@ VRST RST 0 PULSE({vdd} 0 1n 100p 100p 100n 200n)
 XBIAS VDDA VSS VSS NB NBC NBU alltap_bias
 
 * buffered start edge
-VEDGE EDGE 0 PULSE(0 {vdd} 2n 50p 50p 40n 80n)
+VEDGE EDGE 0 PULSE(0 {vdd} 4n 50p 50p 40n 80n)
 XEDGEN EDGEB EDGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XEDGEP EDGEB EDGE VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XINN IN EDGEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -153,25 +153,25 @@ save v(vdda) v(s1) v(f1) v(s2) v(f2) v(s3) v(f3) v(s4) v(f4) v(s5) v(f5) v(s6) v
 * the run stops once the last measured tap is high (1.3 V is above half of every corner's supply), and
 * ngspice then logs the stop as too many iterations without convergence, which is not a failure
 stop when v(s8) > 1.3
-tran 5p 16n 0 5p
+tran 5p 18n 0 5p
 meas tran vddv find v(vdda) at=1n
 let h = vddv / 2
-meas tran ts1 when v(s1)=$&h rise=1 from=2n
-meas tran tf1 when v(f1)=$&h rise=1 from=2n
-meas tran ts2 when v(s2)=$&h rise=1 from=2n
-meas tran tf2 when v(f2)=$&h rise=1 from=2n
-meas tran ts3 when v(s3)=$&h rise=1 from=2n
-meas tran tf3 when v(f3)=$&h rise=1 from=2n
-meas tran ts4 when v(s4)=$&h rise=1 from=2n
-meas tran tf4 when v(f4)=$&h rise=1 from=2n
-meas tran ts5 when v(s5)=$&h rise=1 from=2n
-meas tran tf5 when v(f5)=$&h rise=1 from=2n
-meas tran ts6 when v(s6)=$&h rise=1 from=2n
-meas tran tf6 when v(f6)=$&h rise=1 from=2n
-meas tran ts7 when v(s7)=$&h rise=1 from=2n
-meas tran tf7 when v(f7)=$&h rise=1 from=2n
-meas tran ts8 when v(s8)=$&h rise=1 from=2n
-meas tran tf8 when v(f8)=$&h rise=1 from=2n
+meas tran ts1 when v(s1)=$&h rise=1 from=4n
+meas tran tf1 when v(f1)=$&h rise=1 from=4n
+meas tran ts2 when v(s2)=$&h rise=1 from=4n
+meas tran tf2 when v(f2)=$&h rise=1 from=4n
+meas tran ts3 when v(s3)=$&h rise=1 from=4n
+meas tran tf3 when v(f3)=$&h rise=1 from=4n
+meas tran ts4 when v(s4)=$&h rise=1 from=4n
+meas tran tf4 when v(f4)=$&h rise=1 from=4n
+meas tran ts5 when v(s5)=$&h rise=1 from=4n
+meas tran tf5 when v(f5)=$&h rise=1 from=4n
+meas tran ts6 when v(s6)=$&h rise=1 from=4n
+meas tran tf6 when v(f6)=$&h rise=1 from=4n
+meas tran ts7 when v(s7)=$&h rise=1 from=4n
+meas tran tf7 when v(f7)=$&h rise=1 from=4n
+meas tran ts8 when v(s8)=$&h rise=1 from=4n
+meas tran tf8 when v(f8)=$&h rise=1 from=4n
 
 * steps, each the growth of the slow chain's lag over one stage
 let step1_ps = (ts1 - tf1) * 1e12

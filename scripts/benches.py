@@ -280,15 +280,17 @@ end
 """
 
 
-# block benches of the delay cell: edge time and run lengths (ns), line stages, measured chain stages
-EDGE = 2
-LSB_END = 8
-STAGE_END = 16
+# block benches of the delay cell: end of the chain reset, edge time and run lengths (ns), line stages,
+# measured chain stages
+RESET_END = 1
+EDGE = 4
+LSB_END = 10
+STAGE_END = 18
 LINE_STAGES = 12
 STAGE_TAPS = 8
 
 
-def block_sources(reset, edges=("IN",)):
+def block_sources(edges=("IN",)):
     """Supplies, VREF, RST, the bias block and the buffered start edges of a block bench."""
     nmos, pmos = tdc_netlist.NMOS, tdc_netlist.PMOS
     buffers = "\n".join(f"X{net}N {net} EDGEB VSS VSS {nmos}\nX{net}P {net} EDGEB VDDA VDDA {pmos}" for net in edges)
@@ -296,7 +298,7 @@ def block_sources(reset, edges=("IN",)):
 VDDA VDDA 0 {{vdd}}
 VSS VSS 0 0
 VREF VREF 0 {{vref}}
-VRST RST 0 {reset}
+VRST RST 0 PULSE({{vdd}} 0 {RESET_END}n 100p 100p 100n 200n)
 XBIAS VDDA VSS VSS NB NBC NBU alltap_bias
 
 * buffered start {"edges" if len(edges) > 1 else "edge"}
@@ -311,15 +313,14 @@ def lsb():
     # the line cell and the chain cells have a buffer each, because on a shared one the chain cells'
     # load slowed the edge and moved the line cell's gain by 0.35 %
     nmos, pmos = tdc_netlist.NMOS, tdc_netlist.PMOS
-    chains = tdc_netlist.chain_reset() + [""] + tdc_netlist.chain("S", "INC", True, 1)
-    chains += [""] + tdc_netlist.chain("F", "INC", False, 1)
+    chains = tdc_netlist.drivers() + tdc_netlist.chain("S", "INC", True, 1) + tdc_netlist.chain("F", "INC", False, 1)
     return f"""alltap, LSB from a line cell's delay gain between codes 2 and 61 and the Vernier step at VREF
 * written by scripts/benches.py
 
 .include "../spice/alltap_vdc.spice"
 .option klu
 
-{block_sources("0", ("IN", "INC"))}
+{block_sources(("IN", "INC"))}
 * line cell with its kick driver, loaded by a second cell
 VVC VC 0 {level(2)}
 XLKAN KB IN VSS VSS {nmos}
@@ -328,7 +329,6 @@ XLKBN K KB VSS VSS {nmos}
 XLKBP K KB VDDA VDDA {pmos}
 XL1 VDDA VSS IN OUT VC NB NBC K VDDA alltap_vdc
 XL2 VDDA VSS OUT OUT2 VC NB NBC VSS VDDA alltap_vdc
-
 {chr(10).join(chains)}
 
 .control
@@ -368,8 +368,8 @@ echo "lsb_mv = $&lsb_mv"
 
 def stage():
     taps = range(1, STAGE_TAPS + 1)
-    chains = tdc_netlist.chain_reset() + [""] + tdc_netlist.chain("S", "IN", True, STAGE_TAPS + 1)
-    chains += [""] + tdc_netlist.chain("F", "IN", False, STAGE_TAPS + 1)
+    chains = tdc_netlist.drivers() + tdc_netlist.chain("S", "IN", True, STAGE_TAPS + 1)
+    chains += tdc_netlist.chain("F", "IN", False, STAGE_TAPS + 1)
     arbiters = "\n".join(f"XA{k} VDDA VSS S{k} F{k} RST T{k} alltap_arb" for k in taps)
     saves = " ".join(f"v(s{k}) v(f{k})" for k in taps)
     edges = "\n".join(f"meas tran ts{k} when v(s{k})=$&h rise=1 from={EDGE}n\n"
@@ -383,8 +383,7 @@ def stage():
 .include "../spice/alltap_arb.spice"
 .option klu
 
-{block_sources(f"PULSE({{vdd}} 0 {EDGE / 2:g}n 100p 100p 100n 200n)")}
-{chr(10).join(chains)}
+{block_sources()}{chr(10).join(chains)}
 
 * arbiters, the slow tap on A as in the upper half of the converter
 {arbiters}

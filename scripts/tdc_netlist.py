@@ -37,9 +37,9 @@ def arbiter_inputs(j):
     return f"RF{-k}", f"IS{-k}"
 
 
-def chain_reset():
-    """The chain reset driver: RSTB, low while RST is high, with its wire estimate."""
-    return ["* chain reset, low while RST is high", f"XRBN RSTB RST VSS VSS {RESET_N}",
+def drivers():
+    """The driver that every chain shares, the chain reset."""
+    return ["", "* chain reset, low while RST is high", f"XRBN RSTB RST VSS VSS {RESET_N}",
             f"XRBP RSTB RST VDDA VDDA {RESET_P}", "CWRSTB RSTB VSS 60f"]
 
 
@@ -47,7 +47,7 @@ def chain(name, source, slow, stages=STAGES):
     """Lines of one chain from source, its cells with their kick drivers and tap wire estimates."""
     if stages < 1:
         raise ValueError(f"a chain needs at least one stage, not {stages}")
-    out = [f"* chain {name}, {'kicked' if slow else 'plain'}"]
+    out = ["", f"* chain {name}, {'kicked' if slow else 'plain'}"]
     for k in range(1, stages + 1):
         a = source if k == 1 else f"{name}{k - 1}"
         kick = f"{name}K{k}" if slow else "VSS"
@@ -62,9 +62,9 @@ def chain(name, source, slow, stages=STAGES):
 
 def chains():
     """Lines of the four chains with their kick drivers, reset driver and wire estimates."""
-    out = [""] + chain_reset()
+    out = drivers()
     for name, (source, slow) in CHAINS.items():
-        out += [""] + chain(name, source, slow)
+        out += chain(name, source, slow)
     return out
 
 

@@ -36,12 +36,11 @@ def test_netlist_has_every_arbiter_and_cell():
 
 def test_one_chain_is_its_cells_with_their_kick_drivers():
     slow = tdc_netlist.chain("S", "IN", True, 2)
-    assert slow[0] == "* chain S, kicked"
-    assert slow[1] == "XS1 VDDA VSS IN S1 VREF NBU NBC SK1 RSTB alltap_vdc"
-    assert slow[7] == "XS2 VDDA VSS S1 S2 VREF NBU NBC SK2 RSTB alltap_vdc"
-    assert len(slow) == 1 + 2 * 6
+    assert slow[:3] == ["", "* chain S, kicked", "XS1 VDDA VSS IN S1 VREF NBU NBC SK1 RSTB alltap_vdc"]
+    assert slow[8] == "XS2 VDDA VSS S1 S2 VREF NBU NBC SK2 RSTB alltap_vdc"
+    assert len(slow) == 2 + 2 * 6
     fast = tdc_netlist.chain("F", "IN", False, 2)
-    assert fast[1] == "XF1 VDDA VSS IN F1 VREF NBU NBC VSS RSTB alltap_vdc"
+    assert fast[2] == "XF1 VDDA VSS IN F1 VREF NBU NBC VSS RSTB alltap_vdc"
     assert sum(" FK1 " in line for line in fast) == 2
 
 
@@ -50,7 +49,8 @@ def test_chain_needs_a_stage():
         tdc_netlist.chain("S", "IN", True, 0)
 
 
-def test_converter_chains_are_built_by_chain():
+def test_converter_chains_are_built_by_drivers_and_chain():
     text = tdc_netlist.netlist()
+    assert "\n".join(tdc_netlist.drivers()) in text
     for name, (source, slow) in tdc_netlist.CHAINS.items():
         assert "\n".join(tdc_netlist.chain(name, source, slow)) in text
