@@ -41,8 +41,8 @@ The figures of the rows in CI come from `.ci/run` on a clean clone of commit 543
 | active_power | at most 400 uW at tt | 382.7 uW | CI (bench/power.sp) |
 | dc_codes_tt, dc_codes | within 1 LSB after endpoint fit | tt 0 LSB (codes 2 9 17 24 32 39 46 54 61, met), ss_cold 0.509 LSB (codes 4 11 18 24 32 38 45 52 59, met), ff_hot 1.475 LSB (codes 0 7 16 23 32 40 48 57 63, missed: the gain is high); 51.3 / 18.2 / 60.8 ns from the last arbiter decision to the capture edge; the shortest time from a clock edge to the first change of T[63:1] 3.07 / 5.23 / 2.32 ns | CI (bench/dc.sp); `doc/attempts.md` |
 | th_tracking (the project's own row) | at most 0.1 LSB | 0.042 LSB tt, 0.058 LSB ss_cold, 0.092 LSB ff_hot (met) | `signoff sim signoff/alltap.toml track` on this netlist (bench/track.sp, schematic); CI |
-| lsb (the project's own row) | 9.094 to 9.656 mV, within 3 % of 9.375 mV | 9.284 mV tt (met), 10.085 mV ss_cold and 8.478 mV ff_hot (missed: the LSB follows the capacitor corner); Vernier step 105.2, 158.7 and 68.6 ps | `signoff sim signoff/alltap.toml lsb` on commit ed645d6 (bench/lsb.sp, schematic) |
-| stage_mismatch (the project's own row) | at most 6 ps sigma at tt, 30 samples | 19.67 ps at the fourth stage on a 101.9 ps step (missed) | `signoff sim signoff/alltap.toml stage --samples 30` on commit ed645d6 (bench/stage.sp, schematic) |
+| lsb (the project's own row) | 9.094 to 9.656 mV, within 3 % of 9.375 mV | 9.284 mV tt (met), 10.085 mV ss_cold and 8.478 mV ff_hot (missed: the LSB follows the capacitor corner); Vernier step 105.2, 158.7 and 68.6 ps | `signoff sim signoff/alltap.toml lsb` on commit a88ccf2 (bench/lsb.sp, schematic) |
+| stage_mismatch (the project's own row) | at most 6 ps sigma at tt, 30 samples | 19.67 ps at the fourth stage on a 101.9 ps step (missed) | `signoff sim signoff/alltap.toml stage --samples 30` on commit a88ccf2 (bench/stage.sp, schematic) |
 | offset | within 2 LSB, 3 sigma about the mean | mean 0.016 LSB, sigma 0.551 LSB, mean minus and plus 3 sigma -1.638 and 1.670 LSB over 30 samples at tt (met); samples from -1.200 to 1.064 LSB | `make offset` (bench/offset.sp, outside CI, commit 76238fe's decks) |
 | fs_drift | full-scale code position within 2 LSB of its own 1.8 V, 27 C value over 1.62 to 1.98 V and -40 to 125 C | largest change 0.436 LSB at tt, 0.444 LSB at ss_cold, 0.496 LSB at ff_hot (met, and within the 1 LSB stretch goal); codes at the centre of code 63: 63 at tt and ff_hot, 61 at ss_cold, at every supply and temperature | `make fsdrift CORNER=...` (`signoff sim bench/converter.toml fsdrift`, outside CI, commit a37937b's decks) |
 | wakeup | at most 2 us from the power-down release to a conversion within 1 LSB of its settled code | 1.5 us at tt, 2.0 us at ss_cold, 0.5 us at ff_hot (met); input at the centre of code 61, samples 0.5, 1.0, 1.5, 2.0 and 3.0 us after the release gave codes 56 60 61 61 61 at tt (settled 62), 43 53 57 59 60 at ss_cold (settled 59) and 62 63 63 63 63 at ff_hot (settled 63, clipped at full scale, so the figure there sees less than at the other corners); the true time lies between the figure's sample and the one before it | `make wake CORNER=...` (`scripts/wake.py` through `signoff sim bench/converter.toml wake`, outside CI, commit a37937b) |

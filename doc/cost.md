@@ -72,7 +72,7 @@ Both hold the accuracy bar of the table above (within 0.1 LSB, every bit the sam
 
 ## Block benches of the delay cell
 
-The lsb and stage benches run in CI beside dc and power, at a 5 ps step bound. The lsb bench (two transients of 8 ns) takes about 4 CPU s at each corner, signoff included. A stage sample (two nine-cell chains, eight arbiters and the bias, about 630 transistors) takes about 12 CPU s alone, because its transient stops once the eighth slow tap is high. Running on to a fixed 16 ns end took 25 s. The 30 samples at tt took 354 CPU s in all, two side by side, and 3 min 4 s of wall time (commit ed645d6).
+The lsb and stage benches run in CI beside dc and power, at a 5 ps step bound. The lsb bench (two transients of 10 ns) takes about 4 CPU s at each corner, signoff included. A stage sample (two nine-cell chains, eight arbiters and the bias, about 630 transistors) takes 10 to 16 CPU s alone, depending on the load of the machine, and its transient stops once the eighth slow tap is high, which saves about a fifth against running on to 18 ns. The 30 samples at tt took 366 CPU s in all (about 12 s a sample), two side by side, and 3 min 8 s of wall time (commit a88ccf2).
 
 ## Levers
 
