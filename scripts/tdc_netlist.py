@@ -61,6 +61,8 @@ def drivers():
 
 def chain(name, source, slow, stages=STAGES):
     """Lines of one chain of cells, each with its plates on X and a wire estimate on its tap."""
+    if stages < 1:
+        raise ValueError(f"a chain needs at least one stage, not {stages}")
     out = ["", f"* chain {name}, {'slow' if slow else 'fast'}"]
     for k in range(1, stages + 1):
         a = source if k == 1 else f"{name}{k - 1}"

@@ -54,3 +54,13 @@ def test_kicks_follow_the_closing_recharge_gate():
     assert devices["XKSP"][2] == "KD1" and devices["XKSP"][3] == "VREF"
     assert devices["XKFP"][2] == "KD2" and devices["XKFP"][3] == "VREF"
     assert devices["XTD1N"][2] == "RSTB"
+def test_chain_needs_a_stage():
+    with pytest.raises(ValueError):
+        tdc_netlist.chain("S", "IN", True, 0)
+
+
+def test_converter_chains_are_built_by_drivers_and_chain():
+    text = tdc_netlist.netlist()
+    assert "\n".join(tdc_netlist.drivers()) in text
+    for name, (source, slow) in tdc_netlist.CHAINS.items():
+        assert "\n".join(tdc_netlist.chain(name, source, slow)) in text
