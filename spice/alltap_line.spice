@@ -10,28 +10,24 @@ XKAN KB IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26
 XKAP KB IN VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.36 ps=4.36
 XKBN K KB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKBP K KB VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU1 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.835 l=0.835
-XU2 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.835 l=0.835
-XU3 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.835 l=0.835
-XU4 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.835 l=0.835
-XU5 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.835 l=0.835
-XU6 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.835 l=0.835
-XU7 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.835 l=0.835
-XU8 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.835 l=0.835
-XU9 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.835 l=0.835
-XU10 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.835 l=0.835
-XU11 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.835 l=0.835
-XU12 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.835 l=0.835
-XU13 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.835 l=0.835
-XU14 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.835 l=0.835
-XU15 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.835 l=0.835
-XU16 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.835 l=0.835
-XU17 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.835 l=0.835
-XU18 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.835 l=0.835
-XU19 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.835 l=0.835
-XU20 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.835 l=0.835
-XU21 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.835 l=0.835
-XU22 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.835 l=0.835
+XU1 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.91 l=0.91
+XU2 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.91 l=0.91
+XU3 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.91 l=0.91
+XU4 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.91 l=0.91
+XU5 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.91 l=0.91
+XU6 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.91 l=0.91
+XU7 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.91 l=0.91
+XU8 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.91 l=0.91
+XU9 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.91 l=0.91
+XU10 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.91 l=0.91
+XU11 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.91 l=0.91
+XU12 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.91 l=0.91
+XU13 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.91 l=0.91
+XU14 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.91 l=0.91
+XU15 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.91 l=0.91
+XU16 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.91 l=0.91
+XU17 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.91 l=0.91
+XU18 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.91 l=0.91
 .ends
 
 .subckt alltap_line VDDA VSS IN OUT VC NB NBC

@@ -15,7 +15,7 @@ XIBP RUN INB VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.49 as=0.49
 
 * recharge gate
 XTGN X TN VC VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=2 ad=0.12 as=0.24 pd=1.0 ps=2.0 $ lvt passes 0.7 V at ss_cold, X on the shared drain
-XTGP X TP VC VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=2 ad=0.12 as=0.24 pd=1.0 ps=2.0
+XTGP X TP VC VDDA sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 nf=2 ad=0.24 as=0.49 pd=1.42 ps=2.84
 
 * cascode source node follows X while idle, so a cell kicked away from VC waits with no current through XMC
 XDP D IN X VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
