@@ -149,7 +149,7 @@ def rows(text, tag, width):
 
 
 def run_text(deck, folder):
-    spice.run(deck, folder)
+    spice.run(deck, folder, settings=True)
     with open(os.path.join(folder, "run.log")) as handle:
         return handle.read()
 
