@@ -12,6 +12,10 @@ VREF VREF 0 {vref}
 VRST RST 0 PULSE({vdd} 0 1n 100p 100p 100n 200n)
 XBIAS VDDA VSS VSS NB NBC NBU alltap_bias
 
+* the starving gates of the rest of the converter's 150 cells on NB, about 58 fF each at tt (kit model, op);
+* without them every start in the bench kicks NB far harder than in the converter, and the LSB at ss_cold read 1.6 % low
+CNB NB VSS 8.5p
+
 * buffered start edges
 VEDGE EDGE 0 PULSE(0 {vdd} 4n 50p 50p 40n 80n)
 XEDGEN EDGEB EDGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -64,12 +68,20 @@ XS1 VDDA VSS INC S1 VREF NB NBC KS RSTB SX1 SB1 TGN TGP alltap_vdc
 XS1U1 SX1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 XS1U2 SX1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 CWS1 S1 VSS 2f
+XS2 VDDA VSS S1 S2 VREF NB NBC KS RSTB SX2 SB2 TGN TGP alltap_vdc
+XS2U1 SX2 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
+XS2U2 SX2 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
+CWS2 S2 VSS 2f
 
 * chain F, fast
 XF1 VDDA VSS INC F1 VREF NB NBC KF RSTB FX1 FB1 TGN TGP alltap_vdc
 XF1U1 FX1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 XF1U2 FX1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 CWF1 F1 VSS 2f
+XF2 VDDA VSS F1 F2 VREF NB NBC KF RSTB FX2 FB2 TGN TGP alltap_vdc
+XF2U1 FX2 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
+XF2U2 FX2 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
+CWF2 F2 VSS 2f
 
 .control
 set num_threads=1

@@ -12,6 +12,10 @@ VREF VREF 0 {vref}
 VRST RST 0 PULSE({vdd} 0 1n 100p 100p 100n 200n)
 XBIAS VDDA VSS VSS NB NBC NBU alltap_bias
 
+* the starving gates of the rest of the converter's 150 cells on NB, about 58 fF each at tt (kit model, op);
+* without them every start in the bench kicks NB far harder than in the converter, and the LSB at ss_cold read 1.6 % low
+CNB NB VSS 8.5p
+
 * buffered start edge
 VEDGE EDGE 0 PULSE(0 {vdd} 4n 50p 50p 40n 80n)
 XEDGEN EDGEB EDGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -301,6 +301,10 @@ VREF VREF 0 {{vref}}
 VRST RST 0 PULSE({{vdd}} 0 {RESET_END}n 100p 100p 100n 200n)
 XBIAS VDDA VSS VSS NB NBC NBU alltap_bias
 
+* the starving gates of the rest of the converter's 150 cells on NB, about 58 fF each at tt (kit model, op);
+* without them every start in the bench kicks NB far harder than in the converter, and the LSB at ss_cold read 1.6 % low
+CNB NB VSS 8.5p
+
 * buffered start {"edges" if len(edges) > 1 else "edge"}
 VEDGE EDGE 0 PULSE(0 {{vdd}} {EDGE}n 50p 50p 40n 80n)
 XEDGEN EDGEB EDGE VSS VSS {nmos}
@@ -312,7 +316,9 @@ XEDGEP EDGEB EDGE VDDA VDDA {pmos}
 def lsb():
     # the line cell and the chain cells have a buffer each, because on a shared one the chain cells'
     # load slowed the edge and moved the line cell's gain by 0.35 %
-    chains = tdc_netlist.drivers() + tdc_netlist.chain("S", "INC", True, 1) + tdc_netlist.chain("F", "INC", False, 1)
+    # each measured tap drives a second chain cell, as in the converter: the next cell's XDP gate loads the
+    # slow tap more than the fast one, and a bare tap read tu 3 % short at tt
+    chains = tdc_netlist.drivers() + tdc_netlist.chain("S", "INC", True, 2) + tdc_netlist.chain("F", "INC", False, 2)
     return f"""alltap, LSB from a line cell's delay gain between codes 2 and 61 and the Vernier step at VREF
 * written by scripts/benches.py
 
