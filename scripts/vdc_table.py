@@ -3,7 +3,7 @@
 Prints, for each corner, the cell delay d(VC) at the centres of the nine DC codes with
 its endpoint-fit nonlinearity in LSB of a 12-stage line, the static threshold VM and the
 delay tr of the receiving stage, and the LSB that the Vernier sets (VLSB) at the four
-supply and temperature extremes of the range.
+supply and temperature extremes of the range, or with --spread at the corners and crossings.
 """
 
 import argparse
@@ -173,11 +173,39 @@ def lsb_at(corner, folder):
     return vernier_lsb(slow - fast, gain), slow - fast
 
 
+def spread_cases():
+    """The corners, the crossings of the ranges, and tt with the resistors and capacitors high and low."""
+    cases = dict(kit.CORNERS)
+    cases.update(kit.CROSSINGS)
+    cases["tt_rc_high"] = kit.Corner("tt_rc_high", "tt", 1.8, 27, "high")
+    cases["tt_rc_low"] = kit.Corner("tt_rc_low", "tt", 1.8, 27, "low")
+    return cases
+
+
+def spread(folder, limit=0.03):
+    """Print the LSB at every case against its tt value; return the cases outside the limit."""
+    found = {name: lsb_at(corner, os.path.join(folder, "spread", name)) for name, corner in spread_cases().items()}
+    typical = found["tt"][0]
+    outside = []
+    for name, (value, step) in found.items():
+        ratio = value / typical
+        if abs(ratio - 1) > limit:
+            outside.append(name)
+        print(f"  {name:14s} tu {step * 1e12:6.1f} ps  VLSB {value * 1e3:.3f} mV  against tt {ratio:.3f}")
+    print(f"within {limit:.0%} of tt: {len(found) - len(outside)} of {len(found)}")
+    return outside
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", default="build/tables")
     parser.add_argument("--corner", action="append", choices=sorted(kit.CORNERS))
+    parser.add_argument("--spread", action="store_true", help="the LSB at the corners and crossings against tt")
     args = parser.parse_args(argv)
+    if args.spread:
+        print("VLSB at the corners and crossings:")
+        spread(args.out)
+        return 0
     for name in args.corner or ("tt", "ss_cold", "ff_hot"):
         corner = kit.CORNERS[name]
         vc, delay, nl, vm, tr = corner_table(corner, os.path.join(args.out, "vdc", name))

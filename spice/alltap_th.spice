@@ -8,7 +8,7 @@ XSP VI CKB VH VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=8 ad=2.9 as=3.625 
 
 * dummies on the hold side take back the channel charge
 * the pfet dummy is below half size because the input capacitor keeps more than half of the channel charge
-* on the input side; trimmed against the held error at 1.3 V at ff_hot and at 1.0 V at ss_cold with the fifth-round line
+* on the input side; trimmed against the held error at 1.3 V at ff_hot and at 1.0 V at ss_cold
 XDN VH CKB VH VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDP VH CK VH VDDA sky130_fd_pr__pfet_01v8_lvt w=9.4 l=0.35 nf=4 ad=1.36 as=2.04 pd=10.56 ps=15.84
 

@@ -52,3 +52,12 @@ def test_receiving_stage_is_read_from_the_cell(tmp_path, monkeypatch):
     monkeypatch.setattr(vdc_table, "ROOT", str(tmp_path))
     with pytest.raises(ValueError):
         vdc_table.receiving_stage()
+
+
+def test_spread_names_the_cases_outside_three_percent(monkeypatch, tmp_path):
+    values = {"tt": 9.4e-3, "ss_cold": 9.4e-3 * 1.031, "ff_hot": 9.4e-3 * 0.969, "tt_rc_high": 9.4e-3 * 1.029}
+    monkeypatch.setattr(vdc_table, "lsb_at", lambda corner, folder: (values.get(corner.name, 9.4e-3), 80e-12))
+    outside = vdc_table.spread(str(tmp_path))
+    assert sorted(outside) == ["ff_hot", "ss_cold"]
+    assert set(vdc_table.spread_cases()) >= {"tt", "ss_cold", "ff_hot", "tt_rc_high", "tt_rc_low", "ss_cold_rhcl"}
+    assert len(vdc_table.spread_cases()) == 11
