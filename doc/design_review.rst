@@ -121,12 +121,12 @@ The plan was reviewed before design work started, a second set of cases came fro
      - The LSB follows the capacitor corner: CK is a 1.61 um MIM plate and the bulk of CX a 4 um plate whose edge terms move differently, and about 15 fF of the 56 fF on X are devices. Block runs: LSB +8.6 % at ss_cold and -8.7 % at ff_hot; the end codes clip at ff_hot.
      - critical
      - CK and the line's linear CX from identical MIM units, the device share of the line's X under about 15 %; the LSB within 3 % at the corners and crossings.
-     - Not covered in the converter yet. A cell on like 2.2 um units (branch wip_cell, commit 26a75c2, block runs of the schematic) held the LSB within 3 % at 8 of 11 corners and crossings and was not merged, because its line X broke th_tracking at tt (``doc/notes.md``, ``doc/attempts.md``). The fourth round (branch wip_cell4, commit f838b86) sets the line's plates smaller than the kick plate so that the capacitor corner cancels the device share (LSB +0.01 % and -1.3 % with the passives high and low at tt) and meets the block row at the three corners (9.409, 9.336, 9.555 mV), within 3 % of tt at 7 of 11; its converter meets dc at ff_hot (0.763 LSB) but misses tt and ss_cold (1.254 LSB) and active_power (420.2 uW), so it is not merged. On the landed cell the block bench ``bench/lsb.sp`` and its row lsb read 9.284, 10.085 and 8.478 mV at tt, ss_cold and ff_hot (``signoff sim``, schematic), so the row is open at ss_cold and ff_hot, beside dc_codes at ff_hot (1.475 LSB) in CI.
+     - Not covered in the converter yet. A cell on like 2.2 um units (branch wip_cell, commit 26a75c2, block runs of the schematic) held the LSB within 3 % at 8 of 11 corners and crossings and was not merged, because its line X broke th_tracking at tt (``doc/notes.md``, ``doc/attempts.md``). The fourth round (branch wip_cell4, commit f838b86) sets the line's plates smaller than the kick plate so that the capacitor corner cancels the device share (LSB +0.01 % and -1.3 % with the passives high and low at tt) and meets the block row at the three corners (9.409, 9.336, 9.555 mV), within 3 % of tt at 7 of 11; its converter meets dc at ff_hot (0.763 LSB) but misses tt and ss_cold (1.254 LSB) and active_power (420.2 uW), so it is not merged. On the landed cell the block bench ``bench/lsb.sp`` and its row lsb read 9.284, 10.085 and 8.478 mV at tt, ss_cold and ff_hot (``signoff sim``, schematic), so the row is open at ss_cold and ff_hot, beside dc_codes at ff_hot (1.475 LSB) in CI. The fifth-round cell is merged: ``bench/lsb.sp`` and its row lsb read 9.455, 9.622 and 9.421 mV at tt, ss_cold and ff_hot (``signoff sim``, schematic), met, and ``python3 scripts/vdc_table.py --spread`` holds the LSB within 3 % of tt at 6 of 11 corners and crossings (open as lsb_crossings). In the converter dc is met at ff_hot (0 LSB) and ss_cold (0.881 LSB) and missed at tt (1.119 LSB).
    * - 23
      - The Vernier stage mismatch is 18.7 ps (0.18 LSB) at tt; 86 % of converters drawn from it miss INL 0.75 LSB and 29 % miss DNL 0.5 LSB.
      - critical
      - At most 6 ps: widen the timed devices at l = 0.15 and give the chain cells less capacitance on X.
-     - ``scripts/vernier_draw.py`` (fixed seed, tested in ``tests/test_vernier_draw.py``) reproduces the draw: 86.1 % above 0.75 LSB INL and 28.8 % above 0.5 LSB DNL at 18.7 ps, 99.4 % of converters within both at 6 ps, on a 103.7 ps step. The first redesign gave 23.1 ps on a 189 ps step and was not merged. The fourth round (branch wip_cell4, commit f838b86, chain X of about 19 fF, kicked once after the chain reset, a wider receiving stage) gives 6.34 ps on an 86.0 ps step, 6.03 ps about each sample's mean step, and 95.2 % of drawn converters within both limits; it is not merged for the converter's dc and power. On the landed cell the block bench ``bench/stage.sp`` and its 30-sample row stage_mismatch read 19.67 ps at the fourth stage on a 101.9 ps step (``signoff sim``, schematic), and the row is open. inl and dnl wait for the model.
+     - ``scripts/vernier_draw.py`` (fixed seed, tested in ``tests/test_vernier_draw.py``) reproduces the draw: 86.1 % above 0.75 LSB INL and 28.8 % above 0.5 LSB DNL at 18.7 ps, 99.4 % of converters within both at 6 ps, on a 103.7 ps step. The first redesign gave 23.1 ps on a 189 ps step and was not merged. The fourth round (branch wip_cell4, commit f838b86, chain X of about 19 fF, kicked once after the chain reset, a wider receiving stage) gives 6.34 ps on an 86.0 ps step, 6.03 ps about each sample's mean step, and 95.2 % of drawn converters within both limits; it is not merged for the converter's dc and power. On the landed cell the block bench ``bench/stage.sp`` and its 30-sample row stage_mismatch read 19.67 ps at the fourth stage on a 101.9 ps step (``signoff sim``, schematic), and the row is open. inl and dnl wait for the model. On the merged fifth-round cell the row reads 9.82 ps on a 90.0 ps step, 6.17 ps of it about each sample's own mean step (97.3 % of drawn converters within both limits) and 7.74 ps common to a sample from the shared bias replica (``signoff sim``, 30 samples, schematic).
    * - 24
      - The line and chain currents come from separate replicas, so their ratio, the converter gain, moves 12 to 13.5 % (1 sigma) at tt; the offset bench cannot see it.
      - critical

@@ -10,12 +10,12 @@ alltap is a 6-bit, 10 MS/s time-domain ADC hard macro on SKY130 for the built-in
  START (ctl) ---------+  cells               +-- plain chain  --taps--> arbiters 1..31 (A)
                                              +--------------------------> arbiter 32 (A)
  CLK, PD --[alltap_ctl]-- CK, CKB, START, RST       T[63:1] --> capture register --> ones count
- PD --[alltap_bias]-- NB, NBC, NBU                  every chain cell recharges to VREF
+ PD --[alltap_bias]-- NB, NBC                       chain cells recharge to VREF, then float
 ```
 
 ## How it works
 
-A delay cell discharges its node X, charged to its control voltage VC, with a constant, cascoded current I0 until the receiving stage trips. Its delay is CX (VC - VM)/I0 + tr, so the difference of the two line delays is 12 CX (VH - VHR)/I0 and VM and tr cancel between the lines. The chains are built from the same cell at VREF. Each kicked-chain cell gets CK VREF of extra charge through its kick capacitor as it starts, so the two chains of a pair differ by tu = CK VREF/I0 a stage and the LSB rests on VREF and the ratio CK/CX. Arbiter 32 + k sets its bit when the input edge trails the reference edge by more than k tu. The code is the number of set bits.
+A delay cell discharges its node X, charged to its control voltage VC, with a constant, cascoded current I0 until the receiving stage trips. Its delay is CX (VC - VM)/I0 + tr, so the difference of the two line delays is 12 CX (VH - VHR)/I0 and VM and tr cancel between the lines. The chains are built from the same cell at VREF, with less capacitance on X. Every chain cell recharges to VREF while the chain reset is high and then floats. After the reset, one driver from VREF lifts the kick plate CK of every slow-chain cell by VREF and another drops that of every fast-chain cell by VREF, so the two chains of a pair differ by tu = 2 CK VREF/I0 a stage and the LSB rests on VREF and the ratio of CK to the line's CX, both built from MIM plates. Arbiter 32 + k sets its bit when the input edge trails the reference edge by more than k tu. The code is the number of set bits.
 
 Each CLK rising edge captures the previous result, then a track pulse of about 15 ns closes the track-and-hold switches, resets the lines through START and resets the arbiters. The pulse is timed by a long pfet and a poly resistor in series charging a MIM capacitor, and START rises about 1.5 ns after it ends. A line cell is lifted by about 0.2 V through its kick capacitor as it starts, so that X begins well above the receiving threshold (0.60 to 0.65 V), which the kit's lvt nfet does not allow below 0.55 V at a useful speed (`doc/notes.md`).
 
@@ -32,17 +32,17 @@ The encoder `alltap_enc` (SystemVerilog, `rtl/`) captures T[63:1] on the rising 
 
 Every figure below comes from the schematic, with estimated wire loads, in ngspice 45 through the kit's models. None comes from a layout, which is not drawn yet, and none from the model, which is not built yet.
 
-The figures of the rows in CI come from `.ci/run` on a clean clone of commit 54356ae (`signoff run signoff/alltap.toml`), with the converter decks on the trapezoidal rule and a 20 ps step bound (`doc/cost.md`). That commit carries the mended track-and-hold and control and the encoder; the delay cell, bias and TDC are those of the earlier runs.
+The figures below come from `signoff sim signoff/alltap.toml BENCH --corner ...` runs of the fifth-round delay cell (commit 347ad10 for dc, power, pd and startup; the merged commit for track, lsb and stage, after the track-and-hold's pfet dummy went to 9.4 um), with the converter decks on the trapezoidal rule and a 20 ps step bound (`doc/cost.md`, where the clean-clone CI run of the landing commit is recorded).
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| startup | at most 2 us | 0.70 us tt, 1.13 us ss_cold, 0.91 us ff_hot | CI (bench/startup.sp) |
-| pd_current | at most 20 uA at 125 C | 0.074 uA tt, 0.046 uA ss_cold, 0.36 uA ff_hot | CI (bench/pd.sp) |
-| active_power | at most 400 uW at tt | 382.7 uW | CI (bench/power.sp) |
-| dc_codes_tt, dc_codes | within 1 LSB after endpoint fit | tt 0 LSB (codes 2 9 17 24 32 39 46 54 61, met), ss_cold 0.509 LSB (codes 4 11 18 24 32 38 45 52 59, met), ff_hot 1.475 LSB (codes 0 7 16 23 32 40 48 57 63, missed: the gain is high); 51.3 / 18.2 / 60.8 ns from the last arbiter decision to the capture edge; the shortest time from a clock edge to the first change of T[63:1] 3.07 / 5.23 / 2.32 ns | CI (bench/dc.sp); `doc/attempts.md` |
-| th_tracking (the project's own row) | at most 0.1 LSB | 0.042 LSB tt, 0.058 LSB ss_cold, 0.092 LSB ff_hot (met) | `signoff sim signoff/alltap.toml track` on this netlist (bench/track.sp, schematic); CI |
-| lsb (the project's own row) | 9.094 to 9.656 mV, within 3 % of 9.375 mV | 9.284 mV tt (met), 10.085 mV ss_cold and 8.478 mV ff_hot (missed: the LSB follows the capacitor corner); Vernier step 105.2, 158.7 and 68.6 ps | `signoff sim signoff/alltap.toml lsb` on commit a88ccf2 (bench/lsb.sp, schematic) |
-| stage_mismatch (the project's own row) | at most 6 ps sigma at tt, 30 samples | 19.67 ps at the fourth stage on a 101.9 ps step (missed) | `signoff sim signoff/alltap.toml stage --samples 30` on commit a88ccf2 (bench/stage.sp, schematic) |
+| startup | at most 2 us | 0.70 us tt, 1.13 us ss_cold, 0.91 us ff_hot | bench/startup.sp |
+| pd_current | at most 20 uA at 125 C | 0.085 uA tt, 0.050 uA ss_cold, 0.282 uA ff_hot | bench/pd.sp |
+| active_power | at most 400 uW at tt | 391.0 uW (VDDA 342.6 uW, VREF 48.4 uW) | bench/power.sp |
+| dc_codes_tt, dc_codes | within 1 LSB after endpoint fit | tt 1.119 LSB (codes 2 8 17 24 32 39 46 55 62, missed by one code at the centre of code 9), ss_cold 0.881 LSB (codes 3 9 17 24 32 39 46 54 61, met), ff_hot 0 LSB (codes 2 9 17 24 32 39 46 54 61, met); 61.0 / 37.6 / 67.5 ns from the last arbiter decision to the capture edge; the shortest time from a clock edge to the first change of T[63:1] 3.069 / 5.17 / 2.323 ns | bench/dc.sp; `doc/attempts.md` |
+| th_tracking (the project's own row) | at most 0.1 LSB | 0.054 LSB tt, 0.059 LSB ss_cold, 0.067 LSB ff_hot (met) | bench/track.sp |
+| lsb (the project's own row) | 9.094 to 9.656 mV, within 3 % of 9.375 mV | 9.455 mV tt, 9.622 mV ss_cold, 9.421 mV ff_hot (met); within 3 % of tt at 6 of the 11 corners and crossings (`python3 scripts/vdc_table.py --spread`) | bench/lsb.sp |
+| stage_mismatch (the project's own row) | at most 6 ps sigma at tt, 30 samples | 9.82 ps at the fourth stage on a 90.0 ps step (missed); 6.17 ps about each sample's own mean step, 7.74 ps common to a sample | bench/stage.sp |
 | offset | within 2 LSB, 3 sigma about the mean | mean 0.016 LSB, sigma 0.551 LSB, mean minus and plus 3 sigma -1.638 and 1.670 LSB over 30 samples at tt (met); samples from -1.200 to 1.064 LSB | `make offset` (bench/offset.sp, outside CI, commit 76238fe's decks) |
 | fs_drift | full-scale code position within 2 LSB of its own 1.8 V, 27 C value over 1.62 to 1.98 V and -40 to 125 C | largest change 0.436 LSB at tt, 0.444 LSB at ss_cold, 0.496 LSB at ff_hot (met, and within the 1 LSB stretch goal); codes at the centre of code 63: 63 at tt and ff_hot, 61 at ss_cold, at every supply and temperature | `make fsdrift CORNER=...` (`signoff sim bench/converter.toml fsdrift`, outside CI, commit a37937b's decks) |
 | wakeup | at most 2 us from the power-down release to a conversion within 1 LSB of its settled code | 1.5 us at tt, 2.0 us at ss_cold, 0.5 us at ff_hot (met); input at the centre of code 61, samples 0.5, 1.0, 1.5, 2.0 and 3.0 us after the release gave codes 56 60 61 61 61 at tt (settled 62), 43 53 57 59 60 at ss_cold (settled 59) and 62 63 63 63 63 at ff_hot (settled 63, clipped at full scale, so the figure there sees less than at the other corners); the true time lies between the figure's sample and the one before it | `make wake CORNER=...` (`scripts/wake.py` through `signoff sim bench/converter.toml wake`, outside CI, commit a37937b) |
@@ -58,17 +58,17 @@ Block figures from the design scripts and block runs (schematic):
 
 | Figure | Value | Run |
 |---|---|---|
-| LSB set by the Vernier, tt at 1.62/1.98 V and -40/125 C | 8.91 to 9.08 mV (9.375 mV ideal, before the kick capacitor trim) | `scripts/vdc_table.py` |
-| line nonlinearity, endpoint fit, tt / ss_cold / ff_hot | 0.09 / 0.05 / 0.04 LSB (before the kick capacitor trim) | `scripts/vdc_table.py` |
-| receiving threshold VM, tt / ss_cold / ff_hot | 0.654 / 0.652 / 0.598 V | `scripts/vdc_table.py` |
-| receiving delay tr, from X at 0.6 V, tt / ss_cold / ff_hot | 159 / 475 / 134 ps | `scripts/vdc_table.py` |
+| LSB set by the Vernier, tt at 1.62/1.98 V and -40/125 C | 9.097 to 9.844 mV (9.375 mV ideal) | `scripts/vdc_table.py` |
+| line nonlinearity, endpoint fit, tt / ss_cold / ff_hot | 0.20 / 0.39 / 0.32 LSB | `scripts/vdc_table.py` |
+| receiving threshold VM, tt / ss_cold / ff_hot | 0.685 / 0.663 / 0.657 V | `scripts/vdc_table.py` |
+| receiving delay tr, from X at 0.6 V, tt / ss_cold / ff_hot | 140 / 427 / 108 ps | `scripts/vdc_table.py` |
 | track pulse, tt / ss_cold / ff_hot, and at the six crossings | 15.2 / 24.9 / 12.5 ns; 14.7 to 23.8 ns at the crossings (ss_cold_rlch 23.8 ns, where the last control gave 16.2 ns) | block decks of the control with both track-and-holds, run during design and not committed |
 | RST after CLK, tt / ss_cold / ff_hot | 2.51 / 4.19 / 1.96 ns | block decks of the control, run during design and not committed |
 | arbiter time offset, sigma of 30 mismatch samples at tt; nominal at the two crossings above | 1.17 ps; -0.04 and -0.13 ps | block decks of the arbiter, run during design and not committed |
 | centres of codes 28 to 36 at tt, one conversion each | read as 28 to 36; OUTI - OUTR steps by 105.8 to 108.9 ps a code, with no pull between the lines beyond about 0.025 LSB | `make scan` (commit a37937b's netlist, 20 ps step bound) |
-| bias current I0, tt / ss_cold / ff_hot | 60.2 / 49.7 / 75.9 uA | block decks of the bias, run during design and not committed |
+| bias current I0, tt / ss_cold / ff_hot | 60.2 / 49.7 / 75.9 uA before the fifth-round cell; its XMS is now 12/1 against the replica's 0.42/1, about 1.5 times that, not remeasured | block decks of the bias, run during design and not committed |
 
-The crossings that the ranges allow, from `make crossings` (`scripts/crossings.py`, schematic, run once outside CI on commit 4f3eb19's netlists; the three corners of the specification are run beside them and agree with CI's figures for startup). The benches are `scripts/vdc_table.py` for the cell, `bench/track.sp` for the track-and-hold (th_tracking, at most 0.1 LSB) and `bench/startup.sp` for the bias (startup, at most 2 us):
+The crossings that the ranges allow, from `make crossings` (`scripts/crossings.py`, schematic, run once outside CI on commit 4f3eb19's netlists, before the fifth-round delay cell and not rerun on it; the three corners of the specification are run beside them and agree with CI's figures for startup). The benches are `scripts/vdc_table.py` for the cell, `bench/track.sp` for the track-and-hold (th_tracking, at most 0.1 LSB) and `bench/startup.sp` for the bias (startup, at most 2 us):
 
 | Corner or crossing | Process | VDD | T | Resistors, capacitors | VM | tr | Line nonlinearity | Track error | Start-up |
 |---|---|---|---|---|---|---|---|---|---|

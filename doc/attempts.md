@@ -10,6 +10,7 @@ Each attempt at a limit of the specification that a measured run missed is recor
 
 | 2 | Cascodes at l = 0.15 um, 3.6 pF and four legs on NBC, every chain cell reset through RST at the start of the track pulse (`doc/notes.md`, memory of the previous conversion) | met: 0.881 LSB, codes 1 8 17 24 32 39 47 55 63, margin 50.5 ns | `signoff sim signoff/alltap.toml dc --corner tt` (bench/dc.sp, schematic) |
 | 3 | As 2, with the kick capacitor at w = l = 1.61 um (6.2 fF) instead of 1.58 um, since the Vernier step had fallen from 150 to 105 ps with the short cascodes and the gain stood about 3.5 % high | met: 0 LSB, codes 2 9 17 24 32 39 46 54 61, margin 51.8 ns | the same, on a copy of the tree with that change, before it was committed |
+| 4 | The fifth-round delay cell (floating chains kicked once from VREF after a gated recharge, the line on eighteen 0.91 um plates against a 1.22 um kick plate; design notes, delay cell, fifth round), merged because it meets dc at ff_hot and every block row but stage_mismatch | missed: 1.119 LSB, codes 2 8 17 24 32 39 46 55 62, margin 61.0 ns | `signoff sim signoff/alltap.toml dc --corner tt` on commit 347ad10 (schematic) |
 
 The lower three inputs convert exactly and the upper five read high by one to three codes. Single conversions of the same netlist from the operating point read the centres of codes 30 to 34, 46 and 61 as 30 to 34, 46 and 61 (`scripts/accuracy.py`, `scripts/convert.py`). Within the dc bench each conversion follows another. A deck of the core with its bias, control, track-and-holds and the first cell of each chain gave, at the centre of code 46, lines 1733.9 ps apart in the first conversion from the operating point, and 1659.6 ps and 1661.4 ps in a second conversion after one at code 46 and one at code 2. In that deck the previous input leaves almost nothing behind, but the first conversion from the operating point differs by about 0.6 LSB from the ones after it, so single conversions from the operating point do not stand for the dc bench. The next step is a two-conversion deck of the whole converter that saves NB, NBU, NBC, VREF, VH and VHR, since the chains and arbiters are what that core deck leaves out (among them the chains' recharge from VREF while the reference is tracked, design review row 10).
 
@@ -33,8 +34,9 @@ The cause is now known from block runs of the landed netlist: the LSB is CK VREF
 | 4 | The delay cell on like MIM units: the kick capacitor one 2.2 um unit, seven more units on a line stage's X and three on a chain cell's, smaller devices on X, the chains on NB from one replica (branch wip_cell, commit 26a75c2) | block LSB against tt -0.3 % at ff_hot and +0.3 % at ss_cold (was -8.7 % and +8.6 %), within 3 % at 8 of 11 corners and crossings; no dc figure, because the converter runs were stopped once the same netlist held 1.3 V 30 mV short at tt in `bench/track.sp` (th_tracking 3.16 LSB), and the cell was not merged | `lsb_at` of `scripts/vdc_table.py` at each corner (block runs of the schematic); `signoff sim signoff/alltap.toml track --corner tt` on that commit |
 
 | 5 | The fourth-round cell: the chain cells recharge under the chain reset and float, the slow and fast chains kicked once by two drivers from VREF, D tied to X, X on shared drains, a wider receiving stage, the line's 22 metering plates of 0.8 um against a 1.22 um kick plate so that the capacitor corner leaves the LSB alone, the track-and-hold's pfet dummy at 9.45 um (branch wip_cell4, commit f838b86) | ff_hot met at 0.763 LSB (codes 3 9 17 24 32 39 46 54 60); tt 1.254 LSB (codes 2 8 16 24 32 39 47 55 62) and ss_cold 1.254 LSB (codes 2 9 16 24 32 39 47 55 62) missed; active_power 420.2 uW, missed (359.8 uW, met, on commit 7b4f151, whose recharge gates open after the fired cells have stopped, but whose dc at tt reads 7.475 LSB); not merged | `signoff sim signoff/alltap.toml dc` and `power --corner tt` on that commit (schematic) |
+| 6 | The fifth-round cell, as attempt 4 of dc_codes_tt | tt 1.119 LSB, missed; ss_cold 0.881 LSB (codes 3 9 17 24 32 39 46 54 61, margin 37.6 ns) and ff_hot 0 LSB (codes 2 9 17 24 32 39 46 54 61, margin 67.5 ns), met; active_power 391.0 uW, met | `signoff sim signoff/alltap.toml dc` at each corner and `power --corner tt` on commit 347ad10 (schematic) |
 
-The best converter figure at ff_hot on main stays 1.475 LSB. The fourth-round cell meets ff_hot and the block lsb row at the three corners, but misses dc at tt and ss_cold and the power limit, so it waits on its branch (`doc/notes.md`).
+The fifth-round cell is merged: ff_hot is met at 0 LSB and ss_cold at 0.881 LSB, and tt, met on the cell before, misses by one code at the centre of code 9 (1.119 LSB). Its cause is not found yet (design notes, delay cell, fifth round).
 
 ## th_tracking (the project's own row: held input and reference within 0.1 LSB of their sources)
 
@@ -56,5 +58,7 @@ The landed cell measures 18.7 ps on a 103.7 ps step (design review). None of the
 | 4 | Two 1.22 um kick units, thirteen more on a line stage's X (about 65 fF) and eight on a chain cell's, the receiving stage at half width, a wider recharge gate and a faster reset ripple (branch wip_cell3, commit d4886ba) | 19.1 ps on a 98.9 ps step (0.19 LSB), 6.1 ps common to a sample; th_tracking met at the three corners (0.076 / 0.087 / 0.087 LSB); LSB within 3 % at 6 of 11; block power about +9.7 uW (estimate from one chain pair and one line stage) | the same on that commit |
 
 | 5 | The fourth-round cell: chain cells that float after the chain reset and are kicked once by two drivers from VREF, about 19 fF on a chain X, the receiving stage at XRN 3 um, XRP 1.5 um and XRE 3 um after a split showed it gave most of the mismatch (branch wip_cell4, commit f838b86) | 6.34 ps at the fourth stage on an 86.0 ps step (0.074 LSB); 7.24 ps over the eight positions; 6.03 ps about each sample's own mean step, 4.64 ps common to a sample from the shared replica; `scripts/vernier_draw.py` 95.2 % of converters within INL and DNL at 6.34 ps (98 % wanted); not merged, because the converter misses dc at tt and ss_cold and active_power (420.2 uW) | `signoff sim signoff/alltap.toml stage --corner tt --samples 30` on that commit (block runs of the schematic) |
+| 6 | The fifth-round cell (design notes), on the stage bench with the converter's load on NB | 9.82 ps at the fourth stage on a 90.0 ps step; 6.17 ps about each sample's own mean step, 7.74 ps common to a sample; vernier_draw 97.3 % at 6.17 ps | `signoff sim signoff/alltap.toml stage --corner tt --samples 30` (schematic) on the merged cell |
+| 7 | As 6 with XIAN, XIRN and XB1N at 2 um, XIBP at 3.36 um and XB2P at 4 um | 8.61 ps at the fourth stage, 5.02 ps within a sample (99.5 % in vernier_draw); active_power 449.4 uW, missed, so not kept | the same bench and `power --corner tt`, on a copy of the tree |
 
-The bench and its row measure the landed cell at 19.67 ps on a 101.9 ps step (`signoff sim`, 30 samples, schematic). The next round acts on the start of a kicked chain cell, the headroom of XMS and the timing of the delayed recharge gates and kicks in the converter (`doc/notes.md`).
+The row stays open at 9.82 ps. Most of the remainder is common to a sample and comes from the bias replica that the lines share, so it does not reach INL and DNL, but the row counts it. The next round takes the replica's own mismatch and the power of the timed devices (design notes, delay cell, fifth round).

@@ -2,7 +2,7 @@
 
 ## Changes to the plan
 
-alltap_vdc has one port more than planned, K, the free plate of its kick capacitor CK (ports VDDA VSS IN OUT VC NB NBC K). The line drives K from 0 to VDDA as each cell starts, which lifts X above the receiving threshold. In the chains the Vernier kick goes the other way from the plan: the slow chain's K is driven from 0 to VREF as its cell starts, adding CK VREF of charge, and the fast chain's K stays at VSS. Both chains start at VREF, well above the receiving threshold, where a chain kicked down by about 0.12 V would start close to it. The hold capacitor of the track-and-hold is 0.25 pF rather than 1 pF (see the settling note below); the twelve X nodes are still connected when the switch opens, so the noise frozen on VH is kT over about 1 pF, 63 uV. Every chain cell carries the same kick driver, so that every tap sees the same load. The chain cells are line cells at VREF with NBU equal to NB, so m = 1 and CK is set against the whole charge on X.
+alltap_vdc has more ports than planned (VDDA VSS IN OUT VC NB NBC K R X INB TN TP). K is the free plate of the kick capacitor CK, R the chain reset, X the metering node, INB the inverted input, and TN and TP the gates of the recharge gate. X is a port because the metering capacitors differ between the line and the chains. A line stage (`alltap_lstage` in `spice/alltap_line.spice`) adds a second 1.22 um kick plate, its kick driver from VDDA and eighteen 0.91 um plates on X, and ties TN to INB and TP to IN, so its cell recharges to VC while its input is low. A chain cell carries two 1.22 um plates on X. All 124 chain cells recharge to VREF together while the chain reset is high, and then float. Once the reset ends, one driver from VREF lifts the kick node KS of both slow chains from VSS to VREF and another drops KF of both fast chains from VREF to VSS. A slow cell then waits CK VREF of charge above a fast one, and the step is 2 CK VREF/I0 whenever the cell starts. The lines and the chains take NB from one replica, and the bias's NBU replica is left unconnected. The hold capacitor of the track-and-hold is 0.25 pF rather than 1 pF (see the settling note below). The twelve X nodes are still connected when the switch opens, so the noise frozen on VH is kT over about 1 pF, 63 uV.
 
 alltap_ctl is no longer built from kit cells alone. Its track one-shot is a res_high_po and cap_mim_m3_1 ramp into a long-channel inverter, its reset and start delay is a second, smaller RC, and the CK, CKB and RST drivers are hand-drawn inverters with fingered devices. A 37-stage chain of delay buffers and ten clkbuf_16 cost 736 transistors in every converter run, and their edges set 13 % of the timepoints of a conversion (see the simulation cost note below). The start flop is now a set-reset latch of two kit gates.
 
@@ -136,6 +136,40 @@ In block runs of commit f838b86 (schematic): the LSB from `lsb_at` is 9.409 mV a
 The misses no longer come from the capacitor corner but from the Vernier step against its ideal 2 CK VREF/I0: with I0 measured in the cell at X = 1.0 V, the step times the current is 6.8 fC at tt against 7.5 fC, 6.3 fC at tt and -40 C and 7.0 fC at ff_hot, while the line's gain times the current stays within 2 % of 68 fF at every corner. The slow and fast cells start 0.4 V apart, and the start of the cascode and of XMS, which sits in triode at tt (0.18 V on its drain), then differs between them; this is the next step. The stage bench (`signoff sim signoff/alltap.toml stage --corner tt --samples 30`) gives 6.34 ps at the fourth stage (the row's figure, against at most 6), 7.24 ps over the eight positions, and 6.03 ps about each sample's own mean step, on a mean step of 86.0 ps; the other 4.64 ps move every step of a sample together, come from the bias replica that the lines share, and so cancel against the lines' gain. `scripts/vernier_draw.py` gives 95.2 % of converters within INL 0.75 and DNL 0.5 LSB at 6.34 ps on 86.0 ps and 96.7 % at 6.03 ps, against 98 %. The line cell's starved current against a chain cell's (X held at 0.8 V, 30 seeds at tt) moves 2.04 % (1 sigma) against 1.5 %, and 1.97 % with XMS of 18/1.5, so XMS's area is not the cause; the cell's share of it is the source's headroom above. From the three terms of the issue, the ratio 2.04 %, the stage mismatch averaged over 31 stages (6.03 ps on 86.0 ps, 1.26 %) and the line cells' own current averaged over 12 (1.44 % a cell, 0.42 %), the gain sigma is 2.43 % in root-sum-square against 2 %. With the pfet dummy of the input track-and-hold at 9.45 um, th_tracking is 0.064, 0.069 and 0.059 LSB at tt, ss_cold and ff_hot, and `make crossings` misses it at four crossings (0.210 LSB at ss, 1.98 V, -40 C, 0.316 LSB at ff, 1.62 V, 125 C, 0.105 and 0.131 LSB with the resistors and capacitors crossed) where the landed netlist misses at two; the line nonlinearity is 0.14, 0.44 and 0.24 LSB at tt, ss_cold and ff_hot and up to 0.91 LSB at ss_cold with resistors high and capacitors low, against 0.09, 0.05 and 0.04 LSB on the landed cell.
 
 In the converter (`signoff sim signoff/alltap.toml dc`, power, pd and startup on that commit, schematic) the cell is not ready. dc reads 1.254 LSB at tt (codes 2 8 16 24 32 39 47 55 62), 1.254 LSB at ss_cold (2 9 16 24 32 39 47 55 62) and 0.763 LSB at ff_hot (3 9 17 24 32 39 46 54 60): ff_hot is met for the first time, tt, met on the landed netlist, is missed. The margin to the capture edge grows to 61.5, 36.7 and 68.6 ns (18.2 ns at ss_cold on the landed netlist), and therm_min_delay is 3.149, 5.35 and 2.403 ns. active_power is 420.2 uW against 400 (VDDA 301.4 uW, VREF 118.8 uW; the landed netlist 291.2 and 91.5 uW). A deck of the TDC alone with ideal line edges draws 37.8 uW from VREF against 87.7 uW for the landed TDC, but inside the converter the TDC draws 109.5 uW from VREF (a 0 V source on its VREF pin in a copy of the power bench). The waveform of that pin showed 9.8 pC of the 10.9 pC a cycle within 5 ns of RST rising, with VREF dipping to 0.838 V: the recharge gates took RST and RSTB directly, so they opened while the cells fired in the last conversion still drew I0, until RSTB had stopped them about 1 ns later. In the TDC deck the chains' inputs fell well before RST and stopped the cells first, which is why it did not show. Commit 7b4f151 on the same branch opens the recharge gates two gates after RSTB falls (drivers TGP and TGN) and kicks two gates later than before: active_power is then 359.8 uW at tt (VDDA 313.1 uW, VREF 46.7 uW; `signoff sim signoff/alltap.toml power --corner tt`, schematic), met, 22.9 uW below the landed netlist. On the block bench `bench/lsb.sp` that commit reads 9.416, 9.431 and 9.884 mV at tt, ss_cold and ff_hot, against 9.435, 9.444 and 9.594 mV on commit f838b86, so ff_hot leaves the lsb row's 3 % and the kick's timing against the later recharge gate is to be checked. pd_current (0.349 uA at ff_hot) and startup (1.137 us at ss_cold) are met. The converter's dc at tt on commit 7b4f151 reads 7.475 LSB (codes 0 0 11 20 32 43 53 63 63, margin 61.5 ns; `signoff sim signoff/alltap.toml dc --corner tt`, schematic): the conversion gain is about 1.3 times too high. The Vernier step is therefore much shorter in the converter than on the block bench, most likely because the delayed recharge gates and kicks now overlap the start of the conversion. That commit is not a candidate as it stands. The cell is therefore not merged: it stays on branch wip_cell4 with its block benches, its tests and its row, and the landed converter keeps its cell. Next: the timing of the delayed recharge gates and kicks against START in the converter, the start of a kicked cell and the headroom of XMS.
+
+### Delay cell, fifth round: the converter on the floating chains
+
+The fourth round's branch was not recoverable in this checkout, so the fifth round was rebuilt from the note above on branch cell5 and merged. It keeps the fourth round's scheme and changes five things, each found in block runs of the schematic or in the converter decks.
+
+- The recharge gates of the chains now open four gates behind the chain reset (TD1 to TD4, then the TGN and TGP drivers), so that the reset has stopped every fired cell first, and the kicks follow the closing edge of TGP itself (KD1 and KD2). A kick that follows the gates' own edge cannot land while a gate is still half open. `signoff sim signoff/alltap.toml power --corner tt` gave 362.2 uW on commit 339b3ba, where the fourth round's ungated recharge gave 420.2 uW.
+- The line's kick driver (one stage's KB and K inverters) was minimum size and lifted K over about 0.5 ns at ss_cold, after the cell had started. At the lowest input the kick then raced the threshold crossing, and the line nonlinearity at ss_cold was 0.74 LSB. With XKAN 0.84, XKAP 1.68, XKBN 1.0 and XKBP 3.0 um it fell to 0.38 LSB (`scripts/vdc_table.py`, kit defaults).
+- A recharge gate of 1.68 um on each side bent the line at ff_hot (0.78 LSB). The nfet's channel charge at turn-off depends on VC, and the pfet's the other way. At 0.84 um a side the nonlinearity there was 0.03 LSB, but `bench/track.sp` then held 1.0 V 2.3 mV short at ss_cold (0.243 LSB), because X lagged VH through the weak pfet and shared the deficit with the hold capacitor once the switch opened. The cell's pfet gate is now 1.68 um (th_tracking 0.059 LSB at ss_cold) and its nfet gate 0.84 um. Together with the faster reset ripple below it raised active_power from 362.2 to 391.0 uW (commit 347ad10), much of it on the chains' TGP net, which the wider gate loads with about 0.75 pF. A second pfet in the line stage alone, with the cell's gate at 0.84 um, would save most of that; it was run only together with the wider devices below.
+- The reset ripple down the line took about 3.9 ns to reach the last stage at tt, and the input source then had too little of the track pulse left to refill the X nodes: th_tracking was 0.200 LSB at tt with 1.3 V held 1.9 mV short. XIAP 1.68, XRR 0.84, XB1P 1.68 and XB2N 1.26 um bring the last stage's reset to 2.3 ns.
+- The pfet dummy of the track-and-hold is 9.4 um. At 9.3 um the new line left 1.3 V held 0.95 mV high at ff_hot (0.101 LSB).
+
+The block benches were wrong in three ways that moved the LSB by 1 to 4 %, and are mended. First, `scripts/vdc_table.py` ran ngspice without signoff's interpreter settings, which alone moved tu by about 7 % (it now uses them). Second, a block deck holds three to six cells on NB where the converter holds 150, whose starving gates (about 58 fF each at tt, kit model) decouple it. Every start in a block deck therefore kicked NB much harder, and the LSB at ss_cold read 1.6 % low. The benches now carry 8.5 pF on NB. Third, a chain tap with no cell after it read tu about 3 % short at tt, because the next cell's XDP gate loads a slow tap more than a fast one. Each measured tap now drives a second chain cell, as in the converter.
+
+`python3 scripts/vdc_table.py --spread` (block runs of the schematic, commit of this note) gives the LSB at the corners and crossings. It holds within 3 % of tt at 6 of 11. The misses follow the resistor corner (I0) and the supply at ff, not the capacitor corner alone:
+
+| Corner or crossing | tu, ps | LSB, mV | against tt |
+|---|---|---|---|
+| tt | 89.1 | 9.423 | 1.000 |
+| ss_cold | 126.6 | 9.597 | 1.018 |
+| ff_hot | 72.4 | 9.389 | 0.996 |
+| ss, 1.98 V, -40 C | 114.7 | 9.405 | 0.998 |
+| ff, 1.62 V, 125 C | 73.4 | 8.972 | 0.952 |
+| ss_cold, resistors high, capacitors low | 74.5 | 8.794 | 0.933 |
+| ss_cold, resistors low, capacitors high | 95.6 | 9.762 | 1.036 |
+| ff_hot, resistors high, capacitors low | 91.6 | 9.479 | 1.006 |
+| ff_hot, resistors low, capacitors high | 121.0 | 10.110 | 1.073 |
+| tt, resistors and capacitors high | 129.5 | 9.678 | 1.027 |
+| tt, resistors and capacitors low | 59.7 | 9.081 | 0.964 |
+
+Smaller metering plates narrow the spread with the capacitor corner (23 plates of 0.8 um gave 1.012 and 0.979 with the passives high and low at tt, and 0.947 and 1.021 at the two ss_cold crossings). They were not taken, because the converter had been run on the 0.91 um plates. `signoff sim signoff/alltap.toml lsb` reads 9.455, 9.622 and 9.421 mV at tt, ss_cold and ff_hot, and the line nonlinearity is 0.20, 0.39 and 0.32 LSB.
+
+The stage bench (`signoff sim signoff/alltap.toml stage --corner tt --samples 30`) gives 9.82 ps at the fourth stage on a mean step of 90.0 ps. Of this, 6.17 ps is about each sample's own mean step and 7.74 ps moves every step of a sample together. The common part comes from the one bias replica that the lines share, so it cancels against the lines' gain. `scripts/vernier_draw.py --stage-ps 6.17 --step-ps 90` puts 97.3 % of converters within INL 0.75 and DNL 0.5 LSB, against 98 %. With the mult of the kit set to 1e12 on one group at a time, the output buffer and the input phases give most of the within-sample part (9.48 to 7.68 ps with them off), the receiving stage less (9.07 ps) and the starved source least (9.34 ps). XIAN, XIRN, XB1N at 2 um, XIBP at 3.36 um and XB2P at 4 um gave 5.02 ps within and 8.61 ps at the fourth stage, but active_power 449.4 uW, so they were not kept. The line-to-chain current ratio and the gain sigma were not measured again on this cell.
+
+In the converter (`signoff sim signoff/alltap.toml dc` at each corner, commit 347ad10, schematic, with the track-and-hold dummy at 9.3 um) dc reads 1.119 LSB at tt (codes 2 8 17 24 32 39 46 55 62), 0.881 LSB at ss_cold (3 9 17 24 32 39 46 54 61) and 0 LSB at ff_hot (2 9 17 24 32 39 46 54 61). ff_hot, which the landed cell missed at 1.475 LSB, is met, and tt misses by one code at the centre of code 9. The margin to the capture edge is 61.0, 37.6 and 67.5 ns, and the shortest time from a clock edge to a change of T[63:1] is 3.069, 5.17 and 2.323 ns. pd_current is 0.085, 0.050 and 0.282 uA at 125 C, and startup 0.70, 1.13 and 0.91 us. The cause of the miss at tt was not found in this session. The line nonlinearity at tt is -0.15 LSB at code 9, less than the converter's error there, so the chains and the coupling on NB in a conversion are the next place to look.
 
 ### Encoder bench and the d_cosim bridge
 
