@@ -32,7 +32,7 @@ The encoder `alltap_enc` (SystemVerilog, `rtl/`) captures T[63:1] on the rising 
 
 Every figure below comes from the schematic, with estimated wire loads, in ngspice 45 through the kit's models. None comes from a layout, which is not drawn yet, and none from the model, which is not built yet.
 
-The figures below come from `signoff sim signoff/alltap.toml BENCH --corner ...` runs of the fifth-round delay cell (commit 347ad10 for dc, power, pd and startup; the merged commit for track, lsb and stage, after the track-and-hold's pfet dummy went to 9.4 um), with the converter decks on the trapezoidal rule and a 20 ps step bound (`doc/cost.md`, where the clean-clone CI run of the landing commit is recorded).
+The figures below come from `signoff sim signoff/alltap.toml BENCH --corner ...` runs of the fifth-round delay cell (commit 347ad10 for dc, power, pd and startup; the merged commit for track, lsb and stage, after the track-and-hold's pfet dummy went to 9.4 um), with the converter decks on the trapezoidal rule and a 20 ps step bound (`doc/cost.md`). `.ci/run` on a clean clone of commit 7506794 reproduced every one of these figures.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
