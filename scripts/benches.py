@@ -290,7 +290,13 @@ LINE_STAGES = 12
 STAGE_TAPS = 8
 
 
-def block_sources(edges=("IN",)):
+NB_LOAD = """* the starving gates of the rest of the converter's 150 cells on NB, about 58 fF each at tt (kit model, op);
+* without them every start in the bench kicks NB far harder than in the converter, and the LSB at ss_cold read 1.6 % low
+CNB NB VSS 8.5p
+"""
+
+
+def block_sources(edges=("IN",), nb_load=True):
     """Supplies, VREF, RST, the bias block and the buffered start edges of a block bench."""
     nmos, pmos = tdc_netlist.NMOS, tdc_netlist.PMOS
     buffers = "\n".join(f"X{net}N {net} EDGEB VSS VSS {nmos}\nX{net}P {net} EDGEB VDDA VDDA {pmos}" for net in edges)
@@ -301,10 +307,7 @@ VREF VREF 0 {{vref}}
 VRST RST 0 PULSE({{vdd}} 0 {RESET_END}n 100p 100p 100n 200n)
 XBIAS VDDA VSS VSS NB NBC NBU alltap_bias
 
-* the starving gates of the rest of the converter's 150 cells on NB, about 58 fF each at tt (kit model, op);
-* without them every start in the bench kicks NB far harder than in the converter, and the LSB at ss_cold read 1.6 % low
-CNB NB VSS 8.5p
-
+{NB_LOAD if nb_load else ""}
 * buffered start {"edges" if len(edges) > 1 else "edge"}
 VEDGE EDGE 0 PULSE(0 {{vdd}} {EDGE}n 50p 50p 40n 80n)
 XEDGEN EDGEB EDGE VSS VSS {nmos}
@@ -413,7 +416,52 @@ echo "mean_step_ps = $&mean_step_ps"
 """
 
 
-BENCHES = {"dc": dc, "power": power, "pd": pd, "fsdrift": fsdrift, "offset": offset, "lsb": lsb, "stage": stage}
+BOW_END = 40
+
+
+def bow():
+    # the whole core and all four chains fire as in a conversion, since every starting cell kicks NBC
+    taps = range(1, tdc_netlist.STAGES + 1)
+    saves = " ".join(f"v(rs{k}) v(rf{k})" for k in taps)
+    edges = "\n".join(f"meas tran ts{k} when v(rs{k})=$&h rise=1 from={EDGE}n\n"
+                       f"meas tran tf{k} when v(rf{k})=$&h rise=1 from={EDGE}n\n"
+                       f"echo \"tap {k} $&ts{k} $&tf{k}\"" for k in taps)
+    return f"""alltap, bow of the 31 Vernier thresholds of one chain pair with both lines and all four chains firing
+* written by scripts/benches.py
+
+.include "../spice/alltap_core.spice"
+.option klu
+
+{block_sources(("START",), nb_load=False)}
+* both lines at mid-scale, as at the centre of code 32
+VVH VH 0 {{vref}}
+VVHR VHR 0 {{vref}}
+XCORE VDDA VSS START VH VHR NB NBC OUTI OUTR alltap_core
+{chr(10).join(tdc_netlist.chains())}
+
+* arbiter input on every tap, 1.5 fF at the pin
+{chr(10).join(f"CA{name}{k} {name}{k} VSS 1.5f" for name in tdc_netlist.CHAINS for k in taps)}
+
+.control
+set num_threads=1
+save v(vdda) v(nbc) {saves}
+
+* the run stops once the last slow tap is high
+stop when v(rs{tdc_netlist.STAGES}) > 1.3
+{tran(BOW_END, "5p")}
+meas tran vddv find v(vdda) at=1n
+let h = vddv / 2
+meas tran nbc_start find v(nbc) at={EDGE}n
+meas tran nbc_low min v(nbc) from={EDGE}n
+let nbc_droop_mv = (nbc_start - nbc_low) * 1e3
+echo "nbc_droop_mv = $&nbc_droop_mv"
+{edges}
+.endc
+.end
+"""
+
+
+BENCHES = {"dc": dc, "power": power, "pd": pd, "fsdrift": fsdrift, "offset": offset, "lsb": lsb, "stage": stage, "bow": bow}
 
 
 def main(argv=None):
