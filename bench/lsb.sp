@@ -10,7 +10,7 @@ VDDA VDDA 0 {vdd}
 VSS VSS 0 0
 VREF VREF 0 {vref}
 VRST RST 0 PULSE({vdd} 0 1n 100p 100p 100n 200n)
-XBIAS VDDA VSS VSS NB NBC NBU alltap_bias
+XBIAS VDDA VSS VSS NB NBC alltap_bias
 
 * the starving gates of the rest of the converter's 150 cells on NB, about 58 fF each at tt (kit model, op);
 * without them every start in the bench kicks NB far harder than in the converter, and the LSB at ss_cold read 1.6 % low

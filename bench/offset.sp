@@ -23,7 +23,7 @@ VPDS PDS 0 0
 XPDB PDS VSS VSS VDDD VDDD PD sky130_fd_sc_hd__buf_2
 
 * mid-scale path
-XBIAS VDDA VSS PD NB NBC NBU alltap_bias
+XBIAS VDDA VSS PD NB NBC alltap_bias
 XCTL VDDD VSS CLK PD CK CKB START RST alltap_ctl
 CWCK CK VSS 80f
 CWCKB CKB VSS 80f

@@ -21,7 +21,7 @@ VPDS PDS 0 0
 XPDB PDS VSS VSS VDDD VDDD PD sky130_fd_sc_hd__buf_2
 
 * track-and-hold pair and the lines that load them
-XBIAS VDDA VSS PD NB NBC NBU alltap_bias
+XBIAS VDDA VSS PD NB NBC alltap_bias
 XCTL VDDD VSS CLK PD CK CKB START RST alltap_ctl
 * clock wire estimate, as in alltap_afe
 CWCK CK VSS 80f

@@ -58,7 +58,7 @@ def preamble(corner):
 .option klu
 VDD VDDA 0 {{vdd}}
 VSS VSS 0 0
-XB VDDA VSS VSS NB NBC NBU alltap_bias
+XB VDDA VSS VSS NB NBC alltap_bias
 CNB NB VSS 8.5p
 VIN IN0 0 PULSE(0 {{vdd}} 8n 50p 50p 40n 80n)
 XD0N INB0 IN0 VSS VSS {NMOS}
