@@ -94,12 +94,13 @@ XF63 CLK T63 VSS VSS VDDD VDDD Q63 sky130_fd_sc_hd__dfxtp_1
 
 .control
 set num_threads=1
-save v(clk) v(vdda) v(q1) v(t1) v(q2) v(t2) v(q3) v(t3) v(q4) v(t4) v(q5) v(t5) v(q6) v(t6) v(q7) v(t7) v(q8) v(t8) v(q9) v(t9) v(q10) v(t10) v(q11) v(t11) v(q12) v(t12) v(q13) v(t13) v(q14) v(t14) v(q15) v(t15) v(q16) v(t16) v(q17) v(t17) v(q18) v(t18) v(q19) v(t19) v(q20) v(t20) v(q21) v(t21) v(q22) v(t22) v(q23) v(t23) v(q24) v(t24) v(q25) v(t25) v(q26) v(t26) v(q27) v(t27) v(q28) v(t28) v(q29) v(t29) v(q30) v(t30) v(q31) v(t31) v(q32) v(t32) v(q33) v(t33) v(q34) v(t34) v(q35) v(t35) v(q36) v(t36) v(q37) v(t37) v(q38) v(t38) v(q39) v(t39) v(q40) v(t40) v(q41) v(t41) v(q42) v(t42) v(q43) v(t43) v(q44) v(t44) v(q45) v(t45) v(q46) v(t46) v(q47) v(t47) v(q48) v(t48) v(q49) v(t49) v(q50) v(t50) v(q51) v(t51) v(q52) v(t52) v(q53) v(t53) v(q54) v(t54) v(q55) v(t55) v(q56) v(t56) v(q57) v(t57) v(q58) v(t58) v(q59) v(t59) v(q60) v(t60) v(q61) v(t61) v(q62) v(t62) v(q63) v(t63)
+save v(clk) v(vdda) v(xafe.outi) v(xafe.outr) v(xafe.xtdc.rs1) v(xafe.xtdc.rf1) v(xafe.xtdc.rs31) v(xafe.xtdc.rf31) v(q1) v(t1) v(q2) v(t2) v(q3) v(t3) v(q4) v(t4) v(q5) v(t5) v(q6) v(t6) v(q7) v(t7) v(q8) v(t8) v(q9) v(t9) v(q10) v(t10) v(q11) v(t11) v(q12) v(t12) v(q13) v(t13) v(q14) v(t14) v(q15) v(t15) v(q16) v(t16) v(q17) v(t17) v(q18) v(t18) v(q19) v(t19) v(q20) v(t20) v(q21) v(t21) v(q22) v(t22) v(q23) v(t23) v(q24) v(t24) v(q25) v(t25) v(q26) v(t26) v(q27) v(t27) v(q28) v(t28) v(q29) v(t29) v(q30) v(t30) v(q31) v(t31) v(q32) v(t32) v(q33) v(t33) v(q34) v(t34) v(q35) v(t35) v(q36) v(t36) v(q37) v(t37) v(q38) v(t38) v(q39) v(t39) v(q40) v(t40) v(q41) v(t41) v(q42) v(t42) v(q43) v(t43) v(q44) v(t44) v(q45) v(t45) v(q46) v(t46) v(q47) v(t47) v(q48) v(t48) v(q49) v(t49) v(q50) v(t50) v(q51) v(t51) v(q52) v(t52) v(q53) v(t53) v(q54) v(t54) v(q55) v(t55) v(q56) v(t56) v(q57) v(t57) v(q58) v(t58) v(q59) v(t59) v(q60) v(t60) v(q61) v(t61) v(q62) v(t62) v(q63) v(t63)
 tran 20p 930n 0 20p
 meas tran vddv find v(vdda) at=1n
 let h = vddv / 2
 let qsum = (v(q1) gt h) + (v(q2) gt h) + (v(q3) gt h) + (v(q4) gt h) + (v(q5) gt h) + (v(q6) gt h) + (v(q7) gt h) + (v(q8) gt h) + (v(q9) gt h) + (v(q10) gt h) + (v(q11) gt h) + (v(q12) gt h) + (v(q13) gt h) + (v(q14) gt h) + (v(q15) gt h) + (v(q16) gt h) + (v(q17) gt h) + (v(q18) gt h) + (v(q19) gt h) + (v(q20) gt h) + (v(q21) gt h) + (v(q22) gt h) + (v(q23) gt h) + (v(q24) gt h) + (v(q25) gt h) + (v(q26) gt h) + (v(q27) gt h) + (v(q28) gt h) + (v(q29) gt h) + (v(q30) gt h) + (v(q31) gt h) + (v(q32) gt h) + (v(q33) gt h) + (v(q34) gt h) + (v(q35) gt h) + (v(q36) gt h) + (v(q37) gt h) + (v(q38) gt h) + (v(q39) gt h) + (v(q40) gt h) + (v(q41) gt h) + (v(q42) gt h) + (v(q43) gt h) + (v(q44) gt h) + (v(q45) gt h) + (v(q46) gt h) + (v(q47) gt h) + (v(q48) gt h) + (v(q49) gt h) + (v(q50) gt h) + (v(q51) gt h) + (v(q52) gt h) + (v(q53) gt h) + (v(q54) gt h) + (v(q55) gt h) + (v(q56) gt h) + (v(q57) gt h) + (v(q58) gt h) + (v(q59) gt h) + (v(q60) gt h) + (v(q61) gt h) + (v(q62) gt h) + (v(q63) gt h)
 let tsum = (v(t1) gt h) + (v(t2) gt h) + (v(t3) gt h) + (v(t4) gt h) + (v(t5) gt h) + (v(t6) gt h) + (v(t7) gt h) + (v(t8) gt h) + (v(t9) gt h) + (v(t10) gt h) + (v(t11) gt h) + (v(t12) gt h) + (v(t13) gt h) + (v(t14) gt h) + (v(t15) gt h) + (v(t16) gt h) + (v(t17) gt h) + (v(t18) gt h) + (v(t19) gt h) + (v(t20) gt h) + (v(t21) gt h) + (v(t22) gt h) + (v(t23) gt h) + (v(t24) gt h) + (v(t25) gt h) + (v(t26) gt h) + (v(t27) gt h) + (v(t28) gt h) + (v(t29) gt h) + (v(t30) gt h) + (v(t31) gt h) + (v(t32) gt h) + (v(t33) gt h) + (v(t34) gt h) + (v(t35) gt h) + (v(t36) gt h) + (v(t37) gt h) + (v(t38) gt h) + (v(t39) gt h) + (v(t40) gt h) + (v(t41) gt h) + (v(t42) gt h) + (v(t43) gt h) + (v(t44) gt h) + (v(t45) gt h) + (v(t46) gt h) + (v(t47) gt h) + (v(t48) gt h) + (v(t49) gt h) + (v(t50) gt h) + (v(t51) gt h) + (v(t52) gt h) + (v(t53) gt h) + (v(t54) gt h) + (v(t55) gt h) + (v(t56) gt h) + (v(t57) gt h) + (v(t58) gt h) + (v(t59) gt h) + (v(t60) gt h) + (v(t61) gt h) + (v(t62) gt h) + (v(t63) gt h)
 wrdata dc.txt qsum tsum v(clk)
+wrdata dc_edges.txt v(xafe.outi) v(xafe.outr) v(xafe.xtdc.rs1) v(xafe.xtdc.rf1) v(xafe.xtdc.rs31) v(xafe.xtdc.rf31)
 .endc
 .end

@@ -112,14 +112,18 @@ set num_threads=1
 
 def dc():
     end = T0 + len(DC_CODES) * PERIOD + 10
+    # line outputs and the end taps of the reference pair, in the column order that dcfit.py reads
+    edges = " ".join(f"v({node})" for node in ("xafe.outi", "xafe.outr", "xafe.xtdc.rs1", "xafe.xtdc.rf1",
+                                               "xafe.xtdc.rs31", "xafe.xtdc.rf31"))
     saves = " ".join(f"v(q{j}) v(t{j})" for j in ARBITERS)
-    control = f"""save v(clk) v(vdda) {saves}
+    control = f"""save v(clk) v(vdda) {edges} {saves}
 {tran(end)}
 meas tran vddv find v(vdda) at=1n
 let h = vddv / 2
 let qsum = {ones('q')}
 let tsum = {ones('t')}
 wrdata dc.txt qsum tsum v(clk)
+wrdata dc_edges.txt {edges}
 """
     return deck("alltap, nine DC inputs at the centres of codes 2 to 61, one conversion each", steps(DC_CODES),
                 control=control)

@@ -1,9 +1,15 @@
-"""Figures of the DC bench: code errors after an endpoint fit, the capture margin, and the
-shortest time from a clock edge to the first change of T[63:1].
+"""Figures of the DC bench: code errors after an endpoint fit, the capture margin, the
+shortest time from a clock edge to the first change of T[63:1], and the code position of
+every conversion.
 
 The deck writes the count of set capture flops, the count of set arbiter outputs and
 the clock with wrdata; each conversion is read 5 ns after the clock edge that
 captures it, and its margin is the time from the last arbiter that set to that edge.
+
+A second file holds the two line outputs and the first and last taps of the reference
+pair of chains. The position of a conversion is 32 + (OUTI - OUTR)/tu, with tu the mean
+Vernier step of the same conversion, ((RS31 - RF31) - (RS1 - RF1))/30, and its captured
+code should lie in [code, code + 1).
 """
 
 import argparse
@@ -13,6 +19,9 @@ import sys
 import numpy as np
 
 CODES = (2, 9, 17, 24, 32, 39, 46, 54, 61)
+LSB_MV = 9.375
+EDGES = ("outi", "outr", "rs1", "rf1", "rs31", "rf31")
+FIRST_TAP, LAST_TAP = 1, 31
 
 
 def endpoint_errors(ideal, measured):
@@ -95,23 +104,111 @@ def first_changes(time, arbiters, clock, vdd):
     return delays
 
 
+def read_edges(path):
+    """Time and the waveforms of EDGES, in that column order, from the deck's second file."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ValueError(f"cannot read {path}: {error}") from None
+    if data.shape[1] != 2 * len(EDGES) or data.shape[0] < 10:
+        raise ValueError(f"{path}: expected wrdata of {len(EDGES)} vectors, got shape {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: values that are not numbers")
+    if np.any(data[:, 0::2] != data[:, [0]]):
+        raise ValueError(f"{path}: the time columns disagree")
+    return data[:, 0], {name: data[:, 2 * k + 1] for k, name in enumerate(EDGES)}
+
+
+def position(times):
+    """Code position and Vernier step from a conversion's edge times, keyed as EDGES."""
+    first = times["rs1"] - times["rf1"]
+    last = times["rs31"] - times["rf31"]
+    step = (last - first) / (LAST_TAP - FIRST_TAP)
+    if not step > 0:
+        raise ValueError(f"the Vernier step is {step}, not positive")
+    return 32 + (times["outi"] - times["outr"]) / step, step
+
+
+def positions(time, waves, clock_edges, level, count):
+    """Position, step and OUTI - OUTR of the first count conversions, each from its own clock period.
+
+    The lines also fire from the operating point before the first clock edge, and each node must
+    rise exactly once in every period, so that firing cannot be taken for a conversion's edge."""
+    if len(clock_edges) < count + 1:
+        raise ValueError(f"only {len(clock_edges)} clock edges for {count} conversions")
+    crossings = {name: rising_edges(time, waves[name], level) for name in EDGES}
+    found = []
+    for i in range(count):
+        start, stop = clock_edges[i], clock_edges[i + 1]
+        times = {}
+        for name in EDGES:
+            inside = crossings[name][(crossings[name] > start) & (crossings[name] < stop)]
+            if inside.size != 1:
+                raise ValueError(f"conversion {i + 1}: {inside.size or 'no'} rising edges of {name} between "
+                                 f"{start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+            times[name] = float(inside[0])
+        found.append((*position(times), times["outi"] - times["outr"]))
+    return found
+
+
+def code_gap(codes, places):
+    """Largest distance of a position from its code's interval [code, code + 1), 0 when all lie inside."""
+    if len(codes) != len(places) or not codes:
+        raise ValueError("need as many positions as codes")
+    return max(max(code - place, place - (code + 1), 0.0) for code, place in zip(codes, places))
+
+
+def converter_lsb_mv(ideal, places):
+    """The LSB that the end inputs' positions give, from inputs one nominal LSB_MV apart per code."""
+    span = places[-1] - places[0]
+    if not span > 0:
+        raise ValueError(f"the end positions {places[0]:.3f} and {places[-1]:.3f} do not rise")
+    return (ideal[-1] - ideal[0]) * LSB_MV / span
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("path", nargs="?", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "dc.txt"))
+    parser.add_argument("--edges", help="the deck's second file (default: dc_edges.txt beside path)")
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--codes", default=",".join(map(str, CODES)))
     args = parser.parse_args(argv)
     if args.vdd is None:
         parser.error("no supply given (--vdd or SIGNOFF_VDD)")
     ideal = [int(c) for c in args.codes.split(",")]
-    time, captured, arbiters, clock = read_columns(args.path)
-    codes, margins = conversions(time, captured, arbiters, clock, vdd=args.vdd, count=len(ideal))
-    changes = first_changes(time, arbiters, clock, args.vdd)
-    errors = endpoint_errors(ideal, codes)
+    edges_path = args.edges or os.path.join(os.path.dirname(args.path), "dc_edges.txt")
+
+    # everything is read before anything is printed, so a run that cannot be read leaves no figures
+    try:
+        time, captured, arbiters, clock = read_columns(args.path)
+        codes, margins = conversions(time, captured, arbiters, clock, vdd=args.vdd, count=len(ideal))
+        changes = first_changes(time, arbiters, clock, args.vdd)
+        errors = endpoint_errors(ideal, codes)
+        edge_time, waves = read_edges(edges_path)
+        clock_edges = rising_edges(time, clock, args.vdd / 2)
+        found = positions(edge_time, waves, clock_edges, args.vdd / 2, len(ideal))
+        places = [place for place, _, _ in found]
+        steps = [step for _, step, _ in found]
+        gap = code_gap(codes, places)
+        lsb = converter_lsb_mv(ideal, places)
+    except ValueError as error:
+        print(f"dcfit: {error}", file=sys.stderr)
+        return 1
+
     print("codes: " + " ".join(map(str, codes)))
+    for code_in, code, (place, step, lag) in zip(ideal, codes, found):
+        print(f"centre of code {code_in}: code {code}, position {place:.3f}, margins {place - code:.3f} "
+              f"and {code + 1 - place:.3f} LSB to the code's edges, OUTI - OUTR {lag * 1e12:.1f} ps, "
+              f"tu {step * 1e12:.2f} ps")
     print(f"err_lsb = {np.max(np.abs(errors)):.4g}")
     print(f"margin_ns = {min(margins) * 1e9:.4g}")
     print(f"therm_min_delay_ns = {min(changes) * 1e9:.4g}")
+    for code_in, place in zip(ideal, places):
+        print(f"pos_{code_in} = {place:.5g}")
+    print(f"lsb_mv = {lsb:.4g}")
+    print(f"pos_code_gap = {gap:.4g}")
+    print(f"tu_ps_min = {min(steps) * 1e12:.4g}")
+    print(f"tu_ps_max = {max(steps) * 1e12:.4g}")
     return 0
 
 
