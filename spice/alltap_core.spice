@@ -15,9 +15,9 @@ XS2P GO STB VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=3.36 l=0.15 ad=0.97 as=0.97 
 XLI VDDA VSS GO OUTI VH NB NBC alltap_line
 XLR VDDA VSS GO OUTR VHR NB NBC alltap_line
 
-* end dummies, held idle
-XDI VDDA VSS VSS DUMI VSS NB NBC VSS VDDA DXI DBI DBI VSS alltap_vdc
-XDR VDDA VSS VSS DUMR VSS NB NBC VSS VDDA DXR DBR DBR VSS alltap_vdc
+* end dummies, whole stages held idle
+XDI VDDA VSS VSS DUMI VSS NB NBC alltap_lstage
+XDR VDDA VSS VSS DUMR VSS NB NBC alltap_lstage
 
 * wire estimate, start and output routes
 CWG GO VSS 4f

@@ -1,8 +1,8 @@
 * twelve-stage voltage-to-delay line
 
 * one stage: the cell, a second kick plate, its kick driver and its metering plates
-* the metering plates are smaller than the kick plates, because a smaller plate moves more with the capacitor
-* corner and so makes up for the device capacitance on X, about 11 fF of the 60 fF, which does not move
+* every plate is the 1.22 um unit of the lines and the chains, so the LSB follows the capacitor corner
+* only through the devices and wiring on X, which do not
 .subckt alltap_lstage VDDA VSS IN OUT VC NB NBC
 XC VDDA VSS IN OUT VC NB NBC K VDDA X INB INB IN alltap_vdc
 XUK X K sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
@@ -10,24 +10,13 @@ XKAN KB IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26
 XKAP KB IN VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.36 ps=4.36
 XKBN K KB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKBP K KB VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU1 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.91 l=0.91
-XU2 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.91 l=0.91
-XU3 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.91 l=0.91
-XU4 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.91 l=0.91
-XU5 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.91 l=0.91
-XU6 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.91 l=0.91
-XU7 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.91 l=0.91
-XU8 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.91 l=0.91
-XU9 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.91 l=0.91
-XU10 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.91 l=0.91
-XU11 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.91 l=0.91
-XU12 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.91 l=0.91
-XU13 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.91 l=0.91
-XU14 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.91 l=0.91
-XU15 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.91 l=0.91
-XU16 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.91 l=0.91
-XU17 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.91 l=0.91
-XU18 X VSS sky130_fd_pr__cap_mim_m3_1 w=0.91 l=0.91
+XU X VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22 m=10
+
+* wire estimate on X, until the drawn stage is extracted
+* the twelve plates on X sit over the stage in a 4 by 3 array at 2.06 um pitch, joined by their met3
+* (7.7 by 5.6 um, 27.7 aF/um2 taken half over met1 and half over li, and 41 aF/um of fringe: 2.3 fF),
+* and X runs about 13 um of met1 from the devices up to them (81 aF/um with both edges: 1.1 fF)
+CWX X VSS 3.4f
 .ends
 
 .subckt alltap_line VDDA VSS IN OUT VC NB NBC

@@ -64,3 +64,25 @@ def test_converter_chains_are_built_by_drivers_and_chain():
     assert "\n".join(tdc_netlist.drivers()) in text
     for name, (source, slow) in tdc_netlist.CHAINS.items():
         assert "\n".join(tdc_netlist.chain(name, source, slow)) in text
+
+
+def plate_sizes(text):
+    sizes = set()
+    for line in text.splitlines():
+        fields = line.split("$")[0].split()
+        if "sky130_fd_pr__cap_mim_m3_1" in fields:
+            size = dict(field.split("=") for field in fields if "=" in field)
+            sizes.add((float(size["w"]), float(size["l"])))
+    return sizes
+
+
+def test_every_plate_of_the_lines_and_chains_is_the_one_drawn_unit():
+    # the kit's Magic rules ask at least 1.0 um of MIM width (capm.1)
+    root = os.path.join(os.path.dirname(__file__), "..", "spice")
+    texts = [tdc_netlist.netlist()]
+    for name in ("alltap_vdc.spice", "alltap_line.spice"):
+        with open(os.path.join(root, name)) as handle:
+            texts.append(handle.read())
+    sizes = set().union(*(plate_sizes(text) for text in texts))
+    assert sizes == plate_sizes(tdc_netlist.UNIT)
+    assert all(w == l >= 1.0 for w, l in sizes)
