@@ -16,7 +16,7 @@ import benches  # noqa: E402
 import fsdrift  # noqa: E402
 import kit  # noqa: E402
 
-PROBES = ("xafe.nb", "xafe.nbc", "xafe.nbu", "xafe.vh", "xafe.vhr", "vref", "vin")
+PROBES = ("xafe.nb", "xafe.nbc", "xafe.vh", "xafe.vhr", "vref", "vin")
 
 
 def deck(codes, corner="tt"):

@@ -7,7 +7,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import sequence  # noqa: E402
 
 EDGES = "4.9e-08 4.8e-08 8.0e-08 7.55e-08 7.8e-08 7.35e-08"
-PROBES = "0.83 1.33 0.83 1.136 0.9995 1.0 1.1359"
+PROBES = "0.83 1.33 1.136 0.9995 1.0 1.1359"
 
 
 def line(k=0, code=46, captured=47, start="3.7e-08", edges=EDGES, probes=PROBES):
@@ -44,6 +44,6 @@ def test_missing_repeated_and_garbled_lines_fail():
     with pytest.raises(ValueError):
         sequence.parse(line(0) + "\n" + line(0), 1)
     with pytest.raises(ValueError):
-        sequence.parse(line(probes="0.83 1.33 0.83 1.136 0.9995 1.0"), 1)
+        sequence.parse(line(probes="0.83 1.33 1.136 0.9995 1.0"), 1)
     with pytest.raises(ValueError):
         sequence.parse(line(start="failed"), 1)
