@@ -112,14 +112,18 @@ set num_threads=1
 
 def dc():
     end = T0 + len(DC_CODES) * PERIOD + 10
+    # line outputs and the end taps of the reference pair, in the column order that dcfit.py reads
+    edges = " ".join(f"v({node})" for node in ("xafe.outi", "xafe.outr", "xafe.xtdc.rs1", "xafe.xtdc.rf1",
+                                               "xafe.xtdc.rs31", "xafe.xtdc.rf31"))
     saves = " ".join(f"v(q{j}) v(t{j})" for j in ARBITERS)
-    control = f"""save v(clk) v(vdda) {saves}
+    control = f"""save v(clk) v(vdda) {edges} {saves}
 {tran(end)}
 meas tran vddv find v(vdda) at=1n
 let h = vddv / 2
 let qsum = {ones('q')}
 let tsum = {ones('t')}
 wrdata dc.txt qsum tsum v(clk)
+wrdata dc_edges.txt {edges}
 """
     return deck("alltap, nine DC inputs at the centres of codes 2 to 61, one conversion each", steps(DC_CODES),
                 control=control)
@@ -225,7 +229,7 @@ end
 
 {sources("{vref}")}
 * mid-scale path
-XBIAS VDDA VSS PD NB NBC NBU alltap_bias
+XBIAS VDDA VSS PD NB NBC alltap_bias
 XCTL VDDD VSS CLK PD CK CKB START RST alltap_ctl
 CWCK CK VSS 80f
 CWCKB CKB VSS 80f
@@ -305,7 +309,7 @@ VDDA VDDA 0 {{vdd}}
 VSS VSS 0 0
 VREF VREF 0 {{vref}}
 VRST RST 0 PULSE({{vdd}} 0 {RESET_END}n 100p 100p 100n 200n)
-XBIAS VDDA VSS VSS NB NBC NBU alltap_bias
+XBIAS VDDA VSS VSS NB NBC alltap_bias
 
 {NB_LOAD if nb_load else ""}
 * buffered start {"edges" if len(edges) > 1 else "edge"}
