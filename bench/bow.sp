@@ -9,7 +9,7 @@ VDDA VDDA 0 {vdd}
 VSS VSS 0 0
 VREF VREF 0 {vref}
 VRST RST 0 PULSE({vdd} 0 1n 100p 100p 100n 200n)
-XBIAS VDDA VSS VSS NB NBC NBU alltap_bias
+XBIAS VDDA VSS VSS NB NBC alltap_bias
 
 
 * buffered start edge
