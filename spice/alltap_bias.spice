@@ -49,9 +49,16 @@ XYB1 YB PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1
 XYB2 YB NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XFB VDDA YB NB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XYC1 YC PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XYC2 YC NBC ZC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XYC3 ZC ZC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XYC2 YC NBC ZC VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.42 ps=2.42 $ xc1 and xc2 at a seventh of their current density, so the detector trips just under the final nbc at every corner
+XYC3 ZC ZC VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
 XFC VDDA YC NBC VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for reach at 1.62 v
+
+* the follower stops a threshold under YC, about 0.25 V short of NBC's final value, and the legs alone
+* would take 2 us to charge the gate capacitors the rest of the way, so a pfet finishes the charge
+* until the detector trips
+XYCIN YCB YC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so that YCB stays high at the settled YC of 0.6 to 0.8 V
+XYCIP YCB YC VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFCP NBC YCB VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * power-down switches
 XD1 PG PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -64,7 +71,19 @@ XD9 YC PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 
 * decoupling
 XKB NB VSS sky130_fd_pr__cap_mim_m3_1 w=33 l=33
-XKC1 NBC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 3.6 pF in two, against the charge of 148 cascode gates
+XKC1 NBC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XKC2 NBC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* nbc gate capacitors under the plates, 3.1 pF each at tt
+* every cell that starts draws gate charge from NBC through its cascode, and with 3.6 pF alone NBC fell
+* 73 mV at ff_hot while a conversion ran, so the Vernier step grew 9 % along the chains
+XKG1 VSS NBC VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XKG2 VSS NBC VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XKG3 VSS NBC VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XKG4 VSS NBC VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XKG5 VSS NBC VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XKG6 VSS NBC VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XKG7 VSS NBC VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XKG8 VSS NBC VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 .ends
