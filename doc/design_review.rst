@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work started, a second set of cases came from a later reading of the plan, rows 12 to 21 from a review of the first converter and of the simulation budget, and rows 22 to 30 from a review of the first converter at the corners and of the plan revised after it. Each row gives the failing case, its severity, the fix, and the test or run that covers it. A run named as still to come does not exist yet.
+The plan was reviewed before design work started, a second set of cases came from a later reading of the plan, rows 12 to 21 from a review of the first converter and of the simulation budget, rows 22 to 30 from a review of the first converter at the corners and of the plan revised after it, and rows 31 to 42 from a review of the fifth-round delay cell and of the plan for the drawn core and the model. Each row gives the failing case, its severity, the fix, and the test or run that covers it. A run named as still to come does not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +40,7 @@ The plan was reviewed before design work started, a second set of cases came fro
    * - 6
      - A 20 us supply ramp cannot be judged from the ramp start or end.
      - major
-     - The ramp case is timed from VDDA reaching 1.62 V and the power-down case from the PD edge, until NB, NBC and NBU stay within 1 %, floored at zero.
+     - The ramp case is timed from VDDA reaching 1.62 V and the power-down case from the PD edge, until NB and NBC stay within 1 %, floored at zero.
      - ``bench/startup.sp``, row startup, and the planted fault ``tests/faults/startup_wrong_node.patch``.
    * - 7
      - CI runs past its limit with about 730 full conversions.
@@ -162,3 +162,63 @@ The plan was reviewed before design work started, a second set of cases came fro
      - major
      - The model's mismatch-bearing parameters come from a calibration run of the unchanged converter netlist; a test shows one device giving the same threshold in both.
      - Still to come with the model (model_match and its test).
+   * - 31
+     - The line stage meters on eighteen MIM plates of 0.91 um, under the kit's minimum MIM width of 1.0 um, so the core as netlisted cannot be drawn clean.
+     - critical
+     - Every plate of the lines and the chains is one 1.22 um unit (ten metering plates, two kick plates on a line stage's X, one kick plate and two plates on a chain cell's).
+     - ``tests/test_tdc_netlist.py`` checks that every plate of the cell, the line and the chains is one square unit of at least 1.0 um. The lsb row on the new plates reads 9.386, 9.917 and 8.977 mV at tt, ss_cold and ff_hot (missed at both extremes, on the open list) and the spread holds 3 % at 1 of 11 corners and crossings (``doc/notes.md``, line stage on one plate unit). DRC of the drawn core is still to come.
+   * - 32
+     - dc_codes_tt went from 0 to 1.119 LSB with the fifth-round cell, and the dc bench printed only codes.
+     - major
+     - The dc bench prints each conversion's position 32 + (OUTI - OUTR)/tu, its margins to its code's edges, the converter's own LSB from the end inputs and the largest gap between a position and its code.
+     - ``scripts/dcfit.py`` with ``tests/test_dcfit.py`` (known edges, swapped edges and chains, a factor of 2 in tu, missing and repeated edges). {DC}
+   * - 33
+     - Active power is 391.0 uW at tt on the schematic, 9 uW under the limit, before the core's wiring is extracted.
+     - major
+     - active_power is judged on the extracted core, and a saving is found in the circuit if the wiring takes it over.
+     - Still to come with the drawn core. On the schematic of this landing: {POWER}
+   * - 34
+     - The stage-mismatch row counts a part within a sample and a part common to it, and only the first reaches INL and DNL.
+     - minor
+     - The model carries the 124 steps of each sample, and the row stays as it is.
+     - Still to come with the model. On the bias of this landing the row reads 8.48 ps, with 5.57 ps within a sample over stages 2 to 8 (``doc/notes.md``).
+   * - 35
+     - The Vernier step grows along the chain as NBC droops under the cascode gates of the cells that fire, and the thresholds bow 0.20 and 0.27 LSB at tt and ff_hot in a deck of one line and one chain pair.
+     - critical
+     - 24.8 pF of nfet gate capacitance on NBC beside its 3.6 pF of MIM, and a pfet that finishes NBC's charge at start-up until the detector trips.
+     - Row bow on ``bench/bow.sp`` (both lines and all four chains firing) in CI at every corner: 0.371, 0.147 and 0.506 LSB before the change, 0.057, 0.035 and 0.070 LSB after it (schematic). {BOWDC} The model's 124 steps are still to come.
+   * - 36
+     - CI passes 100 minutes once the core and the model land, since the configurations run one after another.
+     - critical
+     - The core's configuration runs beside the converter's with its memory counted, and the model bench joins CI only once a clean-clone run with it stays under 100 minutes.
+     - Still to come with the drawn core and the model. The clean-clone CI time of this landing is in ``doc/cost.md``.
+   * - 37
+     - A model built from one cell's curve, and a core deck with 26 of the 150 starving gates on NB, cannot show the coupling and nonlinearity of the converter.
+     - major
+     - The model's line term is the core's measured OUTI - OUTR at nine or more held voltages, in a deck that keeps the omitted cells' stacks on NB and NBC, and core_nl keeps them too.
+     - Still to come with the model and the drawn core.
+   * - 38
+     - Separate block decks for the core and the TDC each draw their own replica, which rebuilds the two-replica gain spread in the model.
+     - major
+     - The lines and the chains stand on one bias replica in one deck of the model bench.
+     - Still to come with the model.
+   * - 39
+     - Once drawn, the core's schematic loses its wire estimates, but the make-target benches and the scripts would still simulate it without any wiring.
+     - major
+     - ``bench/converter.toml`` takes the same layout key, and the scripts include the netlist that ``signoff extract`` writes.
+     - Still to come with the drawn core.
+   * - 40
+     - The LSB rests on the line's X, which carried no wire estimate.
+     - major
+     - An estimate of 3.4 fF on each line stage's X, sized from the planned plate array and its met1 route; the extracted X replaces it once drawn.
+     - ``alltap_lstage`` in ``spice/alltap_line.spice``; the lsb row and the spread on it (row 31). {LSBDC}
+   * - 41
+     - The end dummies were bare cells without the stage's plates or kick driver, so a dummy drawn from the stage cell fails LVS.
+     - minor
+     - The dummies are whole line stages with their input and VC on VSS.
+     - ``spice/alltap_core.spice``. LVS of the drawn core is still to come.
+   * - 42
+     - The start-up bench loaded the bias as the converter stood before the lines and chains shared one replica, and read 1.13 us at ss_cold where the converter's loads give 1.95 us.
+     - critical
+     - The bench takes the converter's 150 stacks on NB and NBC; the NBU replica is gone; NB's replica is doubled and NBC gains a pfet charge path, for 25 % margin at every corner.
+     - Row startup in CI: 1.19, 1.46 and 0.93 us at tt, ss_cold and ff_hot (schematic), and the planted fault fails it at every corner. {WAKE}

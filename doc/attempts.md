@@ -62,3 +62,19 @@ The landed cell measures 18.7 ps on a 103.7 ps step (design review). None of the
 | 7 | As 6 with XIAN, XIRN and XB1N at 2 um, XIBP at 3.36 um and XB2P at 4 um | 8.61 ps at the fourth stage, 5.02 ps within a sample (99.5 % in vernier_draw); active_power 449.4 uW, missed, so not kept | the same bench and `power --corner tt`, on a copy of the tree |
 
 The row stays open at 9.82 ps. Most of the remainder is common to a sample and comes from the bias replica that the lines share, so it does not reach INL and DNL, but the row counts it. The next round takes the replica's own mismatch and the power of the timed devices (design notes, delay cell, fifth round).
+
+## lsb (the project's own row: the LSB within 3 % of 9.375 mV at every corner)
+
+The row was met on the fifth-round cell (9.455, 9.622 and 9.421 mV) with metering plates of 0.91 um, which the kit's MIM rules do not allow. Every attempt below draws every plate of the lines and the chains from one unit of at least 1.0 um, with the 3.4 fF wire estimate on X. Figures are tt / ss_cold / ff_hot from `signoff sim signoff/alltap.toml lsb --corner ...` on copies of the tree on branch plates (block runs of the schematic).
+
+| Attempt | What changed | Figure | Run |
+|---|---|---|---|
+| 1 | 1.0 um units, eight metering plates | 9.421 / 10.238 / 8.641 mV, missed at both extremes | lsb at the three corners |
+| 2 | 1.0 um units, nine metering plates | 8.871 / 9.595 / 8.188 mV, missed at tt and ff_hot | the same |
+| 3 | 1.22 um units, ten metering plates (kept) | 9.379 / 9.914 / 8.961 mV, missed at both extremes; th_tracking 0.058 / 0.047 / 0.044 LSB | the same, and track at the three corners |
+| 4 | 1.22 um units, eleven metering plates | 8.741 / 9.229 / 8.361 mV, missed | lsb at the three corners |
+| 5 | 1.5 um units, eleven metering plates | 9.573 / 9.971 / 9.337 mV, missed at ss_cold | the same |
+| 6 | 1.6 um units, twelve metering plates | 9.230 / 9.562 / 9.066 mV, missed at ff_hot | the same |
+| 7 | 1.63 and 1.65 um units, twelve metering plates (X about 100 fF) | met: 9.288 / 9.613 / 9.134 mV at 1.63 um; but th_tracking 0.934 / 0.858 / 0.722 LSB, missed, so not kept | lsb and track at the three corners |
+
+On the merged netlist (commit 4862933, with the gate capacitors on NBC) the row reads 9.386 / 9.917 / 8.977 mV. With one unit the spread is the share of X that is not MIM (about 20 %) times the unit's swing with the capacitor corner, and only a larger X narrows it within the tracking limit's reach of about 70 fF. The next round takes device capacitance off the line's X or stops X discharging once a line cell has fired (design notes, line stage on one plate unit).

@@ -2,7 +2,7 @@
 
 ## Changes to the plan
 
-alltap_vdc has more ports than planned (VDDA VSS IN OUT VC NB NBC K R X INB TN TP). K is the free plate of the kick capacitor CK, R the chain reset, X the metering node, INB the inverted input, and TN and TP the gates of the recharge gate. X is a port because the metering capacitors differ between the line and the chains. A line stage (`alltap_lstage` in `spice/alltap_line.spice`) adds a second 1.22 um kick plate, its kick driver from VDDA and eighteen 0.91 um plates on X, and ties TN to INB and TP to IN, so its cell recharges to VC while its input is low. A chain cell carries two 1.22 um plates on X. All 124 chain cells recharge to VREF together while the chain reset is high, and then float. Once the reset ends, one driver from VREF lifts the kick node KS of both slow chains from VSS to VREF and another drops KF of both fast chains from VREF to VSS. A slow cell then waits CK VREF of charge above a fast one, and the step is 2 CK VREF/I0 whenever the cell starts. The lines and the chains take NB from one replica, and the bias's NBU replica is left unconnected. The hold capacitor of the track-and-hold is 0.25 pF rather than 1 pF (see the settling note below). The twelve X nodes are still connected when the switch opens, so the noise frozen on VH is kT over about 1 pF, 63 uV.
+alltap_vdc has more ports than planned (VDDA VSS IN OUT VC NB NBC K R X INB TN TP). K is the free plate of the kick capacitor CK, R the chain reset, X the metering node, INB the inverted input, and TN and TP the gates of the recharge gate. X is a port because the metering capacitors differ between the line and the chains. A line stage (`alltap_lstage` in `spice/alltap_line.spice`) adds a second kick plate, its kick driver from VDDA, ten metering plates on X and a wire estimate of 3.4 fF on X, and ties TN to INB and TP to IN, so its cell recharges to VC while its input is low. A chain cell carries two plates on X. Every MIM plate of the lines and the chains is one 1.22 um unit, and the end dummies of the core are whole line stages with their input and VC on VSS. All 124 chain cells recharge to VREF together while the chain reset is high, and then float. Once the reset ends, one driver from VREF lifts the kick node KS of both slow chains from VSS to VREF and another drops KF of both fast chains from VREF to VSS. A slow cell then waits CK VREF of charge above a fast one, and the step is 2 CK VREF/I0 whenever the cell starts. The lines and the chains take NB from one replica, and the bias has no NBU output. The hold capacitor of the track-and-hold is 0.25 pF rather than 1 pF (see the settling note below). The twelve X nodes are still connected when the switch opens, so the noise frozen on VH is kT over about 1 pF, 63 uV.
 
 alltap_ctl is no longer built from kit cells alone. Its track one-shot is a res_high_po and cap_mim_m3_1 ramp into a long-channel inverter, its reset and start delay is a second, smaller RC, and the CK, CKB and RST drivers are hand-drawn inverters with fingered devices. A 37-stage chain of delay buffers and ten clkbuf_16 cost 736 transistors in every converter run, and their edges set 13 % of the timepoints of a conversion (see the simulation cost note below). The start flop is now a set-reset latch of two kit gates.
 
@@ -170,6 +170,26 @@ Smaller metering plates narrow the spread with the capacitor corner (23 plates o
 The stage bench (`signoff sim signoff/alltap.toml stage --corner tt --samples 30`) gives 9.82 ps at the fourth stage on a mean step of 90.0 ps. Of this, 6.17 ps is about each sample's own mean step and 7.74 ps moves every step of a sample together. The common part comes from the one bias replica that the lines share, so it cancels against the lines' gain. `scripts/vernier_draw.py --stage-ps 6.17 --step-ps 90` puts 97.3 % of converters within INL 0.75 and DNL 0.5 LSB, against 98 %. With the mult of the kit set to 1e12 on one group at a time, the output buffer and the input phases give most of the within-sample part (9.48 to 7.68 ps with them off), the receiving stage less (9.07 ps) and the starved source least (9.34 ps). XIAN, XIRN, XB1N at 2 um, XIBP at 3.36 um and XB2P at 4 um gave 5.02 ps within and 8.61 ps at the fourth stage, but active_power 449.4 uW, so they were not kept. The line-to-chain current ratio and the gain sigma were not measured again on this cell.
 
 In the converter (`signoff sim signoff/alltap.toml dc` at each corner, commit 347ad10, schematic, with the track-and-hold dummy at 9.3 um) dc reads 1.119 LSB at tt (codes 2 8 17 24 32 39 46 55 62), 0.881 LSB at ss_cold (3 9 17 24 32 39 46 54 61) and 0 LSB at ff_hot (2 9 17 24 32 39 46 54 61). ff_hot, which the landed cell missed at 1.475 LSB, is met, and tt misses by one code at the centre of code 9. The margin to the capture edge is 61.0, 37.6 and 67.5 ns, and the shortest time from a clock edge to a change of T[63:1] is 3.069, 5.17 and 2.323 ns. pd_current is 0.085, 0.050 and 0.282 uA at 125 C, and startup 0.70, 1.13 and 0.91 us. The cause of the miss at tt was not found in this session. The line nonlinearity at tt is -0.15 LSB at code 9, less than the converter's error there, so the chains and the coupling on NB in a conversion are the next place to look.
+
+### Cascode bias under a firing converter
+
+The Vernier step grew along the chains. A bow bench (`bench/bow.sp`, written by `scripts/benches.py`) fires both lines at mid-scale and all four chains from one start edge, with the bias block and nothing else on NB and NBC, and reads how far the 31 thresholds of the reference's slow and fast chains lie from their endpoint line. On the cell as landed, with 3.6 pF on NBC, it read 0.371 LSB at tt, 0.147 LSB at ss_cold and 0.506 LSB at ff_hot, and the step at tt rose from 90.2 ps at the first stage to about 98 ps at the last (`signoff sim signoff/alltap.toml bow --corner ...`, schematic, commit d33a17a). NBC fell 66.7, 60.4 and 73.3 mV while the cells fired. Every cell that starts turns on its cascode XMC, whose channel draws about 1.6 fC from NBC, and it keeps that charge until the reset, because a fired cell runs its X node down to VSS. The starved source XMS sits at about 0.17 V of drain voltage as a cell crosses its threshold at tt, close to triode, so its current follows NBC. A copy of the bench with NBC held by an ideal source read 0.015 LSB at tt, and with 10 and 20 pF more on NBC 0.115 and 0.067 LSB (copies of the deck on the netlist before the plate change).
+
+NBC now carries eight nfet_01v8 gate capacitors of 20 by 20 um (3.1 pF each at tt, 24.8 pF together) beside the two MIM plates, and they can sit under those plates. The bow bench reads 0.057 LSB at tt, 0.035 LSB at ss_cold and 0.070 LSB at ff_hot, with NBC falling 9.9, 9.9 and 10.1 mV and mean steps of 89.0, 126.0 and 73.4 ps (commit 4862933). The gate capacitors are 3,200 um2 of thin oxide. The bench takes about 3.6 CPU minutes a corner.
+
+The larger capacitor slowed NBC at start-up. Its fast charge, the lvt follower XFC, stops a threshold below YC, about 0.25 V under NBC's final value, and the four legs (about 4 uA) then needed about 2 us for the rest: startup read 3.25, 4.67 and 1.62 us at tt, ss_cold and ff_hot. A pfet from VDDA (XFCP, 3 by 0.5 um) now finishes the charge while the detector's output YC is high, through an inverter (XYCIN, XYCIP) whose nfet is weak, because YC settles at 0.5 to 0.7 V rather than at VSS. The first versions left NBC wrong. With a plain inverter, YCB stayed at 0.31 V at ss_cold, the pfet stayed half on and NBC settled at 1.524 V instead of 1.491 V. With the detector's pull-up XYC1 at 0.42 by 1 or 2 um, the detector never tripped at ss_cold and NBC settled at 1.552 and 1.538 V. The detector is now XYC2 and XYC3 at 0.84 um (the channel lengths of XC1 and XC2) under XYC1 at 0.42 by 4 um, so it trips below the final value at every corner. NBC then settles at 1.39898, 1.49176 and 1.29358 V, against 1.39847, 1.49079 and 1.2938 V before, and startup reads 1.19, 1.46 and 0.93 us (`signoff sim signoff/alltap.toml startup --corner ...`, commit 4862933), at least 27 % under the 2 us limit.
+
+### Start-up with the converter's loads
+
+`bench/startup.sp` loaded the bias with 24 stacks of an older cell on NB and 124 on NBU, where the converter puts all 150 cells (24 line stages, 124 chain cells and the two end dummies, XMS 12/1 and XMC 1/0.3) on NB and NBC and nothing on NBU. With the converter's loads on the bias as landed, startup read 1.516, 1.968 and 0.940 us at tt, ss_cold and ff_hot. The NBU replica, its fast charge, its power-down switches and its 33 um plate are gone (10 transistors, 1,089 um2 of MIM, 3.22 uA at tt). A second copy of NB's three-leg replica (XPB4 to XPB6, XCB2, XMB2) doubles NB's charge current at the same current density, so NB keeps its value (0.827868 V against 0.827869 V at tt) and settles twice as fast, for 2.98 uA. With that alone startup read 0.49, 1.14 and 0.34 us (commit 2774398), and the bias draws 0.43 uW less than before. The planted start-up fault still fails the row at every corner (5.0 to 8.6 us, on a copy of the tree with the patch applied).
+
+### Line stage on one plate unit
+
+The line metered on eighteen plates of 0.91 um, under the kit's minimum MIM width of 1.0 um, and the LSB had held over the capacitor corner only because those small plates moved more with it than the 1.22 um kick plate and so made up for the devices on X. Every plate of the lines and the chains is now one 1.22 um unit: the cell's kick plate, the line stage's second kick plate, ten metering plates as one instance with m=10 (the kit's MIM honours m, 41.29 fF for eleven plates either way at tt) and two plates on each chain cell. A wire estimate of 3.4 fF on X stands for the plates' met3 in a 4 by 3 array at 2.06 um pitch (2.3 fF from the area and fringe values of the kit's Magic file) and about 13 um of met1 from the devices up to them (1.1 fF). A line stage's X then holds about 57 fF at tt (45.0 fF of MIM, the estimate and 7.4 to 10.9 fF of devices over the swing) and a chain cell's about 18.7 fF.
+
+With one unit the ratio of CK to the line's X follows the capacitor corner only through the devices and wiring on X, about 20 % of it, against the unit's swing of +27.5 % and -23 %. `signoff sim signoff/alltap.toml lsb` reads 9.386 mV at tt, 9.917 mV at ss_cold and 8.977 mV at ff_hot, so the lsb row misses at both extremes, and `python3 scripts/vdc_table.py --spread` holds 3 % at 1 of 11 corners and crossings (commit 54b0e5f). Units of 1.0 um with eight or nine metering plates, 1.22 um with eleven, 1.5 um with eleven and 1.6 um with twelve all missed at one extreme or both. Units of 1.63 and 1.65 um with twelve plates met the row at all three corners (9.288, 9.613 and 9.134 mV at 1.63 um), but their X of about 100 fF left th_tracking at 0.93 LSB at tt, because the track pulse cannot refill twelve larger X nodes through the 1 kOhm source. On the 1.22 um unit th_tracking reads 0.057, 0.047 and 0.045 LSB at tt, ss_cold and ff_hot. The spread can come down only with less device capacitance on X or a cell that stops X discharging once it has fired, so that the track pulse refills less charge. Note for the drawing: the netlists put X on the kit MIM's first pin, which Magic's device draws as the top plate, while the plan puts X on the met3 bottom plates.
+
+The stage bench on the new bias reads 8.48 ps at the fourth stage on a mean step of 88.9 ps (`signoff sim signoff/alltap.toml stage --corner tt --samples 30`). Taken over stages 2 to 8, 5.57 ps lies about each sample's own mean step and 7.00 ps is common to a sample, and `scripts/vernier_draw.py --stage-ps 5.57 --step-ps 88.9` holds 98.7 % of converters within INL 0.75 and DNL 0.5 LSB.
 
 ### Encoder bench and the d_cosim bridge
 
