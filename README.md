@@ -59,30 +59,30 @@ Block figures from the design scripts and block runs (schematic):
 | Figure | Value | Run |
 |---|---|---|
 | LSB set by the Vernier, tt at 1.62/1.98 V and -40/125 C | 9.097 to 9.844 mV (9.375 mV ideal) | `scripts/vdc_table.py` |
-| line nonlinearity, endpoint fit, tt / ss_cold / ff_hot | 0.20 / 0.39 / 0.32 LSB | `scripts/vdc_table.py` |
+| line nonlinearity, endpoint fit, tt / ss_cold / ff_hot | 0.20 / 0.40 / 0.26 LSB | `scripts/vdc_table.py` through `make crossings` (commit 4862933) |
 | receiving threshold VM, tt / ss_cold / ff_hot | 0.685 / 0.663 / 0.657 V | `scripts/vdc_table.py` |
-| receiving delay tr, from X at 0.6 V, tt / ss_cold / ff_hot | 140 / 427 / 108 ps | `scripts/vdc_table.py` |
+| receiving delay tr, from X at 0.6 V, tt / ss_cold / ff_hot | 140 / 424 / 107 ps | `scripts/vdc_table.py` through `make crossings` (commit 4862933) |
 | track pulse, tt / ss_cold / ff_hot, and at the six crossings | 15.2 / 24.9 / 12.5 ns; 14.7 to 23.8 ns at the crossings (ss_cold_rlch 23.8 ns, where the last control gave 16.2 ns) | block decks of the control with both track-and-holds, run during design and not committed |
 | RST after CLK, tt / ss_cold / ff_hot | 2.51 / 4.19 / 1.96 ns | block decks of the control, run during design and not committed |
 | arbiter time offset, sigma of 30 mismatch samples at tt; nominal at the two crossings above | 1.17 ps; -0.04 and -0.13 ps | block decks of the arbiter, run during design and not committed |
 | centres of codes 28 to 36 at tt, one conversion each | read as 28 to 36; OUTI - OUTR steps by 105.8 to 108.9 ps a code, with no pull between the lines beyond about 0.025 LSB | `make scan` (commit a37937b's netlist, 20 ps step bound) |
 | bias current I0, tt / ss_cold / ff_hot | 60.2 / 49.7 / 75.9 uA before the fifth-round cell; its XMS is now 12/1 against the replica's 0.42/1, about 1.5 times that, not remeasured | block decks of the bias, run during design and not committed |
 
-The crossings that the ranges allow, from `make crossings` (`scripts/crossings.py`, schematic, run once outside CI on commit 4f3eb19's netlists, before the fifth-round delay cell and not rerun on it; the three corners of the specification are run beside them and agree with CI's figures for startup). The benches are `scripts/vdc_table.py` for the cell, `bench/track.sp` for the track-and-hold (th_tracking, at most 0.1 LSB) and `bench/startup.sp` for the bias (startup, at most 2 us):
+The crossings that the ranges allow, from `make crossings` (`scripts/crossings.py --jobs 2`, schematic, run outside CI on commit 4862933). The benches are `scripts/vdc_table.py` for the cell, `bench/track.sp` for the track-and-hold (th_tracking, at most 0.1 LSB) and `bench/startup.sp` for the bias (startup, at most 2 us). The three corners of the specification are run beside them and agree with `signoff sim`:
 
 | Corner or crossing | Process | VDD | T | Resistors, capacitors | VM | tr | Line nonlinearity | Track error | Start-up |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | tt | 1.8 V | 27 C | typical | 0.654 V | 160 ps | 0.09 LSB | 0.042 LSB | 0.70 us |
-| ss_cold | ss | 1.62 V | -40 C | high | 0.652 V | 472 ps | 0.04 LSB | 0.058 LSB | 1.13 us |
-| ff_hot | ff | 1.98 V | 125 C | low | 0.598 V | 130 ps | 0.03 LSB | 0.092 LSB | 0.91 us |
-| ss_cold_1v98 | ss | 1.98 V | -40 C | high | 0.731 V | 96 ps | 0.20 LSB | 0.094 LSB | 0.80 us |
-| ff_hot_1v62 | ff | 1.62 V | 125 C | low | 0.556 V | 209 ps | 0.32 LSB | 0.324 LSB | 0.86 us |
-| ss_cold_rhcl | ss | 1.62 V | -40 C | resistors high, capacitors low | 0.652 V | 442 ps | 0.23 LSB | 0.047 LSB | 0.92 us |
-| ss_cold_rlch | ss | 1.62 V | -40 C | resistors low, capacitors high | 0.652 V | 431 ps | 0.10 LSB | 0.088 LSB | 1.04 us |
-| ff_hot_rhcl | ff | 1.98 V | 125 C | resistors high, capacitors low | 0.598 V | 135 ps | 0.09 LSB | 0.157 LSB | 1.19 us |
-| ff_hot_rlch | ff | 1.98 V | 125 C | resistors low, capacitors high | 0.598 V | 134 ps | 0.05 LSB | 0.053 LSB | 0.75 us |
+| tt | tt | 1.8 V | 27 C | typical | 0.685 V | 140 ps | 0.20 LSB | 0.057 LSB | 1.19 us |
+| ss_cold | ss | 1.62 V | -40 C | high | 0.663 V | 424 ps | 0.40 LSB | 0.047 LSB | 1.46 us |
+| ff_hot | ff | 1.98 V | 125 C | low | 0.657 V | 107 ps | 0.26 LSB | 0.045 LSB | 0.93 us |
+| ss_cold_1v98 | ss | 1.98 V | -40 C | high | 0.755 V | 79 ps | 0.59 LSB | 0.162 LSB | 1.78 us |
+| ff_hot_1v62 | ff | 1.62 V | 125 C | low | 0.602 V | 201 ps | 0.69 LSB | 0.304 LSB | 1.54 us |
+| ss_cold_rhcl | ss | 1.62 V | -40 C | resistors high, capacitors low | 0.663 V | 385 ps | 0.67 LSB | 0.041 LSB | 1.43 us |
+| ss_cold_rlch | ss | 1.62 V | -40 C | resistors low, capacitors high | 0.663 V | 394 ps | 0.45 LSB | 0.075 LSB | 1.04 us |
+| ff_hot_rhcl | ff | 1.98 V | 125 C | resistors high, capacitors low | 0.657 V | 101 ps | 0.35 LSB | 0.131 LSB | 1.43 us |
+| ff_hot_rlch | ff | 1.98 V | 125 C | resistors low, capacitors high | 0.657 V | 95 ps | 0.03 LSB | 0.055 LSB | 0.93 us |
 
-Start-up holds at every crossing. The track error column comes from a copy of `bench/track.sp` with extra prints, on the present track-and-hold and control, run at each crossing through the same kit header as `scripts/crossings.py` (block runs of the schematic, not through `make crossings` itself and not committed; at the three corners it agrees with `signoff sim`); the other columns are from `make crossings` on commit 4f3eb19, whose cell and bias are unchanged. th_tracking is met at the three corners and four crossings, and missed with ff transistors at 1.62 V and 125 C (1.3 V held 3.0 mV high) and at ff_hot with resistors high and capacitors low (1.5 mV high), both from charge injection at the switch (`doc/notes.md`).
+Start-up holds at every crossing, within 1.5 us at the corners of the specification and within 1.78 us at the crossings. th_tracking is met at the three corners and three crossings, and missed with ss at 1.98 V and -40 C, with ff at 1.62 V and 125 C, and at ff_hot with resistors high and capacitors low.
 
 ## Use
 

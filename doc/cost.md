@@ -88,6 +88,8 @@ The lsb and stage benches run in CI beside dc and power, at a 5 ps step bound. T
 | truncation error tightened instead of the step bound (trtol 1 with a 200 ps or 1 ns bound) | a third fewer accepted timepoints, but a third of all timepoints rejected and about six iterations each: 12,000 to 13,000 iterations against 11,000 at 40 ps, and positions no closer to the reference; not used |
 | kick drivers folded into the delay cell (344 transistors) | not tried; the plain chains carry the same driver so that every tap sees the same load, and a cell-internal driver would load the two chains' input phases differently |
 
+The bow bench (both lines, all four chains and their drivers, the bias, about 3,200 transistors and no arbiters, at a 5 ps step bound until the last slow tap is high) took 3 min 36 s of CPU at tt, one run alone (commit of the bench, `signoff sim signoff/alltap.toml bow --corner tt`). Its three corners run in CI beside the dc runs and add no wall time there.
+
 ## Budget
 
 The dc runs in `signoff sim` (nine conversions from one operating point, five runs side by side) took 37.7 min of CPU at tt, 42.2 min at ss_cold and 37.8 min at ff_hot, and the power run (three conversions at tt) 11.9 min. One conversion inside a bench therefore costs about 240 s at tt with the machine shared five ways, and about 215 s in the power run. Against the plan's budget of about 6300 + 150 t process seconds this gives about 42,000 process seconds, or about 160 minutes on five memory slots with the plan's 15 % for packing, beyond the CI limit of 120 minutes.
