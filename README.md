@@ -58,9 +58,9 @@ Block figures from the design scripts and block runs (schematic):
 
 | Figure | Value | Run |
 |---|---|---|
-| LSB set by the Vernier, tt at 1.62/1.98 V and -40/125 C | 9.097 to 9.844 mV (9.375 mV ideal) | `scripts/vdc_table.py` |
+| LSB set by the Vernier, tt at 1.62/1.98 V and -40/125 C | 9.026 to 9.786 mV (9.375 mV ideal) | `scripts/vdc_table.py` (commit 4862933) |
 | line nonlinearity, endpoint fit, tt / ss_cold / ff_hot | 0.20 / 0.40 / 0.26 LSB | `scripts/vdc_table.py` through `make crossings` (commit 4862933) |
-| receiving threshold VM, tt / ss_cold / ff_hot | 0.685 / 0.663 / 0.657 V | `scripts/vdc_table.py` |
+| receiving threshold VM, tt / ss_cold / ff_hot | 0.685 / 0.663 / 0.657 V | `scripts/vdc_table.py` (commit 4862933) |
 | receiving delay tr, from X at 0.6 V, tt / ss_cold / ff_hot | 140 / 424 / 107 ps | `scripts/vdc_table.py` through `make crossings` (commit 4862933) |
 | track pulse, tt / ss_cold / ff_hot, and at the six crossings | 15.2 / 24.9 / 12.5 ns; 14.7 to 23.8 ns at the crossings (ss_cold_rlch 23.8 ns, where the last control gave 16.2 ns) | block decks of the control with both track-and-holds, run during design and not committed |
 | RST after CLK, tt / ss_cold / ff_hot | 2.51 / 4.19 / 1.96 ns | block decks of the control, run during design and not committed |
