@@ -171,12 +171,12 @@ The plan was reviewed before design work started, a second set of cases came fro
      - dc_codes_tt went from 0 to 1.119 LSB with the fifth-round cell, and the dc bench printed only codes.
      - major
      - The dc bench prints each conversion's position 32 + (OUTI - OUTR)/tu, its margins to its code's edges, the converter's own LSB from the end inputs and the largest gap between a position and its code.
-     - ``scripts/dcfit.py`` with ``tests/test_dcfit.py`` (known edges, swapped edges and chains, a factor of 2 in tu, missing and repeated edges). {DC}
+     - ``scripts/dcfit.py`` with ``tests/test_dcfit.py`` (known edges, swapped edges and chains, a factor of 2 in tu, missing and repeated edges). ``signoff sim signoff/alltap.toml dc`` on commit 4862933 (schematic) meets dc_codes_tt and dc_codes at the three corners (0.509, 0.746 and 0.525 LSB), and every position lies within 0.011, 0.059 and 0.167 LSB of its captured code's interval.
    * - 33
      - Active power is 391.0 uW at tt on the schematic, 9 uW under the limit, before the core's wiring is extracted.
      - major
      - active_power is judged on the extracted core, and a saving is found in the circuit if the wiring takes it over.
-     - Still to come with the drawn core. On the schematic of this landing: {POWER}
+     - Still to come with the drawn core. On the schematic of this landing: 391.0 uW at tt (``bench/power.sp``, commit 4862933), 9 uW under the limit.
    * - 34
      - The stage-mismatch row counts a part within a sample and a part common to it, and only the first reaches INL and DNL.
      - minor
@@ -186,7 +186,7 @@ The plan was reviewed before design work started, a second set of cases came fro
      - The Vernier step grows along the chain as NBC droops under the cascode gates of the cells that fire, and the thresholds bow 0.20 and 0.27 LSB at tt and ff_hot in a deck of one line and one chain pair.
      - critical
      - 24.8 pF of nfet gate capacitance on NBC beside its 3.6 pF of MIM, and a pfet that finishes NBC's charge at start-up until the detector trips.
-     - Row bow on ``bench/bow.sp`` (both lines and all four chains firing) in CI at every corner: 0.371, 0.147 and 0.506 LSB before the change, 0.057, 0.035 and 0.070 LSB after it (schematic). {BOWDC} The model's 124 steps are still to come.
+     - Row bow on ``bench/bow.sp`` (both lines and all four chains firing) in CI at every corner: 0.371, 0.147 and 0.506 LSB before the change, 0.057, 0.035 and 0.070 LSB after it (schematic). In the converter the dc positions agree with their codes within 0.17 LSB at every corner (row 32). The model's 124 steps are still to come.
    * - 36
      - CI passes 100 minutes once the core and the model land, since the configurations run one after another.
      - critical
@@ -211,7 +211,7 @@ The plan was reviewed before design work started, a second set of cases came fro
      - The LSB rests on the line's X, which carried no wire estimate.
      - major
      - An estimate of 3.4 fF on each line stage's X, sized from the planned plate array and its met1 route; the extracted X replaces it once drawn.
-     - ``alltap_lstage`` in ``spice/alltap_line.spice``; the lsb row and the spread on it (row 31). {LSBDC}
+     - ``alltap_lstage`` in ``spice/alltap_line.spice``; the lsb row and the spread on it (row 31). The converter's own LSB from the dc positions at the end inputs is 9.109, 9.697 and 8.888 mV at tt, ss_cold and ff_hot (schematic), against the lsb row's 9.386, 9.917 and 8.977 mV.
    * - 41
      - The end dummies were bare cells without the stage's plates or kick driver, so a dummy drawn from the stage cell fails LVS.
      - minor

@@ -15,7 +15,7 @@ alltap is a 6-bit, 10 MS/s time-domain ADC hard macro on SKY130 for the built-in
 
 ## How it works
 
-A delay cell discharges its node X, charged to its control voltage VC, with a constant, cascoded current I0 until the receiving stage trips. Its delay is CX (VC - VM)/I0 + tr, so the difference of the two line delays is 12 CX (VH - VHR)/I0 and VM and tr cancel between the lines. The chains are built from the same cell at VREF, with less capacitance on X. Every chain cell recharges to VREF while the chain reset is high and then floats. After the reset, one driver from VREF lifts the kick plate CK of every slow-chain cell by VREF and another drops that of every fast-chain cell by VREF, so the two chains of a pair differ by tu = 2 CK VREF/I0 a stage and the LSB rests on VREF and the ratio of CK to the line's CX, both built from MIM plates. Arbiter 32 + k sets its bit when the input edge trails the reference edge by more than k tu. The code is the number of set bits.
+A delay cell discharges its node X, charged to its control voltage VC, with a constant, cascoded current I0 until the receiving stage trips. Its delay is CX (VC - VM)/I0 + tr, so the difference of the two line delays is 12 CX (VH - VHR)/I0 and VM and tr cancel between the lines. The chains are built from the same cell at VREF, with less capacitance on X. Every chain cell recharges to VREF while the chain reset is high and then floats. After the reset, one driver from VREF lifts the kick plate CK of every slow-chain cell by VREF and another drops that of every fast-chain cell by VREF, so the two chains of a pair differ by tu = 2 CK VREF/I0 a stage and the LSB rests on VREF and the ratio of CK to the line's CX, both built from one 1.22 um MIM unit. All 150 cells take their starved current from one bias replica on NB, and their cascode gates share NBC, which carries about 28 pF so that the gate charge of the cells that start does not pull the step along the chains. Arbiter 32 + k sets its bit when the input edge trails the reference edge by more than k tu. The code is the number of set bits.
 
 Each CLK rising edge captures the previous result, then a track pulse of about 15 ns closes the track-and-hold switches, resets the lines through START and resets the arbiters. The pulse is timed by a long pfet and a poly resistor in series charging a MIM capacitor, and START rises about 1.5 ns after it ends. A line cell is lifted by about 0.2 V through its kick capacitor as it starts, so that X begins well above the receiving threshold (0.60 to 0.65 V), which the kit's lvt nfet does not allow below 0.55 V at a useful speed (`doc/notes.md`).
 
@@ -32,17 +32,18 @@ The encoder `alltap_enc` (SystemVerilog, `rtl/`) captures T[63:1] on the rising 
 
 Every figure below comes from the schematic, with estimated wire loads, in ngspice 45 through the kit's models. None comes from a layout, which is not drawn yet, and none from the model, which is not built yet.
 
-The figures below come from `signoff sim signoff/alltap.toml BENCH --corner ...` runs of the fifth-round delay cell (commit 347ad10 for dc, power, pd and startup; the merged commit for track, lsb and stage, after the track-and-hold's pfet dummy went to 9.4 um), with the converter decks on the trapezoidal rule and a 20 ps step bound (`doc/cost.md`). `.ci/run` on a clean clone of commit 7506794 reproduced every one of these figures.
+The figures below come from `signoff sim signoff/alltap.toml BENCH --corner ...` runs on commit 4862933: the fifth-round delay cell with every MIM plate one 1.22 um unit and a wire estimate on each line stage's X, and the bias with 24.8 pF of gate capacitance on NBC and no NBU replica. The converter decks use the trapezoidal rule and a 20 ps step bound (`doc/cost.md`). pd_current was run at ff_hot only; the figures at tt and ss_cold are from commit 347ad10.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| startup | at most 2 us | 0.70 us tt, 1.13 us ss_cold, 0.91 us ff_hot | bench/startup.sp |
-| pd_current | at most 20 uA at 125 C | 0.085 uA tt, 0.050 uA ss_cold, 0.282 uA ff_hot | bench/pd.sp |
-| active_power | at most 400 uW at tt | 391.0 uW (VDDA 342.6 uW, VREF 48.4 uW) | bench/power.sp |
-| dc_codes_tt, dc_codes | within 1 LSB after endpoint fit | tt 1.119 LSB (codes 2 8 17 24 32 39 46 55 62, missed by one code at the centre of code 9), ss_cold 0.881 LSB (codes 3 9 17 24 32 39 46 54 61, met), ff_hot 0 LSB (codes 2 9 17 24 32 39 46 54 61, met); 61.0 / 37.6 / 67.5 ns from the last arbiter decision to the capture edge; the shortest time from a clock edge to the first change of T[63:1] 3.069 / 5.17 / 2.323 ns | bench/dc.sp; `doc/attempts.md` |
-| th_tracking (the project's own row) | at most 0.1 LSB | 0.054 LSB tt, 0.059 LSB ss_cold, 0.067 LSB ff_hot (met) | bench/track.sp |
-| lsb (the project's own row) | 9.094 to 9.656 mV, within 3 % of 9.375 mV | 9.455 mV tt, 9.622 mV ss_cold, 9.421 mV ff_hot (met); within 3 % of tt at 6 of the 11 corners and crossings (`python3 scripts/vdc_table.py --spread`) | bench/lsb.sp |
-| stage_mismatch (the project's own row) | at most 6 ps sigma at tt, 30 samples | 9.82 ps at the fourth stage on a 90.0 ps step (missed); 6.17 ps about each sample's own mean step, 7.74 ps common to a sample | bench/stage.sp |
+| startup | at most 2 us | 1.19 us tt, 1.46 us ss_cold, 0.93 us ff_hot, with the converter's 150 starving stacks on NB and NBC | bench/startup.sp |
+| pd_current | at most 20 uA at 125 C | 0.085 uA tt, 0.050 uA ss_cold (commit 347ad10), 0.283 uA ff_hot | bench/pd.sp |
+| active_power | at most 400 uW at tt | 391.0 uW (VDDA 342.4 uW, VREF 48.5 uW) | bench/power.sp |
+| dc_codes_tt, dc_codes | within 1 LSB after endpoint fit | tt 0.509 LSB (codes 1 8 16 24 32 39 47 55 62), ss_cold 0.746 LSB (codes 3 10 17 24 32 39 46 54 61), ff_hot 0.525 LSB (codes 0 8 16 24 32 40 47 56 63), met; every position 32 + (OUTI - OUTR)/tu within 0.011 / 0.059 / 0.167 LSB of its code, and the converter's own LSB from the end positions 9.109 / 9.697 / 8.888 mV; 60.8 / 37.7 / 66.2 ns from the last arbiter decision to the capture edge; the shortest time from a clock edge to the first change of T[63:1] 3.069 / 5.17 / 2.323 ns | bench/dc.sp; `doc/attempts.md` |
+| th_tracking (the project's own row) | at most 0.1 LSB | 0.057 LSB tt, 0.047 LSB ss_cold, 0.045 LSB ff_hot (met) | bench/track.sp |
+| lsb (the project's own row) | 9.094 to 9.656 mV, within 3 % of 9.375 mV | 9.386 mV tt, 9.917 mV ss_cold, 8.977 mV ff_hot (missed at both extremes, because one plate unit leaves the devices on X to follow the capacitor corner alone); within 3 % of tt at 1 of the 11 corners and crossings (`python3 scripts/vdc_table.py --spread`, commit 54b0e5f) | bench/lsb.sp; `doc/attempts.md` |
+| stage_mismatch (the project's own row) | at most 6 ps sigma at tt, 30 samples | 8.48 ps at the fourth stage on an 88.9 ps step (missed); 5.57 ps about each sample's own mean step over stages 2 to 8, 7.00 ps common to a sample | bench/stage.sp |
+| bow (the project's own row) | at most 0.1 LSB | 0.057 LSB tt, 0.035 LSB ss_cold, 0.070 LSB ff_hot (met): the 31 thresholds of the reference's chain pair against their endpoint line, with both lines and all four chains firing | bench/bow.sp |
 | offset | within 2 LSB, 3 sigma about the mean | mean 0.016 LSB, sigma 0.551 LSB, mean minus and plus 3 sigma -1.638 and 1.670 LSB over 30 samples at tt (met); samples from -1.200 to 1.064 LSB | `make offset` (bench/offset.sp, outside CI, commit 76238fe's decks) |
 | fs_drift | full-scale code position within 2 LSB of its own 1.8 V, 27 C value over 1.62 to 1.98 V and -40 to 125 C | largest change 0.436 LSB at tt, 0.444 LSB at ss_cold, 0.496 LSB at ff_hot (met, and within the 1 LSB stretch goal); codes at the centre of code 63: 63 at tt and ff_hot, 61 at ss_cold, at every supply and temperature | `make fsdrift CORNER=...` (`signoff sim bench/converter.toml fsdrift`, outside CI, commit a37937b's decks) |
 | wakeup | at most 2 us from the power-down release to a conversion within 1 LSB of its settled code | 1.5 us at tt, 2.0 us at ss_cold, 0.5 us at ff_hot (met); input at the centre of code 61, samples 0.5, 1.0, 1.5, 2.0 and 3.0 us after the release gave codes 56 60 61 61 61 at tt (settled 62), 43 53 57 59 60 at ss_cold (settled 59) and 62 63 63 63 63 at ff_hot (settled 63, clipped at full scale, so the figure there sees less than at the other corners); the true time lies between the figure's sample and the one before it | `make wake CORNER=...` (`scripts/wake.py` through `signoff sim bench/converter.toml wake`, outside CI, commit a37937b) |
@@ -111,7 +112,7 @@ The tools that the project needs are ngspice, the SKY130 kit under `$PDK_ROOT`, 
 | Folder | Contents |
 |---|---|
 | `spice/` | one block a file: alltap_vdc, alltap_line, alltap_core, alltap_th, alltap_arb, alltap_tdc (written by `scripts/tdc_netlist.py`), alltap_bias, alltap_ctl, alltap_afe |
-| `bench/` | ngspice testbenches; dc, power, pd, fsdrift and offset and the delay cell's block benches lsb and stage are written by `scripts/benches.py`; the wake bench is a command bench, `scripts/wake.py` |
+| `bench/` | ngspice testbenches; dc, power, pd, fsdrift and offset and the block benches lsb, stage and bow are written by `scripts/benches.py`; the wake bench is a command bench, `scripts/wake.py` |
 | `scripts/` | gm/ID and delay tables, bench measurements, netlist writers, the wake bench, the crossings |
 | `signoff/` | configuration, locked limits, open list |
 | `doc/` | design review, design notes, limit attempts, simulation cost |

@@ -7,19 +7,18 @@ Each attempt at a limit of the specification that a measured run missed is recor
 | Attempt | What changed | Figure | Run |
 |---|---|---|---|
 | 1 | First measurement of the row: the control rewritten with 73 transistors, the converter decks on the trapezoidal rule with a 40 ps step bound, the start latch held disarmed at the operating point, 1 ns input steps | 1.237 LSB, codes 2 9 17 25 34 41 48 57 63 for the centres of codes 2 9 17 24 32 39 46 54 61, margin to the capture edge 46.1 ns | `signoff sim signoff/alltap.toml dc --corner tt` (bench/dc.sp, schematic) |
-
 | 2 | Cascodes at l = 0.15 um, 3.6 pF and four legs on NBC, every chain cell reset through RST at the start of the track pulse (`doc/notes.md`, memory of the previous conversion) | met: 0.881 LSB, codes 1 8 17 24 32 39 47 55 63, margin 50.5 ns | `signoff sim signoff/alltap.toml dc --corner tt` (bench/dc.sp, schematic) |
 | 3 | As 2, with the kick capacitor at w = l = 1.61 um (6.2 fF) instead of 1.58 um, since the Vernier step had fallen from 150 to 105 ps with the short cascodes and the gain stood about 3.5 % high | met: 0 LSB, codes 2 9 17 24 32 39 46 54 61, margin 51.8 ns | the same, on a copy of the tree with that change, before it was committed |
 | 4 | The fifth-round delay cell (floating chains kicked once from VREF after a gated recharge, the line on eighteen 0.91 um plates against a 1.22 um kick plate; design notes, delay cell, fifth round), merged because it meets dc at ff_hot and every block row but stage_mismatch | missed: 1.119 LSB, codes 2 8 17 24 32 39 46 55 62, margin 61.0 ns | `signoff sim signoff/alltap.toml dc --corner tt` on commit 347ad10 (schematic) |
+| 5 | One 1.22 um plate unit with a wire estimate on X, the bias without NBU with NB's replica doubled, 24.8 pF of gate capacitance on NBC so that the thresholds no longer bow (design notes, cascode bias under a firing converter) | met: 0.509 LSB, codes 1 8 16 24 32 39 47 55 62, positions 1.704 8.827 17.011 24.237 32.483 39.718 47.065 55.414 62.429, margin 60.8 ns | `signoff sim signoff/alltap.toml dc --corner tt` on commit 4862933 (schematic) |
 
-The lower three inputs convert exactly and the upper five read high by one to three codes. Single conversions of the same netlist from the operating point read the centres of codes 30 to 34, 46 and 61 as 30 to 34, 46 and 61 (`scripts/accuracy.py`, `scripts/convert.py`). Within the dc bench each conversion follows another. A deck of the core with its bias, control, track-and-holds and the first cell of each chain gave, at the centre of code 46, lines 1733.9 ps apart in the first conversion from the operating point, and 1659.6 ps and 1661.4 ps in a second conversion after one at code 46 and one at code 2. In that deck the previous input leaves almost nothing behind, but the first conversion from the operating point differs by about 0.6 LSB from the ones after it, so single conversions from the operating point do not stand for the dc bench. The next step is a two-conversion deck of the whole converter that saves NB, NBU, NBC, VREF, VH and VHR, since the chains and arbiters are what that core deck leaves out (among them the chains' recharge from VREF while the reference is tracked, design review row 10).
+Before attempt 5: the lower three inputs convert exactly and the upper five read high by one to three codes. Single conversions of the same netlist from the operating point read the centres of codes 30 to 34, 46 and 61 as 30 to 34, 46 and 61 (`scripts/accuracy.py`, `scripts/convert.py`). Within the dc bench each conversion follows another. A deck of the core with its bias, control, track-and-holds and the first cell of each chain gave, at the centre of code 46, lines 1733.9 ps apart in the first conversion from the operating point, and 1659.6 ps and 1661.4 ps in a second conversion after one at code 46 and one at code 2. In that deck the previous input leaves almost nothing behind, but the first conversion from the operating point differs by about 0.6 LSB from the ones after it, so single conversions from the operating point do not stand for the dc bench. The next step is a two-conversion deck of the whole converter that saves NB, NBU, NBC, VREF, VH and VHR, since the chains and arbiters are what that core deck leaves out (among them the chains' recharge from VREF while the reference is tracked, design review row 10).
 
 ## dc_codes (the same at every corner)
 
 | Attempt | What changed | Figure | Run |
 |---|---|---|---|
 | 1 | as for dc_codes_tt | 1.237 LSB at tt, 3.881 LSB at ss_cold (codes 3 14 21 27 35 42 49 57 63, margin 16.0 ns), 2.475 LSB at ff_hot (codes 0 6 15 23 33 41 49 58 63, margin 55.9 ns) | `signoff sim signoff/alltap.toml dc --corner ...` (bench/dc.sp, schematic) |
-
 | 2 | as attempt 2 of dc_codes_tt | 0.881 LSB at tt, 1.237 LSB at ss_cold (codes 4 10 17 24 32 39 46 53 60, margin 21.8 ns), 3.475 LSB at ff_hot (codes 0 4 15 23 33 41 49 59 63, margin 61.1 ns) | `signoff sim signoff/alltap.toml dc --corner ...` (schematic) |
 | 3 | as attempt 3 of dc_codes_tt | 0 LSB at tt, 1.119 LSB at ss_cold (codes 4 11 18 24 32 38 45 53 60, margin 20.1 ns), 2.475 LSB at ff_hot (codes 0 6 16 24 32 40 48 58 63, margin 61.0 ns) | the same, on a copy of the tree with that change |
 
@@ -32,11 +31,16 @@ The cause is now known from block runs of the landed netlist: the LSB is CK VREF
 | Attempt | What changed | Figure | Run |
 |---|---|---|---|
 | 4 | The delay cell on like MIM units: the kick capacitor one 2.2 um unit, seven more units on a line stage's X and three on a chain cell's, smaller devices on X, the chains on NB from one replica (branch wip_cell, commit 26a75c2) | block LSB against tt -0.3 % at ff_hot and +0.3 % at ss_cold (was -8.7 % and +8.6 %), within 3 % at 8 of 11 corners and crossings; no dc figure, because the converter runs were stopped once the same netlist held 1.3 V 30 mV short at tt in `bench/track.sp` (th_tracking 3.16 LSB), and the cell was not merged | `lsb_at` of `scripts/vdc_table.py` at each corner (block runs of the schematic); `signoff sim signoff/alltap.toml track --corner tt` on that commit |
-
 | 5 | The fourth-round cell: the chain cells recharge under the chain reset and float, the slow and fast chains kicked once by two drivers from VREF, D tied to X, X on shared drains, a wider receiving stage, the line's 22 metering plates of 0.8 um against a 1.22 um kick plate so that the capacitor corner leaves the LSB alone, the track-and-hold's pfet dummy at 9.45 um (branch wip_cell4, commit f838b86) | ff_hot met at 0.763 LSB (codes 3 9 17 24 32 39 46 54 60); tt 1.254 LSB (codes 2 8 16 24 32 39 47 55 62) and ss_cold 1.254 LSB (codes 2 9 16 24 32 39 47 55 62) missed; active_power 420.2 uW, missed (359.8 uW, met, on commit 7b4f151, whose recharge gates open after the fired cells have stopped, but whose dc at tt reads 7.475 LSB); not merged | `signoff sim signoff/alltap.toml dc` and `power --corner tt` on that commit (schematic) |
 | 6 | The fifth-round cell, as attempt 4 of dc_codes_tt | tt 1.119 LSB, missed; ss_cold 0.881 LSB (codes 3 9 17 24 32 39 46 54 61, margin 37.6 ns) and ff_hot 0 LSB (codes 2 9 17 24 32 39 46 54 61, margin 67.5 ns), met; active_power 391.0 uW, met | `signoff sim signoff/alltap.toml dc` at each corner and `power --corner tt` on commit 347ad10 (schematic) |
 
 The fifth-round cell is merged: ff_hot is met at 0 LSB and ss_cold at 0.881 LSB, and tt, met on the cell before, misses by one code at the centre of code 9 (1.119 LSB). Its cause is not found yet (design notes, delay cell, fifth round).
+
+| Attempt | What changed | Figure | Run |
+|---|---|---|---|
+| 7 | As attempt 5 of dc_codes_tt | met at every corner: tt 0.509 LSB; ss_cold 0.746 LSB (codes 3 10 17 24 32 39 46 54 61, margin 37.7 ns); ff_hot 0.525 LSB (codes 0 8 16 24 32 40 47 56 63, margin 66.2 ns); active_power 391.0 uW | `signoff sim signoff/alltap.toml dc` at each corner and `power --corner tt` on commit 4862933 (schematic) |
+
+The dc bench now prints each conversion's position. Every position lies within 0.011 LSB of its captured code at tt, 0.059 LSB at ss_cold and 0.167 LSB at ff_hot, so the thresholds sit where the mean step puts them. The converter's own LSB from the end positions is 9.109, 9.697 and 8.888 mV, and at ff_hot the end inputs land at positions 0.84 and 63.07, at the edges of the range, because one plate unit lets the LSB follow the capacitor corner (lsb, below).
 
 ## th_tracking (the project's own row: held input and reference within 0.1 LSB of their sources)
 
@@ -56,7 +60,6 @@ The landed cell measures 18.7 ps on a 103.7 ps step (design review). None of the
 | 2 | The starved current 1.5 times larger, two units on a chain cell's X, XIAN, XIRN and XB1N wider (branch wip_cell2, commit fa4e130) | 12.4 ps on a 137.5 ps step (0.090 LSB), 7.1 ps of it common to a sample; +4.5 uW; LSB within 3 % at 9 of 11 | the same on that commit |
 | 3 | As 2 with every timed device two to three times wider and a 6 um kick pull-up | 9.95 ps at +105 uW against attempt 1 | the same, on a copy not committed |
 | 4 | Two 1.22 um kick units, thirteen more on a line stage's X (about 65 fF) and eight on a chain cell's, the receiving stage at half width, a wider recharge gate and a faster reset ripple (branch wip_cell3, commit d4886ba) | 19.1 ps on a 98.9 ps step (0.19 LSB), 6.1 ps common to a sample; th_tracking met at the three corners (0.076 / 0.087 / 0.087 LSB); LSB within 3 % at 6 of 11; block power about +9.7 uW (estimate from one chain pair and one line stage) | the same on that commit |
-
 | 5 | The fourth-round cell: chain cells that float after the chain reset and are kicked once by two drivers from VREF, about 19 fF on a chain X, the receiving stage at XRN 3 um, XRP 1.5 um and XRE 3 um after a split showed it gave most of the mismatch (branch wip_cell4, commit f838b86) | 6.34 ps at the fourth stage on an 86.0 ps step (0.074 LSB); 7.24 ps over the eight positions; 6.03 ps about each sample's own mean step, 4.64 ps common to a sample from the shared replica; `scripts/vernier_draw.py` 95.2 % of converters within INL and DNL at 6.34 ps (98 % wanted); not merged, because the converter misses dc at tt and ss_cold and active_power (420.2 uW) | `signoff sim signoff/alltap.toml stage --corner tt --samples 30` on that commit (block runs of the schematic) |
 | 6 | The fifth-round cell (design notes), on the stage bench with the converter's load on NB | 9.82 ps at the fourth stage on a 90.0 ps step; 6.17 ps about each sample's own mean step, 7.74 ps common to a sample; vernier_draw 97.3 % at 6.17 ps | `signoff sim signoff/alltap.toml stage --corner tt --samples 30` (schematic) on the merged cell |
 | 7 | As 6 with XIAN, XIRN and XB1N at 2 um, XIBP at 3.36 um and XB2P at 4 um | 8.61 ps at the fourth stage, 5.02 ps within a sample (99.5 % in vernier_draw); active_power 449.4 uW, missed, so not kept | the same bench and `power --corner tt`, on a copy of the tree |
