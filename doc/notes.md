@@ -175,9 +175,11 @@ In the converter (`signoff sim signoff/alltap.toml dc` at each corner, commit 34
 
 The Vernier step grew along the chains. A bow bench (`bench/bow.sp`, written by `scripts/benches.py`) fires both lines at mid-scale and all four chains from one start edge, with the bias block and nothing else on NB and NBC, and reads how far the 31 thresholds of the reference's slow and fast chains lie from their endpoint line. On the cell as landed, with 3.6 pF on NBC, it read 0.371 LSB at tt, 0.147 LSB at ss_cold and 0.506 LSB at ff_hot, and the step at tt rose from 90.2 ps at the first stage to about 98 ps at the last (`signoff sim signoff/alltap.toml bow --corner ...`, schematic, commit d33a17a). NBC fell 66.7, 60.4 and 73.3 mV while the cells fired. Every cell that starts turns on its cascode XMC, whose channel draws about 1.6 fC from NBC, and it keeps that charge until the reset, because a fired cell runs its X node down to VSS. The starved source XMS sits at about 0.17 V of drain voltage as a cell crosses its threshold at tt, close to triode, so its current follows NBC. A copy of the bench with NBC held by an ideal source read 0.015 LSB at tt, and with 10 and 20 pF more on NBC 0.115 and 0.067 LSB (copies of the deck on the netlist before the plate change).
 
-NBC now carries eight nfet_01v8 gate capacitors of 20 by 20 um (3.1 pF each at tt, 24.8 pF together) beside the two MIM plates, and they can sit under those plates. The bow bench reads 0.057 LSB at tt, 0.035 LSB at ss_cold and 0.070 LSB at ff_hot, with NBC falling 9.9, 9.9 and 10.1 mV and mean steps of 89.0, 126.0 and 73.4 ps (commit 4862933). The gate capacitors are 3,200 um2 of thin oxide. The bench takes about 3.6 CPU minutes a corner.
+NBC now carries eight nfet_01v8 gate capacitors of 20 by 20 um (3.1 pF each at tt, 24.8 pF together) beside the two MIM plates. They take 3,200 um2 of thin oxide, a little more than the bias's three MIM plates (2,889 um2) that can sit over them. The bow bench reads 0.057 LSB at tt, 0.035 LSB at ss_cold and 0.070 LSB at ff_hot, with NBC falling 9.9, 9.9 and 10.1 mV and mean steps of 89.0, 126.0 and 73.4 ps (commit 4862933). The gate capacitors are 3,200 um2 of thin oxide. The bench takes about 3.6 CPU minutes a corner.
 
 The larger capacitor slowed NBC at start-up. Its fast charge, the lvt follower XFC, stops a threshold below YC, about 0.25 V under NBC's final value, and the four legs (about 4 uA) then needed about 2 us for the rest: startup read 3.25, 4.67 and 1.62 us at tt, ss_cold and ff_hot. A pfet from VDDA (XFCP, 3 by 0.5 um) now finishes the charge while the detector's output YC is high, through an inverter (XYCIN, XYCIP) whose nfet is weak, because YC settles at 0.5 to 0.7 V rather than at VSS. The first versions left NBC wrong. With a plain inverter, YCB stayed at 0.31 V at ss_cold, the pfet stayed half on and NBC settled at 1.524 V instead of 1.491 V. With the detector's pull-up XYC1 at 0.42 by 1 or 2 um, the detector never tripped at ss_cold and NBC settled at 1.552 and 1.538 V. The detector is now XYC2 and XYC3 at 0.84 um (the channel lengths of XC1 and XC2) under XYC1 at 0.42 by 4 um, so it trips below the final value at every corner. NBC then settles at 1.39898, 1.49176 and 1.29358 V, against 1.39847, 1.49079 and 1.2938 V before, and startup reads 1.19, 1.46 and 0.93 us (`signoff sim signoff/alltap.toml startup --corner ...`, commit 4862933), at least 27 % under the 2 us limit.
+
+The changes of this issue leave the power where it was. Removing the NBU replica saved 3.22 uA (5.79 uW at 1.8 V) and the second NB replica costs 2.98 uA (5.36 uW), both from transients of the bias alone at tt; the gate capacitors draw nothing, and the NBC charge path is off once the detector has tripped. `signoff sim signoff/alltap.toml power --corner tt` on commit 4862933 gives 391.0 uW (VDDA 342.4 uW, VREF 48.5 uW), as on commit 347ad10, so the plates and the estimate on X did not move it either. The margin to the capture edge at ss_cold is 37.7 ns (dc bench).
 
 ### Start-up with the converter's loads
 
