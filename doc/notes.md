@@ -179,7 +179,7 @@ NBC now carries eight nfet_01v8 gate capacitors of 20 by 20 um (3.1 pF each at t
 
 The larger capacitor slowed NBC at start-up. Its fast charge, the lvt follower XFC, stops a threshold below YC, about 0.25 V under NBC's final value, and the four legs (about 4 uA) then needed about 2 us for the rest: startup read 3.25, 4.67 and 1.62 us at tt, ss_cold and ff_hot. A pfet from VDDA (XFCP, 3 by 0.5 um) now finishes the charge while the detector's output YC is high, through an inverter (XYCIN, XYCIP) whose nfet is weak, because YC settles at 0.5 to 0.7 V rather than at VSS. The first versions left NBC wrong. With a plain inverter, YCB stayed at 0.31 V at ss_cold, the pfet stayed half on and NBC settled at 1.524 V instead of 1.491 V. With the detector's pull-up XYC1 at 0.42 by 1 or 2 um, the detector never tripped at ss_cold and NBC settled at 1.552 and 1.538 V. The detector is now XYC2 and XYC3 at 0.84 um (the channel lengths of XC1 and XC2) under XYC1 at 0.42 by 4 um, so it trips below the final value at every corner. NBC then settles at 1.39898, 1.49176 and 1.29358 V, against 1.39847, 1.49079 and 1.2938 V before, and startup reads 1.19, 1.46 and 0.93 us (`signoff sim signoff/alltap.toml startup --corner ...`, commit 4862933), at least 27 % under the 2 us limit.
 
-The changes of this issue leave the power where it was. Removing the NBU replica saved 3.22 uA (5.79 uW at 1.8 V) and the second NB replica costs 2.98 uA (5.36 uW), both from transients of the bias alone at tt; the gate capacitors draw nothing, and the NBC charge path is off once the detector has tripped. `signoff sim signoff/alltap.toml power --corner tt` on commit 4862933 gives 391.0 uW (VDDA 342.4 uW, VREF 48.5 uW), as on commit 347ad10, so the plates and the estimate on X did not move it either. The margin to the capture edge at ss_cold is 37.7 ns (dc bench).
+The changes of this issue leave the power where it was. Removing the NBU replica saved 3.22 uA (5.79 uW at 1.8 V) and the second NB replica costs 2.98 uA (5.36 uW), both from transients of the bias alone at tt; the gate capacitors draw nothing, and the NBC charge path, whose pfet is off once the detector has tripped, was not measured alone. `signoff sim signoff/alltap.toml power --corner tt` on commit 4862933 gives 391.0 uW (VDDA 342.4 uW, VREF 48.5 uW), as on commit 347ad10, so the plates and the estimate on X did not move it either. The margin to the capture edge at ss_cold is 37.7 ns (dc bench).
 
 ### Start-up with the converter's loads
 
