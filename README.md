@@ -46,7 +46,7 @@ The figures below come from `signoff sim signoff/alltap.toml BENCH --corner ...`
 | bow (the project's own row) | at most 0.1 LSB | 0.057 LSB tt, 0.035 LSB ss_cold, 0.070 LSB ff_hot (met): the 31 thresholds of the reference's chain pair against their endpoint line, with both lines and all four chains firing | bench/bow.sp |
 | offset | within 2 LSB, 3 sigma about the mean | mean 0.016 LSB, sigma 0.551 LSB, mean minus and plus 3 sigma -1.638 and 1.670 LSB over 30 samples at tt (met); samples from -1.200 to 1.064 LSB | `make offset` (bench/offset.sp, outside CI, commit 76238fe's decks) |
 | fs_drift | full-scale code position within 2 LSB of its own 1.8 V, 27 C value over 1.62 to 1.98 V and -40 to 125 C | largest change 0.436 LSB at tt, 0.444 LSB at ss_cold, 0.496 LSB at ff_hot (met, and within the 1 LSB stretch goal); codes at the centre of code 63: 63 at tt and ff_hot, 61 at ss_cold, at every supply and temperature | `make fsdrift CORNER=...` (`signoff sim bench/converter.toml fsdrift`, outside CI, commit a37937b's decks) |
-| wakeup | at most 2 us from the power-down release to a conversion within 1 LSB of its settled code | 1.5 us at tt, 2.0 us at ss_cold, 0.5 us at ff_hot (met); input at the centre of code 61, samples 0.5, 1.0, 1.5, 2.0 and 3.0 us after the release gave codes 56 60 61 61 61 at tt (settled 62), 43 53 57 59 60 at ss_cold (settled 59) and 62 63 63 63 63 at ff_hot (settled 63, clipped at full scale, so the figure there sees less than at the other corners); the true time lies between the figure's sample and the one before it | `make wake CORNER=...` (`scripts/wake.py` through `signoff sim bench/converter.toml wake`, outside CI, commit a37937b) |
+| wakeup | at most 2 us from the power-down release to a conversion within 1 LSB of its settled code | 0.5 us at tt and 0.5 us at ss_cold (met) on commit 4862933: input at the centre of code 61, samples 0.5, 1.0, 1.5, 2.0 and 3.0 us after the release gave codes 63 63 62 62 62 at tt (settled 62) and 61 at every sample at ss_cold (settled 61); ff_hot not rerun on this netlist (0.5 us on commit a37937b, clipped at full scale); the true time lies between the figure's sample and the one before it | `make wake CORNER=...` (`scripts/wake.py` through `signoff sim bench/converter.toml wake`, outside CI) |
 | inl, dnl, sndr, model_match | on the model | model not built yet | `signoff/pending` |
 | rtl_reset | no unknown output after reset | 0 unknown outputs (met) | `tb/reset.py` in Icarus, command bench rtl |
 | flow_violations, flow_setup, flow_hold | routed with no violation, no negative slack at the slow and fast corners with a 5 % derate | 0 violations; worst setup slack 9.18 ns (slow), worst hold slack 0.34 ns (fast) | `flow/enc_flow.py`, the stock OpenROAD flow on sky130hd, command bench flow |

@@ -183,7 +183,7 @@ The changes of this issue leave the power where it was. Removing the NBU replica
 
 ### Start-up with the converter's loads
 
-`bench/startup.sp` loaded the bias with 24 stacks of an older cell on NB and 124 on NBU, where the converter puts all 150 cells (24 line stages, 124 chain cells and the two end dummies, XMS 12/1 and XMC 1/0.3) on NB and NBC and nothing on NBU. With the converter's loads on the bias as landed, startup read 1.516, 1.968 and 0.940 us at tt, ss_cold and ff_hot. The NBU replica, its fast charge, its power-down switches and its 33 um plate are gone (10 transistors, 1,089 um2 of MIM, 3.22 uA at tt). A second copy of NB's three-leg replica (XPB4 to XPB6, XCB2, XMB2) doubles NB's charge current at the same current density, so NB keeps its value (0.827868 V against 0.827869 V at tt) and settles twice as fast, for 2.98 uA. With that alone startup read 0.49, 1.14 and 0.34 us (commit 2774398), and the bias draws 0.43 uW less than before. The planted start-up fault still fails the row at every corner (5.0 to 8.6 us, on a copy of the tree with the patch applied).
+`bench/startup.sp` loaded the bias with 24 stacks of an older cell on NB and 124 on NBU, where the converter puts all 150 cells (24 line stages, 124 chain cells and the two end dummies, XMS 12/1 and XMC 1/0.3) on NB and NBC and nothing on NBU. With the converter's loads on the bias as landed, startup read 1.516, 1.968 and 0.940 us at tt, ss_cold and ff_hot. The NBU replica, its fast charge, its power-down switches and its 33 um plate are gone (10 transistors, 1,089 um2 of MIM, 3.22 uA at tt). A second copy of NB's three-leg replica (XPB4 to XPB6, XCB2, XMB2) doubles NB's charge current at the same current density, so NB keeps its value (0.827868 V against 0.827869 V at tt) and settles twice as fast, for 2.98 uA. With that alone startup read 0.49, 1.14 and 0.34 us (commit 2774398), and the bias draws 0.43 uW less than before. `make wake` on commit 4862933 reads 0.5 us at tt and at ss_cold, where it read 2.0 us on commit a37937b. The planted start-up fault still fails the row at every corner (5.0 to 8.6 us, on a copy of the tree with the patch applied).
 
 ### Line stage on one plate unit
 
