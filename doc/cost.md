@@ -135,5 +135,5 @@ The 20 ps bound holds: every position within 0.039 LSB of the reference and ever
 
 `.ci/run` on a clean clone of commit 7506794 (the fifth-round delay cell, the lsb and stage benches in CI), with an empty HOME, took 87 min 58 s of wall time with `signoff run -j 5` and ended SIGNOFF OPEN with exit 0. It gave the same figures as the `signoff sim` runs: dc 1.119, 0.881 and 0 LSB at tt, ss_cold and ff_hot, active_power 391.0 uW, lsb 9.455, 9.622 and 9.421 mV, th_tracking 0.054, 0.059 and 0.067 LSB, and stage_mismatch 9.82 ps. The three dc runs set the wall time: they started 1 minute into the run and ended after 86 to 91 minutes, against about 65 minutes on the cell before. The new netlist holds about 480 more MIM instances and the chains' recharge and kick drivers, but the CPU of one conversion was not measured on it. That leaves 12 minutes under the 100 minutes that every landing must stay under, so the next cell change has to be costed before it is merged. Nothing else ran on the machine.
 
-On commit 4862933 (one plate unit, the bias without NBU and with the gate capacitors on NBC) the sampled conversions of `make wake` took 467 to 634 CPU s at tt and 536 to 676 CPU s at ss_cold, each with its operating point or restart, beside the three dc runs and a power run, and each wake run took 4,194 CPU s at tt and 4,523 CPU s at ss_cold. One conversion therefore still costs about 500 to 600 CPU s, against the plan's 110 s. The dc runs of the same commit, five converter runs side by side, took 60 to 62 minutes of wall time (started at 02:39, post scripts written at 03:39 to 03:41 by the clock of the machine), with two wake runs and block runs beside them.
+On commit 4862933 (one plate unit, the bias without NBU and with the gate capacitors on NBC) the sampled conversions of `make wake` took 467 to 634 CPU s at tt and 536 to 676 CPU s at ss_cold, each with its operating point or restart, beside the three dc runs and a power run, and each wake run took 4,194 CPU s at tt and 4,523 CPU s at ss_cold. One conversion therefore still costs about 500 to 600 CPU s, against the plan's 110 s. The dc runs of the same commit, five converter runs side by side, took 60 to 62 minutes of wall time, with two wake runs and block runs beside them.
 
