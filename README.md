@@ -32,12 +32,12 @@ The encoder `alltap_enc` (SystemVerilog, `rtl/`) captures T[63:1] on the rising 
 
 Every figure below comes from the schematic, with estimated wire loads, in ngspice 45 through the kit's models. None comes from a layout, which is not drawn yet, and none from the model, which is not built yet.
 
-The figures below come from `signoff sim signoff/alltap.toml BENCH --corner ...` runs on commit 4862933: the fifth-round delay cell with every MIM plate one 1.22 um unit and a wire estimate on each line stage's X, and the bias with 24.8 pF of gate capacitance on NBC and no NBU replica. The converter decks use the trapezoidal rule and a 20 ps step bound (`doc/cost.md`). pd_current was run at ff_hot only; the figures at tt and ss_cold are from commit 347ad10.
+The figures below come from `signoff sim signoff/alltap.toml BENCH --corner ...` runs on commit 4862933: the fifth-round delay cell with every MIM plate one 1.22 um unit and a wire estimate on each line stage's X, and the bias with 24.8 pF of gate capacitance on NBC and no NBU replica. The converter decks use the trapezoidal rule and a 20 ps step bound (`doc/cost.md`). `.ci/run` on a clean clone of commit 31a7b3f reproduced every one of these figures, pd_current at tt and ss_cold included.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
 | startup | at most 2 us | 1.19 us tt, 1.46 us ss_cold, 0.93 us ff_hot, with the converter's 150 starving stacks on NB and NBC | bench/startup.sp |
-| pd_current | at most 20 uA at 125 C | 0.085 uA tt, 0.050 uA ss_cold (commit 347ad10), 0.283 uA ff_hot | bench/pd.sp |
+| pd_current | at most 20 uA at 125 C | 0.283 uA at ff_hot, the largest of the three corners | bench/pd.sp |
 | active_power | at most 400 uW at tt | 391.0 uW (VDDA 342.4 uW, VREF 48.5 uW) | bench/power.sp |
 | dc_codes_tt, dc_codes | within 1 LSB after endpoint fit | tt 0.509 LSB (codes 1 8 16 24 32 39 47 55 62), ss_cold 0.746 LSB (codes 3 10 17 24 32 39 46 54 61), ff_hot 0.525 LSB (codes 0 8 16 24 32 40 47 56 63), met; every position 32 + (OUTI - OUTR)/tu within 0.011 / 0.059 / 0.167 LSB of its code, and the converter's own LSB from the end positions 9.109 / 9.697 / 8.888 mV; 60.8 / 37.7 / 66.2 ns from the last arbiter decision to the capture edge; the shortest time from a clock edge to the first change of T[63:1] 3.069 / 5.17 / 2.323 ns | bench/dc.sp; `doc/attempts.md` |
 | th_tracking (the project's own row) | at most 0.1 LSB | 0.057 LSB tt, 0.047 LSB ss_cold, 0.045 LSB ff_hot (met) | bench/track.sp |

@@ -137,3 +137,5 @@ The 20 ps bound holds: every position within 0.039 LSB of the reference and ever
 
 On commit 4862933 (one plate unit, the bias without NBU and with the gate capacitors on NBC) the sampled conversions of `make wake` took 467 to 634 CPU s at tt and 536 to 676 CPU s at ss_cold, each with its operating point or restart, beside the three dc runs and a power run, and each wake run took 4,194 CPU s at tt and 4,523 CPU s at ss_cold. One conversion therefore still costs about 500 to 600 CPU s, against the plan's 110 s. The dc runs of the same commit, five converter runs side by side, took 60 to 62 minutes of wall time, with two wake runs and block runs beside them.
 
+`.ci/run` on a clean clone of commit 31a7b3f (the netlist of commit 4862933, with the bow bench in CI), with an empty HOME, took 69 min 39 s of wall time with `signoff run -j 5` and ended SIGNOFF OPEN with exit 0. It reproduced the `signoff sim` figures: dc 0.509, 0.746 and 0.525 LSB at tt, ss_cold and ff_hot, active_power 391.0 uW, startup at most 1.46 us, bow at most 0.070 LSB, lsb and stage_mismatch missed as listed. The spec group took 4,146 s, set by the three dc runs, which ran about 70 minutes from the start. Nothing else ran on the machine. Its CPU time was not recorded. That leaves 30 minutes under the 100 minutes that every landing must stay under.
+
