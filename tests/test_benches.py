@@ -29,3 +29,16 @@ def test_lsb_bench_reads_the_centres_of_codes_2_and_61():
     assert "let vc = vr + 29.5 * 0.009375" in text
     assert "/ (59 * 0.009375)" in text
     assert "/ (12 * gain)" in text
+
+
+def test_bow_bench_fires_every_cell_of_the_converter_and_prints_each_tap():
+    text = benches.bow()
+    assert "alltap_core\n" in text
+    assert text.count(" alltap_vdc\n") == 4 * 31
+    # every cell of the converter stands on NB here, so the stand-in for the others must be absent
+    assert "CNB NB VSS" not in text
+    assert "CNB NB VSS" in benches.stage()
+    for k in range(1, 32):
+        assert f'echo "tap {k} $&ts{k} $&tf{k}"' in text
+        assert f"meas tran ts{k} when v(rs{k})=$&h rise=1" in text
+        assert f"meas tran tf{k} when v(rf{k})=$&h rise=1" in text
