@@ -146,7 +146,8 @@ XL63 T63 VDDD VSS alltap_flop_load
 ASENSE [CLK RSTN T63 T62 T61 T60 T59 T58 T57 T56 T55 T54 T53 T52 T51 T50 T49 T48 T47 T46 T45 T44 T43 T42 T41 T40 T39 T38 T37 T36 T35 T34 T33 T32 T31 T30 T29 T28 T27 T26 T25 T24 T23 T22 T21 T20 T19 T18 T17 T16 T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1] [sense_clk sense_rstn sense_t63 sense_t62 sense_t61 sense_t60 sense_t59 sense_t58 sense_t57 sense_t56 sense_t55 sense_t54 sense_t53 sense_t52 sense_t51 sense_t50 sense_t49 sense_t48 sense_t47 sense_t46 sense_t45 sense_t44 sense_t43 sense_t42 sense_t41 sense_t40 sense_t39 sense_t38 sense_t37 sense_t36 sense_t35 sense_t34 sense_t33 sense_t32 sense_t31 sense_t30 sense_t29 sense_t28 sense_t27 sense_t26 sense_t25 sense_t24 sense_t23 sense_t22 sense_t21 sense_t20 sense_t19 sense_t18 sense_t17 sense_t16 sense_t15 sense_t14 sense_t13 sense_t12 sense_t11 sense_t10 sense_t9 sense_t8 sense_t7 sense_t6 sense_t5 sense_t4 sense_t3 sense_t2 sense_t1] sense
 .model sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 AENC [sense_clk sense_rstn sense_t63 sense_t62 sense_t61 sense_t60 sense_t59 sense_t58 sense_t57 sense_t56 sense_t55 sense_t54 sense_t53 sense_t52 sense_t51 sense_t50 sense_t49 sense_t48 sense_t47 sense_t46 sense_t45 sense_t44 sense_t43 sense_t42 sense_t41 sense_t40 sense_t39 sense_t38 sense_t37 sense_t36 sense_t35 sense_t34 sense_t33 sense_t32 sense_t31 sense_t30 sense_t29 sense_t28 sense_t27 sense_t26 sense_t25 sense_t24 sense_t23 sense_t22 sense_t21 sense_t20 sense_t19 sense_t18 sense_t17 sense_t16 sense_t15 sense_t14 sense_t13 sense_t12 sense_t11 sense_t10 sense_t9 sense_t8 sense_t7 sense_t6 sense_t5 sense_t4 sense_t3 sense_t2 sense_t1] [code5 code4 code3 code2 code1 code0] encoder
-.model encoder d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/alltap_enc_cosim.vvp"] delay=10p
+* ngspice lowers the case of sim_args, so the compiled encoder is named relative to the run folder, whose path may hold capitals
+.model encoder d_cosim simulation="ivlng" sim_args=["../alltap_enc_cosim.vvp"] delay=10p
 AREAD [code5 code4 code3 code2 code1 code0] [C5 C4 C3 C2 C1 C0] read
 .model read dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
