@@ -195,4 +195,4 @@ The stage bench on the new bias reads 8.48 ps at the fourth stage on a mean step
 
 ### Encoder bench and the d_cosim bridge
 
-The first cocotb run failed every word, because the bench read the code one cycle early: the capture register and the output register put the code two clock edges after the word, as the converter's timing says. In the d_cosim deck the digital nodes t1 to t63 were the analog T1 to T63, since ngspice ignores case, and T read 3.2 V until they were renamed. Icarus's bridge packs each port into one 32-bit word, so a 65-bit input vector never reached the Verilog; the deck now has three input vectors (clock and reset, T[63:33], T[32:1]) and one output vector, in declared order, which Icarus keeps. At a 1 ps timescale the bridge printed time-reversal errors, so the encoder uses 1 ns / 100 ps. OpenSTA's vectorless power estimate of the routed encoder, with every input toggling half the cycles, gave 397 uW, because it adds toggle rates through the adder tree as if glitches were free; the flow bench reports 90.1 uW from the activity of a gate-level run of the routed netlist on random thermometer words.
+The first cocotb run failed every word, because the bench read the code one cycle early: the capture register and the output register put the code two clock edges after the word, as the converter's timing says. In the d_cosim deck the digital nodes t1 to t63 were the analog T1 to T63, since ngspice ignores case, and T read 3.2 V until they were renamed. Icarus's bridge packs each port into one 32-bit word, so a 65-bit input vector never reached the Verilog; the deck now has three input vectors (clock and reset, T[63:33], T[32:1]) and one output vector, in declared order, which Icarus keeps. At a 1 ps timescale the bridge printed time-reversal errors, so the encoder uses 1 ns / 100 ps. In a clone whose path held capitals, `make cosim` read code 0 for every word, because ngspice lowers the case of d_cosim's sim_args and so could not open the compiled encoder by its absolute path. The deck now names it relative to the run folder. OpenSTA's vectorless power estimate of the routed encoder, with every input toggling half the cycles, gave 397 uW, because it adds toggle rates through the adder tree as if glitches were free; the flow bench reports 90.1 uW from the activity of a gate-level run of the routed netlist on random thermometer words.
