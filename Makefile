@@ -8,7 +8,7 @@ JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ {j = int($$2 / (4300 * 
 # offset samples hold the mid-scale path and the chains, about 2.4 GB each
 OFFSET_JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ {j = int($$2 / (2600 * 1024)); if (j > cores) j = cores; if (j < 1) j = 1; print j}' /proc/meminfo)
 
-.PHONY: jobs all setup netlists tables crossings convert scan sequence accuracy restart dc dc-mismatch fsdrift offset power wake rtl-check rtl-reset flow cosim test clean
+.PHONY: jobs all setup netlists tables crossings convert scan sequence accuracy fsdrift-accuracy restart dc dc-mismatch fsdrift offset power wake rtl-check rtl-reset flow cosim test clean
 
 all: netlists
 
@@ -51,6 +51,11 @@ sequence: setup netlists
 # one conversion at a tight reference and at candidate simulator settings
 accuracy: setup netlists
 	$(PYTHON) scripts/accuracy.py
+
+# the fsdrift deck's step bounds against a tighter reference, at one die and condition
+FSDRIFT_CASE ?= ss:typical:1.98:-40
+fsdrift-accuracy: setup netlists
+	$(PYTHON) scripts/accuracy.py --fsdrift $(FSDRIFT_CASE)
 
 # the wake bench's segments (idle step bound, restart from node voltages) against one continuous run
 restart: setup netlists

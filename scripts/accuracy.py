@@ -38,6 +38,9 @@ SETTINGS = {
     "trap_25p": ("trap", "25p"),
 }
 TOLERANCE = 0.1
+# reference of the fsdrift deck's step bound: each conversion ends once the last chain taps have fired
+FSDRIFT_REFERENCE = "2.5p"
+FSDRIFT_REFERENCE_END = 85
 EDGES = ("xafe.outi", "xafe.outr", "xafe.xtdc.is31", "xafe.xtdc.if31", "xafe.xtdc.rs31", "xafe.xtdc.rf31")
 CAPTURE = benches.T0 + benches.PERIOD
 BLOCK_INCLUDE = re.compile(r'^\.include "\.\./spice/[^"]+"\n', re.M)
@@ -152,6 +155,58 @@ def judge(results, reference="reference"):
     return verdict
 
 
+def fsdrift_deck(corner, tmax, end=None):
+    """The fsdrift deck at a step bound, runnable outside signoff at a kit.Corner."""
+    return standalone(benches.fsdrift(tmax, end), corner)
+
+
+def fsdrift_result(text):
+    """Positions at the row's condition and at 1.8 V and 27 C, and the drift between them, from a run log."""
+    found = fsdrift.parse(text)
+    row, nominal = fsdrift.position(found["row"][1]), fsdrift.position(found["nominal"][1])
+    return {"row": row, "nominal": nominal, "drift": row - nominal, "codes": (found["row"][0], found["nominal"][0])}
+
+
+def judge_fsdrift(results, reference):
+    """For each bound, whether both positions and the drift lie within the tolerance of the reference's,
+    and the worst of the three differences."""
+    ref = results[reference]
+    verdict = {}
+    for bound, result in results.items():
+        worst = max(abs(result[key] - ref[key]) for key in ("row", "nominal", "drift"))
+        verdict[bound] = (worst <= TOLERANCE, worst)
+    return verdict
+
+
+def fsdrift_main(args):
+    from concurrent.futures import ThreadPoolExecutor
+
+    process, rescap, vdd, temp = args.fsdrift.split(":")
+    corner = kit.Corner(f"{process}_{rescap}", process, float(vdd), float(temp), rescap)
+    bounds = [b for b in args.bounds.split(",") if b != FSDRIFT_REFERENCE] + [FSDRIFT_REFERENCE]
+
+    def one(bound):
+        end = FSDRIFT_REFERENCE_END if bound == FSDRIFT_REFERENCE else None
+        folder = os.path.join(args.folder, f"fsdrift_{corner.name}_{vdd}_{temp}_{bound}")
+        found = earlier(folder) if args.reuse else None
+        text, cpu, memory = found or run(folder, fsdrift_deck(corner, bound, end))
+        return bound, {**fsdrift_result(text), "cpu": cpu, "memory": memory}
+
+    with ThreadPoolExecutor(max_workers=args.jobs or jobs_for_memory()) as pool:
+        results = dict(pool.map(one, bounds))
+    print(f"{process} transistors, {rescap} passives, {vdd} V and {temp} C against 1.8 V and 27 C")
+    print("| step bound | position | position at 1.8 V, 27 C | drift | codes | CPU s | memory GB |")
+    print("|---|---|---|---|---|---|---|")
+    for bound in bounds:
+        r = results[bound]
+        codes = "edges only" if bound == FSDRIFT_REFERENCE else f"{r['codes'][0]}, {r['codes'][1]}"
+        print(f"| {bound} | {r['row']:.3f} | {r['nominal']:.3f} | {r['drift']:+.3f} | {codes} | {r['cpu']:.0f} | {r['memory']:.2f} |")
+    for bound, (holds, worst) in judge_fsdrift(results, FSDRIFT_REFERENCE).items():
+        if bound != FSDRIFT_REFERENCE:
+            print(f"{bound}: within {worst:.3f} LSB of the reference, {'holds' if holds else 'fails'}")
+    return 0
+
+
 def jobs_for_memory(per_run_gb=4.3):
     """Runs that fit side by side in the memory available now, at least one."""
     with open("/proc/meminfo") as handle:
@@ -169,7 +224,12 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.path.join(ROOT, "build", "accuracy"))
     parser.add_argument("--jobs", type=int, default=0)
     parser.add_argument("--reuse", action="store_true", help="take finished runs already in the folder")
+    parser.add_argument("--fsdrift", metavar="PROCESS:RESCAP:VDD:TEMP",
+                        help="judge the fsdrift deck's step bounds at one die and condition instead")
+    parser.add_argument("--bounds", default="20p,10p,5p", help="step bounds of the fsdrift deck")
     args = parser.parse_args(argv)
+    if args.fsdrift:
+        return fsdrift_main(args)
     codes = [int(c) for c in args.codes.split(",")]
     settings = args.settings.split(",")
     if "reference" not in settings:

@@ -22,6 +22,10 @@ DC_CODES = (2, 9, 17, 24, 32, 39, 46, 54, 61)
 # integration method and largest step of every converter deck
 SETTINGS = {"method": "trap", "tmax": "20p"}
 
+# the full-scale position moves with the step bound more than the dc codes do, so the fsdrift deck
+# takes its own bound, judged against a tighter reference on that position (doc/cost.md)
+FSDRIFT_TMAX = "5p"
+
 
 def level(code):
     """Input at the centre of a code, as a deck expression."""
@@ -167,15 +171,17 @@ def gated_clock(supply, edges):
     return " ".join(points)
 
 
-def fsdrift():
+def fsdrift(tmax=None, end=None):
+    """The full-scale drift deck; end (ns) cuts each conversion short of its capture, for a reference
+    run that reads the edges alone, and its code then prints as -1."""
     nodes = ["xafe.outi", "xafe.outr", "xafe.xtdc.is31", "xafe.xtdc.if31", "xafe.xtdc.rs31", "xafe.xtdc.rf31"]
     saves = " ".join(f"v({n})" for n in nodes) + " " + " ".join(f"v(q{j})" for j in ARBITERS)
     edges = "\n".join(f"meas tran e{k} when v({n})=$&h rise=1 from={T0}n to={T0 + PERIOD}n" for k, n in enumerate(nodes))
-    run = f"""{tran(T0 + PERIOD + 10)}
+    code = f"let qsum = {ones('q')}\nmeas tran code find qsum at={T0 + PERIOD + 5}n" if end is None else "let code = -1"
+    run = f"""{tran(end or T0 + PERIOD + 10, tmax or FSDRIFT_TMAX)}
 meas tran vddv find v(vdda) at=1n
 let h = vddv / 2
-let qsum = {ones('q')}
-meas tran code find qsum at={T0 + PERIOD + 5}n
+{code}
 {edges}
 """
     control = f"""save v(clk) v(vdda) {saves}

@@ -69,3 +69,43 @@ def test_a_bit_may_differ_only_beside_its_threshold():
     assert accuracy.stray_bits(flipped, bits, 17.05) == []
     with pytest.raises(ValueError):
         accuracy.stray_bits(bits[:-1], bits, 17.0)
+
+
+def drift_log(row, nominal, code="63"):
+    return f"edges row {code} {row}\nedges nominal {code} {nominal}\n"
+
+
+def test_fsdrift_result_gives_the_row_against_nominal():
+    # 2 ns of line lag on a 100 ps step sits 20 LSB above mid-scale, 2.2 ns 22 LSB
+    nominal = "4.2e-08 4.0e-08 6.0e-08 5.69e-08 6.1e-08 5.79e-08"
+    row = "4.22e-08 4.0e-08 6.0e-08 5.69e-08 6.1e-08 5.79e-08"
+    found = accuracy.fsdrift_result(drift_log(row, nominal))
+    assert found["nominal"] == pytest.approx(52.0)
+    assert found["row"] == pytest.approx(54.0)
+    assert found["drift"] == pytest.approx(2.0)
+    swapped = accuracy.fsdrift_result(drift_log(nominal, row))
+    assert swapped["drift"] == pytest.approx(-2.0)
+
+
+def test_fsdrift_bound_judged_on_both_positions_and_the_drift():
+    reference = {"row": 66.0, "nominal": 64.0, "drift": 2.0}
+    close = {"row": 66.05, "nominal": 64.02, "drift": 2.03}
+    shifted = {"row": 66.2, "nominal": 64.2, "drift": 2.0}
+    drifted = {"row": 66.0, "nominal": 63.8, "drift": 2.2}
+    verdict = accuracy.judge_fsdrift({"ref": reference, "a": close, "b": shifted, "c": drifted}, "ref")
+    assert verdict["a"][0] and verdict["a"][1] == pytest.approx(0.05)
+    assert not verdict["b"][0] and verdict["b"][1] == pytest.approx(0.2)
+    assert not verdict["c"][0] and verdict["c"][1] == pytest.approx(0.2)
+
+
+def test_fsdrift_result_fails_without_both_conditions():
+    with pytest.raises(ValueError):
+        accuracy.fsdrift_result("edges row 63 1 2 3 4 5 6\n")
+    with pytest.raises(ValueError):
+        accuracy.fsdrift_result(drift_log("1 2 3 x 5 6", "1 2 3 4 5 6"))
+
+
+def test_reference_fsdrift_deck_stops_before_the_capture():
+    text = accuracy.benches.fsdrift("2.5p", 85)
+    assert text.count("tran 2.5p 85n 0 2.5p") == 2
+    assert "let code = -1" in text and "find qsum" not in text
