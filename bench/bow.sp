@@ -688,7 +688,7 @@ save v(vdda) v(nbc) v(rs1) v(rf1) v(rs2) v(rf2) v(rs3) v(rf3) v(rs4) v(rf4) v(rs
 
 * the run stops once the last slow tap is high
 stop when v(rs31) > 1.3
-tran 5p 40n 0 5p
+tran 5p 50n 0 5p
 meas tran vddv find v(vdda) at=1n
 let h = vddv / 2
 meas tran nbc_start find v(nbc) at=4n
