@@ -426,8 +426,7 @@ echo "mean_step_ps = $&mean_step_ps"
 """
 
 
-# the last slow tap fires about 41 ns into the run at ss_cold
-BOW_END = 50
+BOW_END = 40
 
 
 def bow():
