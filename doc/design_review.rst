@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work started, a second set of cases came from a later reading of the plan, rows 12 to 21 from a review of the first converter and of the simulation budget, rows 22 to 30 from a review of the first converter at the corners and of the plan revised after it, and rows 31 to 42 from a review of the fifth-round delay cell and of the plan for the drawn core and the model. Each row gives the failing case, its severity, the fix, and the test or run that covers it. A run named as still to come does not exist yet.
+The plan was reviewed before design work started, a second set of cases came from a later reading of the plan, rows 12 to 21 from a review of the first converter and of the simulation budget, rows 22 to 30 from a review of the first converter at the corners and of the plan revised after it, rows 31 to 42 from a review of the fifth-round delay cell and of the plan for the drawn core and the model, and row 43 from a drift run with slow transistors and typical passives. Each row gives the failing case, its severity, the fix, and the test or run that covers it. A run named as still to come does not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan was reviewed before design work started, a second set of cases came fro
      - One absolute unit chain recharged to a rail derived from VREF lets VM and tr of the receiving stage into the LSB, and the full-scale code moves 4 to 7 LSB over supply and temperature.
      - critical
      - Vernier TDC of two chains of the delay cell, both recharged to VREF. The slow chain's kick capacitor adds CK VREF of charge per stage, so the step rests on VREF and the capacitor ratio.
-     - ``scripts/vdc_table.py`` prints VLSB at the four supply and temperature extremes (8.93 to 9.31 mV at tt, schematic). Row fs_drift through ``bench/fsdrift.sp``, outside CI (``make fsdrift``, commit a37937b's decks, schematic): largest change 0.436 LSB at tt, 0.444 LSB at ss_cold and 0.496 LSB at ff_hot over 1.62 to 1.98 V and -40 to 125 C, met (``signoff/pending`` holds it only because it runs outside CI).
+     - ``scripts/vdc_table.py`` prints VLSB at the four supply and temperature extremes (8.93 to 9.31 mV at tt, schematic). Row fs_drift through ``bench/fsdrift.sp``, outside CI (``signoff sim bench/converter.toml fsdrift``, commit d93fbf4, 5 ps step bound, schematic): missed with slow transistors and typical passives at 1.98 V and -40 C (2.320 LSB); the other dies and conditions are not rerun on this netlist (``signoff/pending``, row 43).
    * - 2
      - A drift figure taken from the captured code clips at code 63 and hides an upward drift.
      - critical
      - The figure is the change of the code position 32 + (OUTI - OUTR)/tu at the centre of code 63, with tu the mean Vernier step of the same conversion.
-     - ``bench/fsdrift.sp`` with ``scripts/fsdrift.py``, tested on known edge pairs in ``tests/test_fsdrift.py``. At ff_hot every run captured code 63 at the centre of code 63 while the positions moved by up to 0.496 LSB (``make fsdrift``), so the position is what the row reads there.
+     - ``bench/fsdrift.sp`` with ``scripts/fsdrift.py``, tested on known edge pairs in ``tests/test_fsdrift.py``. With slow transistors and typical passives both conversions captured code 63 at the centre of code 63 while the position moved by 2.320 LSB from 1.8 V, 27 C to 1.98 V, -40 C (``signoff sim bench/converter.toml fsdrift --corner ss_typical``, commit d93fbf4), so the position is what the row reads there.
    * - 3
      - The cycle overruns at ss_cold when a 25 ns one-shot and the conversion both slow down.
      - critical
@@ -222,3 +222,8 @@ The plan was reviewed before design work started, a second set of cases came fro
      - critical
      - The bench takes the converter's 150 stacks on NB and NBC; the NBU replica is gone; NB's replica is doubled and NBC gains a pfet charge path, for 25 % margin at every corner.
      - Row startup in CI: 1.19, 1.46 and 0.93 us at tt, ss_cold and ff_hot (schematic), and the planted fault fails it at every corner. wakeup, outside CI (``make wake``, commit 4862933): 0.5 us at tt and at ss_cold, where it read 2.0 us before; ff_hot is not rerun.
+   * - 43
+     - Slow transistors, typical passives, 1.98 V, -40 C: full scale moves 2.32 LSB; the fast chain crosses during cell turn-on.
+     - critical
+     - Open: an unkicked fast chain met it (0.48 LSB) but widened the LSB spread.
+     - Row fs_drift_ss_typical, ``make fsdrift``.

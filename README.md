@@ -45,7 +45,7 @@ The figures below come from `signoff sim signoff/alltap.toml BENCH --corner ...`
 | stage_mismatch (the project's own row) | at most 6 ps sigma at tt, 30 samples | 8.48 ps at the fourth stage on an 88.9 ps step (missed); 5.57 ps about each sample's own mean step over stages 2 to 8, 7.00 ps common to a sample | bench/stage.sp |
 | bow (the project's own row) | at most 0.1 LSB | 0.057 LSB tt, 0.035 LSB ss_cold, 0.070 LSB ff_hot (met): the 31 thresholds of the reference's chain pair against their endpoint line, with both lines and all four chains firing | bench/bow.sp |
 | offset | within 2 LSB, 3 sigma about the mean | mean 0.016 LSB, sigma 0.551 LSB, mean minus and plus 3 sigma -1.638 and 1.670 LSB over 30 samples at tt (met); samples from -1.200 to 1.064 LSB | `make offset` (bench/offset.sp, outside CI, commit 76238fe's decks) |
-| fs_drift | full-scale code position within 2 LSB of its own 1.8 V, 27 C value over 1.62 to 1.98 V and -40 to 125 C | largest change 0.436 LSB at tt, 0.444 LSB at ss_cold, 0.496 LSB at ff_hot (met, and within the 1 LSB stretch goal); codes at the centre of code 63: 63 at tt and ff_hot, 61 at ss_cold, at every supply and temperature | `make fsdrift CORNER=...` (`signoff sim bench/converter.toml fsdrift`, outside CI, commit a37937b's decks) |
+| fs_drift | full-scale code position within 2 LSB of its own 1.8 V, 27 C value over 1.62 to 1.98 V and -40 to 125 C | missed with slow transistors and the kit's typical resistors and capacitors at 1.98 V and -40 C: the position at the centre of code 63 moves 2.320 LSB (66.026 against 63.706 at 1.8 V, 27 C), while both conversions capture code 63; the other dies and conditions of the ranges are not rerun on this netlist, and the figures of commit a37937b's decks no longer stand for it | `signoff sim bench/converter.toml fsdrift --corner C --at vdd=V --at temp=T` (the bench of `make fsdrift`, 5 ps step bound, outside CI, commit d93fbf4); `doc/attempts.md` |
 | wakeup | at most 2 us from the power-down release to a conversion within 1 LSB of its settled code | 0.5 us at tt and 0.5 us at ss_cold (met) on commit 4862933: input at the centre of code 61, samples 0.5, 1.0, 1.5, 2.0 and 3.0 us after the release gave codes 63 63 62 62 62 at tt (settled 62) and 61 at every sample at ss_cold (settled 61); ff_hot not rerun on this netlist (0.5 us on commit a37937b, clipped at full scale); the true time lies between the figure's sample and the one before it | `make wake CORNER=...` (`scripts/wake.py` through `signoff sim bench/converter.toml wake`, outside CI) |
 | inl, dnl, sndr, model_match | on the model | model not built yet | `signoff/pending` |
 | rtl_reset | no unknown output after reset | 0 unknown outputs (met) | `tb/reset.py` in Icarus, command bench rtl |
@@ -94,11 +94,12 @@ The tools that the project needs are ngspice, the SKY130 kit under `$PDK_ROOT`, 
 | `make convert` | sets up, then converts the nine DC inputs at the typical corner, one single-conversion run each side by side, and prints the codes and the endpoint-fit error (`CORNER=ss_cold` for another corner) |
 | `make test` | sets up, then runs the unit tests and `signoff run signoff/alltap.toml`, and prints the open list |
 | `make dc`, `make power` | one converter bench of CI at one corner (`CORNER=...`) |
-| `make offset`, `make wake`, `make fsdrift` | the converter benches that do not fit in CI yet (`CORNER=...`) |
+| `make offset`, `make wake`, `make fsdrift` | the converter benches that do not fit in CI yet (`CORNER=...`; fsdrift also at `ss_typical` and `ff_typical`, slow and fast transistors with typical resistors and capacitors) |
 | `make restart` | the wake bench's segments against one continuous run (`doc/cost.md`) |
 | `make crossings` | the shortest bench of the cell, the track-and-hold and the bias at the crossings of the ranges |
 | `make scan` | converts the centres of codes 28 to 36 and prints each code and OUTI - OUTR |
 | `make accuracy` | one conversion at a tight reference and at candidate simulator settings, with CPU time and memory (`doc/cost.md`) |
+| `make fsdrift-accuracy` | the fsdrift deck at candidate step bounds against a 2.5 ps reference, at one die and condition (`FSDRIFT_CASE=ss:typical:1.98:-40`) |
 | `make tables` | gm/ID tables and the delay table of the cell |
 | `make rtl-check`, `make rtl-reset` | the encoder's cocotb bench against the reference count, and its reset test, in Icarus |
 | `make flow` | the stock OpenROAD flow on the encoder, with its violations, slacks and power |

@@ -81,3 +81,25 @@ The row was met on the fifth-round cell (9.455, 9.622 and 9.421 mV) with meterin
 | 7 | 1.63 and 1.65 um units, twelve metering plates (X about 100 fF) | met: 9.288 / 9.613 / 9.134 mV at 1.63 um; but th_tracking 0.934 / 0.858 / 0.722 LSB, missed, so not kept | lsb and track at the three corners |
 
 On the merged netlist (commit 4862933, with the gate capacitors on NBC) the row reads 9.386 / 9.917 / 8.977 mV. With one unit the spread is the share of X that is not MIM (about 20 %) times the unit's swing with the capacitor corner, and only a larger X narrows it within the tracking limit's reach of about 70 fF. The next round takes device capacitance off the line's X or stops X discharging once a line cell has fired (design notes, line stage on one plate unit).
+
+## fs_drift (the full-scale position within 2 LSB of its own 1.8 V, 27 C value)
+
+Figures are the drift of the position 32 + (OUTI - OUTR)/tu at the centre of code 63, slow transistors with the kit's typical resistors and capacitors at 1.98 V and -40 C against 1.8 V and 27 C, at the fsdrift deck's 5 ps step bound (schematic).
+
+| Attempt | What changed | Figure | Run |
+|---|---|---|---|
+| 1 | First measurement of this die and condition, on the netlist of commit bf8114c: the fast chain kicked down from VREF, the slow chain up, one plate each | missed: 2.320 LSB (positions 66.026 and 63.706); the lines' lag fell 2.0 % and the Vernier step 8.7 % | `signoff sim bench/converter.toml fsdrift --corner ss_typical --at vdd=1.98 --at temp=-40` on commit d93fbf4 |
+| 2 | The fast chain unkicked at VREF, the slow chain kicked through its kick plate and one unit plate, the KS pull-up as before (8/0.35 um) | met: 0.928 LSB (positions 66.004 and 65.076); the step fell 4.7 % | a deck of the form of `scripts/accuracy.py --fsdrift` at 5 ps, on a copy of the tree before commit c1285b3 |
+| 3 | As 2, with the KS pull-up at 32/0.35 um and its driver KD1 at 1/2 um, since KS sagged 61 mV while the chains fired | met: 0.484 LSB (positions 64.109 and 63.625); the step fell 3.5 %; not kept (below) | `signoff sim bench/converter.toml fsdrift --corner ss_typical --at vdd=1.98 --at temp=-40` on commit c1285b3 |
+
+Attempt 3 held the row at every die and condition at 1.98 V that was run on its netlist (commit c1285b3, `signoff sim bench/converter.toml fsdrift --corner C --at vdd=1.98 --at temp=T`, 5 ps, schematic), against each die's own 1.8 V, 27 C position:
+
+| Die | -40 C | 125 C |
+|---|---|---|
+| tt | 0.185 | 0.516 |
+| ss_cold | 0.084 | 0.345 |
+| ff_hot | 0.584 | 0.596 |
+| ss, typical passives | 0.484 | 0.341 |
+| ff, typical passives | 0.592 | 0.269 |
+
+The ten runs at 1.62 V were not made. It was taken back (commit 6ef60cc) because it broke rows that held: dc_codes read 1.017 LSB at ff_hot (0.509 at tt, 0.881 at ss_cold), the converter's own LSB from the end positions went to 9.196 / 10.03 / 8.601 mV at tt, ss_cold and ff_hot (from 9.109 / 9.697 / 8.888), the lsb row to 9.564 / 10.314 / 8.828 mV (`signoff sim signoff/alltap.toml dc --corner C` and `lsb`, commit c1285b3); the landing's CI of commit ce6600f, on the same netlist, ended SIGNOFF FAIL on dc_codes. The row stays open at 2.320 LSB on the shipped chains; the next attempt has to keep the LSB to the capacitor corner as well (design notes, Vernier step against the lines' gain over supply and temperature).

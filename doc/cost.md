@@ -54,6 +54,21 @@ On this netlist the 40 ps bound misses the bar by more than before: its position
 
 Where the CPU goes (`rusage all`, trap 40 ps at the centre of code 17, one of two runs side by side): 286 s in all, of which 19 s expand the subcircuits, 7 s parse the netlist, about 6 s find the operating point and 261 s run the transient. Of the transient, 202 s (77 %) load the matrix, that is, evaluate every device at every Newton iteration (18.6 ms an iteration for 34,620 equations), 19 s factor it and 6 s solve it. The decks already use KLU (`.option klu`); the same deck on Sparse 1.3, ngspice's default on this machine, had not finished its transient when the KLU run was done. Every timepoint at 40 ps is set by the step bound (3,179 accepted, 4 rejected), so the cost of a conversion is its length in time over the step bound, times about 3.4 Newton iterations, times one evaluation of every transistor.
 
+## The fsdrift step bound
+
+The full-scale position moves with the step bound more than the dc codes do, so `bench/fsdrift.sp` takes its own bound (`FSDRIFT_TMAX` in `scripts/benches.py`). It was judged on the netlist of commit bf8114c with slow transistors and typical passives at 1.98 V and -40 C against 1.8 V and 27 C, the case that failed the row there, against a 2.5 ps reference whose conversions stop at 85 ns, after the last chain taps and before the capture. Four runs side by side, decks of the form that `scripts/accuracy.py --fsdrift` writes (`make fsdrift-accuracy`), schematic:
+
+| Step bound | Position at 1.98 V, -40 C | Position at 1.8 V, 27 C | Drift, LSB | Worst difference from the reference | CPU s, two conversions |
+|---|---|---|---|---|---|
+| 2.5 ps, reference | 66.003 | 63.699 | 2.304 | | 6,445 (to 85 ns) |
+| 5 ps | 66.026 | 63.706 | 2.320 | 0.023 | 4,943 |
+| 10 ps | 66.090 | 63.716 | 2.374 | 0.087 | 2,699 |
+| 20 ps | 65.685 | 63.766 | 1.920 | 0.384 | 1,388 |
+
+The 20 ps bound of the other converter decks reads the drift 0.38 LSB low here. The deck uses 5 ps, which holds within 0.023 LSB; 10 ps holds within 0.087 LSB, too close to the 0.1 LSB bar to carry to the next netlist. A run of two conversions at 5 ps costs about 80 CPU minutes with five runs side by side.
+
+On the trial chains of commit c1285b3 (the fast chain unkicked, taken back) the same case read 64.101, 63.618 and 0.483 LSB at the reference (`python3 scripts/accuracy.py --fsdrift ss:typical:1.98:-40 --bounds 2.5p`, 5,528 CPU s) against 64.109, 63.625 and 0.484 LSB from `make fsdrift` at 5 ps, so the bound held within 0.008 LSB there too. The fsdrift runs of that netlist, two conversions at 5 ps with five converter runs side by side, took 69 to 84 minutes of wall time each.
+
 ## The wake bench in segments
 
 A run of ngspice keeps one step bound from start to end (a control `tran` fixes it, and options changed before a `resume` do not reach it), so a single wake run at the converter's 20 ps bound would spend on its 3 us of idle time about as much as 30 conversions. The wake bench (`scripts/wake.py`, a command bench of `bench/converter.toml`) therefore runs in segments, each a run of its own: every idle stretch, with the clock held low, at a 1 ns bound, and every sampled conversion at the converter's 20 ps bound, from 2 ns before its clock edge to 10 ns after the edge that captures it. Each segment writes every node voltage over its last nanosecond (`save all` with a start time, an ASCII raw file), and the next one starts from the last of them as `.ic` of every circuit node without `uic`, so that its operating point holds them; only the devices' internal body nodes are left to that operating point.
@@ -139,3 +154,4 @@ On commit 4862933 (one plate unit, the bias without NBU and with the gate capaci
 
 `.ci/run` on a clean clone of commit 31a7b3f (the netlist of commit 4862933, with the bow bench in CI), with an empty HOME, took 69 min 39 s of wall time with `signoff run -j 5` and ended SIGNOFF OPEN with exit 0. It reproduced the `signoff sim` figures: dc 0.509, 0.746 and 0.525 LSB at tt, ss_cold and ff_hot, active_power 391.0 uW, startup at most 1.46 us, bow at most 0.070 LSB, lsb and stage_mismatch missed as listed. The spec group took 4,146 s, set by the three dc runs, which ran about 70 minutes from the start. Nothing else ran on the machine. Its CPU time was not recorded. That leaves 30 minutes under the 100 minutes that every landing must stay under.
 
+The landing's CI of commit ce6600f (the trial chains of commit c1285b3, since taken back) took 6,580 s, 110 minutes, and ended SIGNOFF FAIL on dc_codes at ff_hot; its spec group took 6,508 s. That is 10 minutes over the 100 minutes that every landing must stay under. It does not come from the trial chains: one conversion of the centre of code 46 at tt (the deck of `scripts/accuracy.py`, trap, 20 ps bound, five runs side by side) took 620 CPU s on the kicked chains of commit d93fbf4 and 632 CPU s on the trial chains, with the same 6,326 timepoints and 19,520 and 19,732 Newton iterations. On the same machine and day the dc runs of the trial chains, with two fsdrift runs beside them, took 5,294, 5,403 and 5,475 s at tt, ss_cold and ff_hot (`signoff sim signoff/alltap.toml dc --corner C`), against 60 to 71 minutes for the dc runs of commit 4862933's netlist on other days, so the machine ran this netlist's conversions about 30 % slower than before.

@@ -196,3 +196,11 @@ The stage bench on the new bias reads 8.48 ps at the fourth stage on a mean step
 ### Encoder bench and the d_cosim bridge
 
 The first cocotb run failed every word, because the bench read the code one cycle early: the capture register and the output register put the code two clock edges after the word, as the converter's timing says. In the d_cosim deck the digital nodes t1 to t63 were the analog T1 to T63, since ngspice ignores case, and T read 3.2 V until they were renamed. Icarus's bridge packs each port into one 32-bit word, so a 65-bit input vector never reached the Verilog; the deck now has three input vectors (clock and reset, T[63:33], T[32:1]) and one output vector, in declared order, which Icarus keeps. At a 1 ps timescale the bridge printed time-reversal errors, so the encoder uses 1 ns / 100 ps. In a clone whose path held capitals, `make cosim` read code 0 for every word, because ngspice lowers the case of d_cosim's sim_args and so could not open the compiled encoder by its absolute path. The deck now names it relative to the run folder. OpenSTA's vectorless power estimate of the routed encoder, with every input toggling half the cycles, gave 397 uW, because it adds toggle rates through the adder tree as if glitches were free; the flow bench reports 90.1 uW from the activity of a gate-level run of the routed netlist on random thermometer words.
+
+### Vernier step against the lines' gain over supply and temperature
+
+With slow transistors and the kit's typical resistors and capacitors, the full-scale position at the centre of code 63 moves 2.32 LSB from 1.8 V and 27 C to 1.98 V and -40 C, against the 2 LSB of fs_drift (`make fsdrift CORNER=ss_typical` on commit d93fbf4, schematic, 5 ps step bound). The lines' lag OUTI - OUTR falls 2.0 % (2677 to 2623 ps) and the Vernier step 8.7 % (84.4 to 77.1 ps). The project's corners pair slow transistors with high passives, where the same supply and temperature stay under the limit, and the drift runs had not been repeated since the fifth-round cell.
+
+The fast chain is kicked down from VREF and waits 0.14 to 0.17 V below it, only about 80 mV above the receiving threshold at ss, 1.98 V and -40 C (0.755 V). A cell's current does not start at I0. While the cell is idle its source node S sits at VSS, so when the switch closes the cascode first charges S, and the current out of X peaks at 90 to 115 uA and settles to about 80 uA some 100 to 150 ps later (a deck of one slow and one fast chain cell with the cascode's drain current saved, run during design and not committed). The fast cell crosses the threshold inside this surge, so the step follows the surge, which grows with the supply and at the cold end, rather than the metered charge 2 CK VREF. The line cells carry three times the capacitance on X and cross long after it.
+
+A fast chain that kept all its plates on VSS and waited at VREF, with the slow chain kicked through its kick plate and one unit plate on KS and a pull-up of KS four times wider, met the row in that case (0.484 LSB, commit c1285b3), but it was taken back (commit 6ef60cc). Without the surge in the step the LSB followed the capacitor corner more closely, since the surge had partly made up for it at ss_cold and ff_hot: the converter's own LSB from the dc positions went from 9.109 / 9.697 / 8.888 mV to 9.196 / 10.03 / 8.601 mV at tt, ss_cold and ff_hot, and dc_codes missed at ff_hot (1.017 LSB), where the centre of code 61 reached position 64.14 and clipped. A mend has to take the surge out of the step and still hold the step to the capacitor corner of the lines, which the lsb row (the devices on X, design notes, line stage on one plate unit) already asks for; until then fs_drift stays open in that case (`doc/attempts.md`).
