@@ -82,6 +82,8 @@ The row was met on the fifth-round cell (9.455, 9.622 and 9.421 mV) with meterin
 
 On the merged netlist (commit 4862933, with the gate capacitors on NBC) the row reads 9.386 / 9.917 / 8.977 mV. With one unit the spread is the share of X that is not MIM (about 20 %) times the unit's swing with the capacitor corner, and only a larger X narrows it within the tracking limit's reach of about 70 fF. The next round takes device capacitance off the line's X or stops X discharging once a line cell has fired (design notes, line stage on one plate unit).
 
+Attempt 8, at block level only: on a copy of the tree of commit c1285b3 (the fast chain unkicked), each slow chain cell gained a pfet_01v8 in accumulation as a second kind of kick capacitor, gate on X and source, drain and body on KS, so that part of the step's charge follows the transistor corner as the devices on the line's X do, and the line stage gained metering plates to bring the LSB back. `scripts/vdc_table.py --spread` (block decks, schematic) then held 3 % of tt at 5 of 11 corners and crossings with a 0.42/0.6 um pfet and thirteen metering plates, and at 5 of 11 with 0.42/0.5 um and fourteen plates, against 1 of 11 without it. With 0.42/0.5 um and fourteen plates the capacitor corner moved the LSB by +2.2 / -2.3 % instead of +7.5 / -8.4 % (tt with the passives high and low), but the transistor corner now moved it by +5.4 % at ss_cold and -4.3 % at ff_hot. The same pfet on the fast cells, tied to VREF or VSS, did not narrow it. Neither the lsb bench nor the converter was run on it, and th_tracking with thirteen or fourteen plates is not known; it is a lead for the next attempt, not a change of the netlist.
+
 ## fs_drift (the full-scale position within 2 LSB of its own 1.8 V, 27 C value)
 
 Figures are the drift of the position 32 + (OUTI - OUTR)/tu at the centre of code 63, slow transistors with the kit's typical resistors and capacitors at 1.98 V and -40 C against 1.8 V and 27 C, at the fsdrift deck's 5 ps step bound (schematic).
@@ -102,4 +104,4 @@ Attempt 3 held the row at every die and condition at 1.98 V that was run on its 
 | ss, typical passives | 0.484 | 0.341 |
 | ff, typical passives | 0.592 | 0.269 |
 
-The ten runs at 1.62 V were not made. It was taken back (commit 6ef60cc) because it broke rows that held: dc_codes read 1.017 LSB at ff_hot (0.509 at tt, 0.881 at ss_cold), the converter's own LSB from the end positions went to 9.196 / 10.03 / 8.601 mV at tt, ss_cold and ff_hot (from 9.109 / 9.697 / 8.888), the lsb row to 9.564 / 10.314 / 8.828 mV (`signoff sim signoff/alltap.toml dc --corner C` and `lsb`, commit c1285b3); the landing's CI of commit ce6600f, on the same netlist, ended SIGNOFF FAIL on dc_codes. The row stays open at 2.320 LSB on the shipped chains; the next attempt has to keep the LSB to the capacitor corner as well (design notes, Vernier step against the lines' gain over supply and temperature).
+The ten runs at 1.62 V were not made. It was taken back (commit a636b0f) because it broke rows that held: dc_codes read 1.017 LSB at ff_hot (0.509 at tt, 0.881 at ss_cold), the converter's own LSB from the end positions went to 9.196 / 10.03 / 8.601 mV at tt, ss_cold and ff_hot (from 9.109 / 9.697 / 8.888), the lsb row to 9.564 / 10.314 / 8.828 mV (`signoff sim signoff/alltap.toml dc --corner C` and `lsb`, commit c1285b3); the landing's CI of commit ce6600f, on the same netlist, ended SIGNOFF FAIL on dc_codes. The row stays open at 2.320 LSB on the shipped chains; the next attempt has to keep the LSB to the capacitor corner as well (design notes, Vernier step against the lines' gain over supply and temperature).
