@@ -16,7 +16,7 @@ The plan was reviewed before design work started, a second set of cases came fro
      - One absolute unit chain recharged to a rail derived from VREF lets VM and tr of the receiving stage into the LSB, and the full-scale code moves 4 to 7 LSB over supply and temperature.
      - critical
      - Vernier TDC of two chains of the delay cell, both recharged to VREF. The slow chain's kick capacitor adds CK VREF of charge per stage, so the step rests on VREF and the capacitor ratio.
-     - ``scripts/vdc_table.py`` prints VLSB at the four supply and temperature extremes (8.93 to 9.31 mV at tt, schematic). Row fs_drift through ``bench/fsdrift.sp``, outside CI (``signoff sim bench/converter.toml fsdrift``, commit d93fbf4, 5 ps step bound, schematic): missed with slow transistors and typical passives at 1.98 V and -40 C (2.320 LSB); 1.661 LSB at tt, 1.98 V and 125 C; 2 LSB, on the limit, at ss_cold, 1.98 V and -40 C; the other dies and conditions are not rerun on this netlist (``signoff/pending``, row 43).
+     - ``scripts/vdc_table.py`` prints VLSB at the four supply and temperature extremes (8.93 to 9.31 mV at tt, schematic). Row fs_drift through ``bench/fsdrift.sp``, outside CI (``signoff sim bench/converter.toml fsdrift``, commit d93fbf4, 5 ps step bound, schematic): missed with slow transistors and typical passives at 1.98 V and -40 C (2.320 LSB); 1.661 LSB at tt, 1.98 V and 125 C; 2 LSB, on the limit, at ss_cold, 1.98 V and -40 C; 1.856 LSB at ff_hot and 1.599 LSB with ff transistors and typical passives at 1.98 V and 125 C; the other dies and conditions are not rerun on this netlist (``signoff/pending``, row 43).
    * - 2
      - A drift figure taken from the captured code clips at code 63 and hides an upward drift.
      - critical

@@ -45,7 +45,7 @@ The figures below come from `signoff sim signoff/alltap.toml BENCH --corner ...`
 | stage_mismatch (the project's own row) | at most 6 ps sigma at tt, 30 samples | 8.48 ps at the fourth stage on an 88.9 ps step (missed); 5.57 ps about each sample's own mean step over stages 2 to 8, 7.00 ps common to a sample | bench/stage.sp |
 | bow (the project's own row) | at most 0.1 LSB | 0.057 LSB tt, 0.035 LSB ss_cold, 0.070 LSB ff_hot (met): the 31 thresholds of the reference's chain pair against their endpoint line, with both lines and all four chains firing | bench/bow.sp |
 | offset | within 2 LSB, 3 sigma about the mean | mean 0.016 LSB, sigma 0.551 LSB, mean minus and plus 3 sigma -1.638 and 1.670 LSB over 30 samples at tt (met); samples from -1.200 to 1.064 LSB | `make offset` (bench/offset.sp, outside CI, commit 76238fe's decks) |
-| fs_drift | full-scale code position within 2 LSB of its own 1.8 V, 27 C value over 1.62 to 1.98 V and -40 to 125 C | missed with slow transistors and the kit's typical resistors and capacitors at 1.98 V and -40 C: the position at the centre of code 63 moves 2.320 LSB (66.026 against 63.706 at 1.8 V, 27 C), while both conversions capture code 63; at tt it moves 1.661 LSB from 1.8 V, 27 C to 1.98 V, 125 C (64.148 to 62.488), where the code at the centre of code 63 falls from 63 to 62, so the 1 LSB stretch goal is missed there; at ss_cold it reads 2 LSB, on the limit, from 1.8 V, 27 C to 1.98 V, -40 C, where the code at the centre of code 63 moves from 61 to 63 and the position 1.944 LSB (61.805 to 63.749); the other dies and conditions of the ranges are not rerun on this netlist, and the figures of commit a37937b's decks no longer stand for it | `signoff sim bench/converter.toml fsdrift --corner C --at vdd=V --at temp=T` (the bench of `make fsdrift`, 5 ps step bound, outside CI, commit d93fbf4); `doc/attempts.md` |
+| fs_drift | full-scale code position within 2 LSB of its own 1.8 V, 27 C value over 1.62 to 1.98 V and -40 to 125 C | missed with slow transistors and the kit's typical resistors and capacitors at 1.98 V and -40 C: the position at the centre of code 63 moves 2.320 LSB (66.026 against 63.706 at 1.8 V, 27 C), while both conversions capture code 63; at tt it moves 1.661 LSB from 1.8 V, 27 C to 1.98 V, 125 C (64.148 to 62.488), where the code at the centre of code 63 falls from 63 to 62, so the 1 LSB stretch goal is missed there; at ss_cold it reads 2 LSB, on the limit, from 1.8 V, 27 C to 1.98 V, -40 C, where the code at the centre of code 63 moves from 61 to 63 and the position 1.944 LSB (61.805 to 63.749); at 1.98 V and 125 C it moves 1.856 LSB at ff_hot (66.985 to 65.129, code 63 in both) and 1.599 LSB with fast transistors and typical passives (63.912 to 62.312, code 63 to 62); the other dies and conditions of the ranges are not rerun on this netlist, and the figures of commit a37937b's decks no longer stand for it | `signoff sim bench/converter.toml fsdrift --corner C --at vdd=V --at temp=T` (the bench of `make fsdrift`, 5 ps step bound, outside CI, commit d93fbf4); `doc/attempts.md` |
 | wakeup | at most 2 us from the power-down release to a conversion within 1 LSB of its settled code | 0.5 us at tt and 0.5 us at ss_cold (met) on commit 4862933: input at the centre of code 61, samples 0.5, 1.0, 1.5, 2.0 and 3.0 us after the release gave codes 63 63 62 62 62 at tt (settled 62) and 61 at every sample at ss_cold (settled 61); ff_hot not rerun on this netlist (0.5 us on commit a37937b, clipped at full scale); the true time lies between the figure's sample and the one before it | `make wake CORNER=...` (`scripts/wake.py` through `signoff sim bench/converter.toml wake`, outside CI) |
 | inl, dnl, sndr, model_match | on the model | model not built yet | `signoff/pending` |
 | rtl_reset | no unknown output after reset | 0 unknown outputs (met) | `tb/reset.py` in Icarus, command bench rtl |
