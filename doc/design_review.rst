@@ -16,7 +16,7 @@ The plan was reviewed before design work started, a second set of cases came fro
      - One absolute unit chain recharged to a rail derived from VREF lets VM and tr of the receiving stage into the LSB, and the full-scale code moves 4 to 7 LSB over supply and temperature.
      - critical
      - Vernier TDC of two chains of the delay cell, both recharged to VREF. The slow chain's kick capacitor adds CK VREF of charge per stage, so the step rests on VREF and the capacitor ratio.
-     - ``scripts/vdc_table.py`` prints VLSB at the four supply and temperature extremes (8.93 to 9.31 mV at tt, schematic). Row fs_drift through ``bench/fsdrift.sp``, outside CI (``signoff sim bench/converter.toml fsdrift``, commit d93fbf4, 5 ps step bound, schematic): missed with slow transistors and typical passives at 1.98 V and -40 C (2.320 LSB); 1.661 LSB at tt, 1.98 V and 125 C; 2 LSB, on the limit, at ss_cold, 1.98 V and -40 C; 1.856 LSB at ff_hot and 1.599 LSB with ff transistors and typical passives at 1.98 V and 125 C; the other dies and conditions are not rerun on this netlist (``signoff/pending``, row 43).
+     - ``scripts/vdc_table.py`` prints VLSB at the four supply and temperature extremes (8.93 to 9.31 mV at tt, schematic). Row fs_drift through ``bench/fsdrift.sp``, outside CI (``signoff sim bench/converter.toml fsdrift``, 5 ps step bound, schematic, the netlist of commit d93fbf4): missed in two of 20 cases of five dies at the four extremes of supply and temperature, 2.320 LSB with slow transistors and typical passives at 1.98 V, -40 C and 2.036 LSB at ff_hot, 1.62 V, -40 C; 2 LSB, on the limit, at ss_cold at -40 C; 0.106 to 1.856 LSB in the other 16 (README, ``signoff/pending``, row 43).
    * - 2
      - A drift figure taken from the captured code clips at code 63 and hides an upward drift.
      - critical
@@ -223,7 +223,7 @@ The plan was reviewed before design work started, a second set of cases came fro
      - The bench takes the converter's 150 stacks on NB and NBC; the NBU replica is gone; NB's replica is doubled and NBC gains a pfet charge path, for 25 % margin at every corner.
      - Row startup in CI: 1.19, 1.46 and 0.93 us at tt, ss_cold and ff_hot (schematic), and the planted fault fails it at every corner. wakeup, outside CI (``make wake``, commit 4862933): 0.5 us at tt and at ss_cold, where it read 2.0 us before; ff_hot is not rerun.
    * - 43
-     - Slow transistors, typical passives, 1.98 V, -40 C: full scale moves 2.32 LSB; the fast chain crosses during cell turn-on.
+     - Full scale moves 2.32 LSB (ss_typical, 1.98 V, -40 C) and 2.04 LSB (ff_hot, 1.62 V, -40 C).
      - critical
-     - Open: an unkicked fast chain met it (0.48 LSB) but widened the LSB spread.
-     - Row fs_drift_ss_typical, ``make fsdrift``.
+     - Open; an unkicked fast chain met it at 1.98 V, widening the LSB spread.
+     - Rows fs_drift and fs_drift_ss_typical, ``make fsdrift``.

@@ -45,13 +45,23 @@ The figures below come from `signoff sim signoff/alltap.toml BENCH --corner ...`
 | stage_mismatch (the project's own row) | at most 6 ps sigma at tt, 30 samples | 8.48 ps at the fourth stage on an 88.9 ps step (missed); 5.57 ps about each sample's own mean step over stages 2 to 8, 7.00 ps common to a sample | bench/stage.sp |
 | bow (the project's own row) | at most 0.1 LSB | 0.057 LSB tt, 0.035 LSB ss_cold, 0.070 LSB ff_hot (met): the 31 thresholds of the reference's chain pair against their endpoint line, with both lines and all four chains firing | bench/bow.sp |
 | offset | within 2 LSB, 3 sigma about the mean | mean 0.016 LSB, sigma 0.551 LSB, mean minus and plus 3 sigma -1.638 and 1.670 LSB over 30 samples at tt (met); samples from -1.200 to 1.064 LSB | `make offset` (bench/offset.sp, outside CI, commit 76238fe's decks) |
-| fs_drift | full-scale code position within 2 LSB of its own 1.8 V, 27 C value over 1.62 to 1.98 V and -40 to 125 C | missed with slow transistors and the kit's typical resistors and capacitors at 1.98 V and -40 C: the position at the centre of code 63 moves 2.320 LSB (66.026 against 63.706 at 1.8 V, 27 C), while both conversions capture code 63; at tt it moves 1.661 LSB from 1.8 V, 27 C to 1.98 V, 125 C (64.148 to 62.488), where the code at the centre of code 63 falls from 63 to 62, so the 1 LSB stretch goal is missed there; at ss_cold it reads 2 LSB, on the limit, from 1.8 V, 27 C to 1.98 V, -40 C, where the code at the centre of code 63 moves from 61 to 63 and the position 1.944 LSB (61.805 to 63.749); at 1.98 V and 125 C it moves 1.856 LSB at ff_hot (66.985 to 65.129, code 63 in both) and 1.599 LSB with fast transistors and typical passives (63.912 to 62.312, code 63 to 62); the other dies and conditions of the ranges are not rerun on this netlist, and the figures of commit a37937b's decks no longer stand for it | `signoff sim bench/converter.toml fsdrift --corner C --at vdd=V --at temp=T` (the bench of `make fsdrift`, 5 ps step bound, outside CI, commit d93fbf4); `doc/attempts.md` |
+| fs_drift | full-scale code position within 2 LSB of its own 1.8 V, 27 C value over 1.62 to 1.98 V and -40 to 125 C | missed in two of the 20 cases of five dies at the four extremes of supply and temperature (table below): with slow transistors and the kit's typical resistors and capacitors at 1.98 V and -40 C the position at the centre of code 63 moves 2.320 LSB (66.026 against 63.706 at 1.8 V, 27 C), and at ff_hot at 1.62 V and -40 C 2.036 LSB (69.021 against 66.985), while both conversions of each capture code 63; at ss_cold the captured code moves from 61 to 63, 2 LSB and on the limit, at 1.62 V and at 1.98 V, both at -40 C; the other 16 cases read 0.106 to 1.856 LSB, and the 1 LSB stretch goal is met in four of the 20 | `signoff sim bench/converter.toml fsdrift --corner C --at vdd=V --at temp=T` (the bench of `make fsdrift`, 5 ps step bound, outside CI) and the row's conversion of its deck alone (table below); `doc/attempts.md` |
 | wakeup | at most 2 us from the power-down release to a conversion within 1 LSB of its settled code | 0.5 us at tt and 0.5 us at ss_cold (met) on commit 4862933: input at the centre of code 61, samples 0.5, 1.0, 1.5, 2.0 and 3.0 us after the release gave codes 63 63 62 62 62 at tt (settled 62) and 61 at every sample at ss_cold (settled 61); ff_hot not rerun on this netlist (0.5 us on commit a37937b, clipped at full scale); the true time lies between the figure's sample and the one before it | `make wake CORNER=...` (`scripts/wake.py` through `signoff sim bench/converter.toml wake`, outside CI) |
 | inl, dnl, sndr, model_match | on the model | model not built yet | `signoff/pending` |
 | rtl_reset | no unknown output after reset | 0 unknown outputs (met) | `tb/reset.py` in Icarus, command bench rtl |
 | flow_violations, flow_setup, flow_hold | routed with no violation, no negative slack at the slow and fast corners with a 5 % derate | 0 violations; worst setup slack 9.18 ns (slow), worst hold slack 0.34 ns (fast) | `flow/enc_flow.py`, the stock OpenROAD flow on sky130hd, command bench flow |
 | encoder_power (reported) | | 90.1 uW at 10 MS/s, typical Liberty, activity from a gate-level run of the routed netlist on random thermometer words | `flow/enc_flow.py` |
 | rtl_bench | bench around the model | the model is not built yet; the cocotb bench against the reference count passes (all 64 thermometer codes, 186 codes with bubbles, 2,000 fixed-seed random words) | `make rtl-check`, `signoff/pending` |
+
+Full-scale drift in LSB at the centre of code 63 (1.2953 V through 1 kOhm), each die against its own conversion at 1.8 V and 27 C, on the schematic at the fsdrift deck's 5 ps step bound; in brackets the position 32 + (OUTI - OUTR)/tu and the captured code at the condition. Cases marked * are whole runs of `signoff sim bench/converter.toml fsdrift` (two conversions, the condition's and 1.8 V, 27 C) on commits d93fbf4 and 56a93ac, which hold the same netlist; the whole runs of tt at 1.98 V, -40 C and ff_hot at 1.62 V, -40 C on commit 56a93ac gave the 1.8 V, 27 C positions of commit d93fbf4's runs of those dies, 64.148 and 66.985. The other cases ran the condition's conversion of the deck that `signoff sim` wrote for them, alone in ngspice with the same settings, on commit 56a93ac, against the 1.8 V, 27 C conversion of the die's whole runs; ff_hot at 1.62 V, -40 C ran both ways, with the same edges to the last digit. The supplies and temperatures between the extremes were not run.
+
+| Die (position and code at 1.8 V, 27 C) | 1.62 V, -40 C | 1.62 V, 125 C | 1.98 V, -40 C | 1.98 V, 125 C |
+|---|---|---|---|---|
+| tt (64.148, 63) | 1.355 (65.503, 63) | 1.257 (62.891, 63) | 1.627 (65.775, 63) * | 1.661 (62.488, 62) * |
+| ss_cold (61.805, 61) | 2.000 (62.925, 63) | 0.861 (60.944, 61) | 2.000 (63.749, 63) * | 1.294 (60.511, 60) |
+| ff_hot (66.985, 63) | 2.036 (69.021, 63) * | 1.502 (65.483, 63) | 0.538 (67.523, 63) | 1.856 (65.129, 63) * |
+| ss, typical passives (63.706, 63) | 1.677 (65.383, 63) | 0.660 (63.046, 63) | 2.320 (66.026, 63) * | 1.090 (62.616, 62) |
+| ff, typical passives (63.912, 63) | 1.024 (64.936, 63) | 1.176 (62.736, 62) | 0.106 (63.806, 63) | 1.599 (62.312, 62) * |
 
 With the 40 ps step bound that the decks used before, dc read 1.119 LSB at ss_cold and 2.475 LSB at ff_hot; that bound ran the code positions about 1 % short of the tight reference's, and the 20 ps bound does not (`doc/cost.md`). Three conversions of the centre of code 46 in one run (`make sequence`, tt, 40 ps bound, before the kick capacitor trim) gave positions 46.98, 46.95 and 47.00, so a conversion no longer depends on the one before it (`doc/notes.md`).
 

@@ -104,4 +104,4 @@ Attempt 3 held the row at every die and condition at 1.98 V that was run on its 
 | ss, typical passives | 0.484 | 0.341 |
 | ff, typical passives | 0.592 | 0.269 |
 
-The ten runs at 1.62 V were not made. It was taken back (commit a636b0f) because it broke rows that held: dc_codes read 1.017 LSB at ff_hot (0.509 at tt, 0.881 at ss_cold), the converter's own LSB from the end positions went to 9.196 / 10.03 / 8.601 mV at tt, ss_cold and ff_hot (from 9.109 / 9.697 / 8.888), the lsb row to 9.564 / 10.314 / 8.828 mV (`signoff sim signoff/alltap.toml dc --corner C` and `lsb`, commit c1285b3); the landing's CI of commit ce6600f, on the same netlist, ended SIGNOFF FAIL on dc_codes. The row stays open at 2.320 LSB on the shipped chains; the next attempt has to keep the LSB to the capacitor corner as well (design notes, Vernier step against the lines' gain over supply and temperature).
+The ten runs at 1.62 V were not made. It was taken back (commit a636b0f) because it broke rows that held: dc_codes read 1.017 LSB at ff_hot (0.509 at tt, 0.881 at ss_cold), the converter's own LSB from the end positions went to 9.196 / 10.03 / 8.601 mV at tt, ss_cold and ff_hot (from 9.109 / 9.697 / 8.888), the lsb row to 9.564 / 10.314 / 8.828 mV (`signoff sim signoff/alltap.toml dc --corner C` and `lsb`, commit c1285b3); the landing's CI of commit ce6600f, on the same netlist, ended SIGNOFF FAIL on dc_codes. The row stays open at 2.320 LSB on the shipped chains. Over the 20 cases of five dies at the four extremes of supply and temperature on the shipped netlist (the table under Results in the README) it is also missed at ff_hot at 1.62 V and -40 C (2.036 LSB), and at ss_cold it reads 2 LSB, on the limit, at both supplies at -40 C. The next attempt has to keep the LSB to the capacitor corner as well (design notes, Vernier step against the lines' gain over supply and temperature).

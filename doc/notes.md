@@ -203,4 +203,4 @@ With slow transistors and the kit's typical resistors and capacitors, the full-s
 
 The fast chain is kicked down from VREF and waits 0.14 to 0.17 V below it, only about 80 mV above the receiving threshold at ss, 1.98 V and -40 C (0.755 V). A cell's current does not start at I0. While the cell is idle its source node S sits at VSS, so when the switch closes the cascode first charges S, and the current out of X peaks at 90 to 115 uA and settles to about 80 uA some 100 to 150 ps later (a deck of one slow and one fast chain cell with the cascode's drain current saved, run during design and not committed). The fast cell crosses the threshold inside this surge, so the step follows the surge, which grows with the supply and at the cold end, rather than the metered charge 2 CK VREF. The line cells carry three times the capacitance on X and cross long after it.
 
-A fast chain that kept all its plates on VSS and waited at VREF, with the slow chain kicked through its kick plate and one unit plate on KS and a pull-up of KS four times wider, met the row in that case (0.484 LSB, commit c1285b3), but it was taken back (commit a636b0f). Without the surge in the step the LSB followed the capacitor corner more closely, which suggests that the surge had partly made up for it at ss_cold and ff_hot: the converter's own LSB from the dc positions went from 9.109 / 9.697 / 8.888 mV to 9.196 / 10.03 / 8.601 mV at tt, ss_cold and ff_hot, and dc_codes missed at ff_hot (1.017 LSB), where the centre of code 61 reached position 64.14 and clipped. A mend has to take the surge out of the step and still hold the step to the capacitor corner of the lines, which the lsb row (the devices on X, design notes, line stage on one plate unit) already asks for; until then fs_drift stays open in that case (`doc/attempts.md`).
+A fast chain that kept all its plates on VSS and waited at VREF, with the slow chain kicked through its kick plate and one unit plate on KS and a pull-up of KS four times wider, met the row in that case (0.484 LSB, commit c1285b3), but it was taken back (commit a636b0f). Without the surge in the step the LSB followed the capacitor corner more closely, which suggests that the surge had partly made up for it at ss_cold and ff_hot: the converter's own LSB from the dc positions went from 9.109 / 9.697 / 8.888 mV to 9.196 / 10.03 / 8.601 mV at tt, ss_cold and ff_hot, and dc_codes missed at ff_hot (1.017 LSB), where the centre of code 61 reached position 64.14 and clipped. A mend has to take the surge out of the step and still hold the step to the capacitor corner of the lines, which the lsb row (the devices on X, design notes, line stage on one plate unit) already asks for; until then fs_drift stays open in that case (`doc/attempts.md`). Over the four extremes of supply and temperature and five dies (the table under Results in the README, commit 56a93ac) the position at the centre of code 63 rises at -40 C in nine of the ten cases and falls at 125 C in all ten, at both supplies, so the temperature moves the step against the lines' gain more than the supply does; the row is also missed at ff_hot at 1.62 V and -40 C (2.036 LSB), where the 1.8 V, 27 C position already lies at 66.985. That case was not analysed at the device level.
