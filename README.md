@@ -39,7 +39,7 @@ The figures below come from `signoff sim signoff/alltap.toml BENCH --corner ...`
 | startup | at most 2 us | 1.19 us tt, 1.46 us ss_cold, 0.93 us ff_hot, with the converter's 150 starving stacks on NB and NBC | bench/startup.sp |
 | pd_current | at most 20 uA at 125 C | 0.283 uA at ff_hot, the largest of the three corners | bench/pd.sp |
 | active_power | at most 400 uW at tt | 391.0 uW (VDDA 342.4 uW, VREF 48.5 uW) | bench/power.sp |
-| dc_codes_tt, dc_codes | within 1 LSB after endpoint fit | tt 0.509 LSB (codes 1 8 16 24 32 39 47 55 62), ss_cold 0.746 LSB (codes 3 10 17 24 32 39 46 54 61), ff_hot 0.525 LSB (codes 0 8 16 24 32 40 47 56 63), met; every position 32 + (OUTI - OUTR)/tu within 0.011 / 0.059 / 0.167 LSB of its code, and the converter's own LSB from the end positions 9.109 / 9.697 / 8.888 mV; 60.8 / 37.7 / 66.2 ns from the last arbiter decision to the capture edge; the shortest time from a clock edge to the first change of T[63:1] 3.069 / 5.17 / 2.323 ns | bench/dc.sp; `doc/attempts.md` |
+| dc_codes_tt, dc_codes | within 1 LSB after endpoint fit | nine inputs at the centres of codes 2, 9, 17, 24, 32, 39, 46, 54 and 61, driven through 1 kOhm, against the endpoint line through the codes of the first and last of them: tt 0.509 LSB (codes 1 8 16 24 32 39 47 55 62), ss_cold 0.746 LSB (codes 3 10 17 24 32 39 46 54 61), ff_hot 0.525 LSB (codes 0 8 16 24 32 40 47 56 63), met; every position 32 + (OUTI - OUTR)/tu within 0.011 / 0.059 / 0.167 LSB of its code, and the converter's own LSB from the end positions 9.109 / 9.697 / 8.888 mV; 60.8 / 37.7 / 66.2 ns from the last arbiter decision to the capture edge; the shortest time from a clock edge to the first change of T[63:1] 3.069 / 5.17 / 2.323 ns | bench/dc.sp; `doc/attempts.md` |
 | th_tracking (the project's own row) | at most 0.1 LSB | 0.057 LSB tt, 0.047 LSB ss_cold, 0.045 LSB ff_hot (met) | bench/track.sp |
 | lsb (the project's own row) | 9.094 to 9.656 mV, within 3 % of 9.375 mV | 9.386 mV tt, 9.917 mV ss_cold, 8.977 mV ff_hot (missed at both extremes, because one plate unit leaves the devices on X to follow the capacitor corner alone); within 3 % of tt at 1 of the 11 corners and crossings (`python3 scripts/vdc_table.py --spread`, commit 54b0e5f) | bench/lsb.sp; `doc/attempts.md` |
 | stage_mismatch (the project's own row) | at most 6 ps sigma at tt, 30 samples | 8.48 ps at the fourth stage on an 88.9 ps step (missed); 5.57 ps about each sample's own mean step over stages 2 to 8, 7.00 ps common to a sample | bench/stage.sp |
@@ -47,11 +47,13 @@ The figures below come from `signoff sim signoff/alltap.toml BENCH --corner ...`
 | offset | within 2 LSB, 3 sigma about the mean | mean 0.016 LSB, sigma 0.551 LSB, mean minus and plus 3 sigma -1.638 and 1.670 LSB over 30 samples at tt (met); samples from -1.200 to 1.064 LSB | `make offset` (bench/offset.sp, outside CI, commit 76238fe's decks) |
 | fs_drift | full-scale code position within 2 LSB of its own 1.8 V, 27 C value over 1.62 to 1.98 V and -40 to 125 C | missed in two of the 20 cases of five dies at the four extremes of supply and temperature (table below): with slow transistors and the kit's typical resistors and capacitors at 1.98 V and -40 C the position at the centre of code 63 moves 2.320 LSB (66.026 against 63.706 at 1.8 V, 27 C), and at ff_hot at 1.62 V and -40 C 2.036 LSB (69.021 against 66.985), while both conversions of each capture code 63; at ss_cold the captured code moves from 61 to 63, 2 LSB and on the limit, at 1.62 V and at 1.98 V, both at -40 C; the other 16 cases read 0.106 to 1.856 LSB, and the 1 LSB stretch goal is met in four of the 20 | `signoff sim bench/converter.toml fsdrift --corner C --at vdd=V --at temp=T` (the bench of `make fsdrift`, 5 ps step bound, outside CI) and the row's conversion of its deck alone (table below); `doc/attempts.md` |
 | wakeup | at most 2 us from the power-down release to a conversion within 1 LSB of its settled code | 0.5 us at tt and 0.5 us at ss_cold (met) on commit 4862933: input at the centre of code 61, samples 0.5, 1.0, 1.5, 2.0 and 3.0 us after the release gave codes 63 63 62 62 62 at tt (settled 62) and 61 at every sample at ss_cold (settled 61); ff_hot not rerun on this netlist (0.5 us on commit a37937b, clipped at full scale); the true time lies between the figure's sample and the one before it | `make wake CORNER=...` (`scripts/wake.py` through `signoff sim bench/converter.toml wake`, outside CI) |
-| inl, dnl, sndr, model_match | on the model | model not built yet | `signoff/pending` |
+| inl, dnl, sndr, model_match | on the model | model not built yet; inl is missed by the built circuit as well: on the schematic at ss_cold, with no mismatch, the code positions of inputs spread over the whole range (where OUTI - OUTR falls among the Vernier thresholds) lie farther from their endpoint line than the 0.75 LSB limit, in a smooth bow that the line's block nonlinearity (0.40 LSB at ss_cold, below) does not show; no bench of the project measures this yet | `signoff/pending` |
 | rtl_reset | no unknown output after reset | 0 unknown outputs (met) | `tb/reset.py` in Icarus, command bench rtl |
 | flow_violations, flow_setup, flow_hold | routed with no violation, no negative slack at the slow and fast corners with a 5 % derate | 0 violations; worst setup slack 9.18 ns (slow), worst hold slack 0.34 ns (fast) | `flow/enc_flow.py`, the stock OpenROAD flow on sky130hd, command bench flow |
 | encoder_power (reported) | | 90.1 uW at 10 MS/s, typical Liberty, activity from a gate-level run of the routed netlist on random thermometer words | `flow/enc_flow.py` |
 | rtl_bench | bench around the model | the model is not built yet; the cocotb bench against the reference count passes (all 64 thermometer codes, 186 codes with bubbles, 2,000 fixed-seed random words) | `make rtl-check`, `signoff/pending` |
+
+With the converter's own LSB (9.109, 9.697 and 8.888 mV at tt, ss_cold and ff_hot, from the same dc runs), code 63 is reached below 1.3 V at tt and ff_hot and code 0 above 0.7 V at ff_hot, so an input nearer either end of the range clips, and the endpoint line of the transfer must run through the converter's own first and last transitions, not through clipped end codes.
 
 Full-scale drift in LSB at the centre of code 63 (1.2953 V through 1 kOhm), each die against its own conversion at 1.8 V and 27 C, on the schematic at the fsdrift deck's 5 ps step bound; in brackets the position 32 + (OUTI - OUTR)/tu and the captured code at the condition. Cases marked * are whole runs of `signoff sim bench/converter.toml fsdrift` (two conversions, the condition's and 1.8 V, 27 C) on commits d93fbf4 and 56a93ac, which hold the same netlist; the whole runs of tt at 1.98 V, -40 C and ff_hot at 1.62 V, -40 C on commit 56a93ac gave the 1.8 V, 27 C positions of commit d93fbf4's runs of those dies, 64.148 and 66.985. The other cases ran the condition's conversion of the deck that `signoff sim` wrote for them, alone in ngspice with the same settings, on commit 56a93ac, against the 1.8 V, 27 C conversion of the die's whole runs; ff_hot at 1.62 V, -40 C ran both ways, with the same edges to the last digit. The supplies and temperatures between the extremes were not run.
 
