@@ -161,3 +161,5 @@ The landing's CI of commit ce6600f (the trial chains of commit c1285b3, since ta
 On commit 56a93ac (the netlist of commit d93fbf4) a whole fsdrift run of tt at 1.98 V and -40 C (`signoff sim bench/converter.toml fsdrift`, two conversions at 5 ps) took 51.6 minutes of wall time with five converter runs side by side. The condition's conversion of the same deck run alone in ngspice (the deck that `signoff sim` wrote, with the nominal conversion cut, the README's fs_drift table) took 1,370 to 1,760 CPU s, 23 to 29 minutes of wall time, five side by side, and held 3.87 GB each. The fourteen such runs and the whole run took about 100 minutes of wall time on five memory slots. A whole run of ff_hot at 1.62 V and -40 C, one converter run alone on the machine, took 57 minutes of wall time, so a run alone is not faster than five side by side here.
 
 The landing's CI of commit 56a93ac (documents only since commit a8bd98a) passed in 5,202 s, 87 minutes. `.ci/run` on a clean clone of commit d0a3d24 (the same netlist and decks, documents only since), with an empty HOME and nothing else on the machine, took 4,540 s, 75 min 40 s, of wall time with `signoff run -j 5` and ended SIGNOFF OPEN with exit 0; its spec group took 4,502 s. It reproduced the figures of the README: dc 0.5085, 0.7458 and 0.5254 LSB at tt, ss_cold and ff_hot, active_power 391.0 uW, startup at most 1.460 us, pd_current at most 0.283 uA, th_tracking at most 0.057 LSB, bow at most 0.070 LSB, and lsb and stage_mismatch missed as listed. That leaves 24 minutes under the 100 minutes that every landing must stay under.
+
+The landing's CI of commit 062c9ad (documents only since commit d0a3d24) passed in 4,764 s, 79 min 24 s, 21 minutes under the 100 minutes that every landing must stay under.
