@@ -163,3 +163,5 @@ On commit 56a93ac (the netlist of commit d93fbf4) a whole fsdrift run of tt at 1
 The landing's CI of commit 56a93ac (documents only since commit a8bd98a) passed in 5,202 s, 87 minutes. `.ci/run` on a clean clone of commit d0a3d24 (the same netlist and decks, documents only since), with an empty HOME and nothing else on the machine, took 4,540 s, 75 min 40 s, of wall time with `signoff run -j 5` and ended SIGNOFF OPEN with exit 0; its spec group took 4,502 s. It reproduced the figures of the README: dc 0.5085, 0.7458 and 0.5254 LSB at tt, ss_cold and ff_hot, active_power 391.0 uW, startup at most 1.460 us, pd_current at most 0.283 uA, th_tracking at most 0.057 LSB, bow at most 0.070 LSB, and lsb and stage_mismatch missed as listed. That leaves 24 minutes under the 100 minutes that every landing must stay under.
 
 The landing's CI of commit 062c9ad (documents only since commit d0a3d24) passed in 4,764 s, 79 min 24 s, 21 minutes under the 100 minutes that every landing must stay under.
+
+`.ci/run` on a clean clone of commit 0907e71 (documents only since commit d0a3d24), with an empty HOME and nothing else on the machine, took 5,424 s, 90 min 24 s, of wall time with `signoff run -j 5` and ended SIGNOFF OPEN with exit 0; its spec group took 5,382 s. The three dc runs took 5,226, 5,381 and 5,285 s at tt, ss_cold and ff_hot, 580 to 597 s of wall time a conversion with one thread each and five runs side by side on eight cores (the CPU time was not read off), against 4,502 s for the whole spec group of commit d0a3d24's clean clone a day earlier, on the same netlist and decks; so the machine ran conversions about 20 % slower on this day. It reproduced the figures of the README: dc 0.5085, 0.7458 and 0.5254 LSB at tt, ss_cold and ff_hot, active_power 391.0 uW, startup at most 1.460 us, pd_current at most 0.283 uA, th_tracking at most 0.057 LSB, bow at most 0.070 LSB, and lsb and stage_mismatch missed as listed. That leaves 9 minutes 36 s under the 100 minutes that every landing must stay under.
