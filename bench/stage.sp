@@ -1,4 +1,4 @@
-alltap, Vernier stage mismatch: a kicked and a plain chain from one edge, eight taps with their arbiters
+alltap, Vernier stage mismatch: a slow and a fast chain from one edge, eight taps with their arbiters
 * written by scripts/benches.py
 
 .include "../spice/alltap_vdc.spice"

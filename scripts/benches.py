@@ -391,7 +391,7 @@ def stage():
                        f"meas tran tf{k} when v(f{k})=$&h rise=1 from={EDGE}n" for k in taps)
     steps = "\n".join(f"let step{k}_ps = ((ts{k} - tf{k}) - (ts{k - 1} - tf{k - 1})) * 1e12\n"
                        f"echo \"step{k}_ps = $&step{k}_ps\"" for k in range(2, STAGE_TAPS + 1))
-    return f"""alltap, Vernier stage mismatch: a kicked and a plain chain from one edge, eight taps with their arbiters
+    return f"""alltap, Vernier stage mismatch: a slow and a fast chain from one edge, eight taps with their arbiters
 * written by scripts/benches.py
 
 .include "../spice/alltap_vdc.spice"

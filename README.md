@@ -3,14 +3,15 @@
 alltap is a 6-bit, 10 MS/s time-domain ADC hard macro on SKY130 for the built-in self-test of a sub-GHz receiver. It digitizes on-chip RF amplitude-detector outputs over 0.7 to 1.3 V (1 LSB = 9.375 mV), from 1.62 to 1.98 V and -40 to 125 C, with no trim. A track-and-hold sets the stage delay of a 12-stage line of charge-metered current-starved cells, which races a matched line held at VREF = 1.0 V. A Vernier time-to-digital converter of four 31-cell chains and 63 sense-amplifier arbiters counts, in LSB, how far the input edge trails the reference edge.
 
 ```
- VIN --1k--[T&H]--VH--+             +--OUTI--+-- plain chain  --taps--> arbiters 33..63 (B)
-                      |  alltap_    |        +-- kicked chain --taps--> arbiters 1..31 (B)
- VREF -----[T&H]--VHR-+  core       |        +--------------------------> arbiter 32 (B)
-                      |  12 + 12    +--OUTR--+-- kicked chain --taps--> arbiters 33..63 (A)
- START (ctl) ---------+  cells               +-- plain chain  --taps--> arbiters 1..31 (A)
-                                             +--------------------------> arbiter 32 (A)
+ VIN --1k--[T&H]--VH--+             +--OUTI--+-- fast chain --taps--> arbiters 33..63 (B)
+                      |  alltap_    |        +-- slow chain --taps--> arbiters 1..31 (B)
+ VREF -----[T&H]--VHR-+  core       |        +------------------------> arbiter 32 (B)
+                      |  12 + 12    +--OUTR--+-- slow chain --taps--> arbiters 33..63 (A)
+ START (ctl) ---------+  cells               +-- fast chain --taps--> arbiters 1..31 (A)
+                                             +------------------------> arbiter 32 (A)
  CLK, PD --[alltap_ctl]-- CK, CKB, START, RST       T[63:1] --> capture register --> ones count
- PD --[alltap_bias]-- NB, NBC                       chain cells recharge to VREF, then float
+ PD --[alltap_bias]-- NB, NBC                       chain cells recharge to VREF, then float;
+                                                    slow chains kicked up, fast chains down
 ```
 
 ## How it works

@@ -101,7 +101,7 @@ The lsb and stage benches run in CI beside dc and power, at a 5 ps step bound. T
 | the capture flops replaced by capacitors | not tried here; the benches must keep them, and an earlier measurement gave 5 % of time and 0.8 GB |
 | KLU in place of Sparse 1.3 | already in every converter deck (`.option klu`); on Sparse 1.3 the same conversion had not finished its transient when the KLU run had |
 | truncation error tightened instead of the step bound (trtol 1 with a 200 ps or 1 ns bound) | a third fewer accepted timepoints, but a third of all timepoints rejected and about six iterations each: 12,000 to 13,000 iterations against 11,000 at 40 ps, and positions no closer to the reference; not used |
-| kick drivers folded into the delay cell (344 transistors) | not tried; the plain chains carry the same driver so that every tap sees the same load, and a cell-internal driver would load the two chains' input phases differently |
+| kick drivers folded into the delay cell (344 transistors) | not tried; every chain cell takes its kick from one of the two drivers outside the cells, so that every tap sees the same load, and a cell-internal driver would load the two chains' input phases differently |
 
 The bow bench (both lines, all four chains and their drivers, the bias, about 3,200 transistors and no arbiters, at a 5 ps step bound until the last slow tap is high) took 3 min 36 s of CPU at tt, one run alone (commit of the bench, `signoff sim signoff/alltap.toml bow --corner tt`). Its three corners run in CI beside the dc runs and add no wall time there.
 
