@@ -33,7 +33,7 @@ The encoder `alltap_enc` (SystemVerilog, `rtl/`) captures T[63:1] on the rising 
 
 Every figure below comes from the schematic, with estimated wire loads, in ngspice 45 through the kit's models. None comes from a layout, which is not drawn yet, and none from the model, which is not built yet.
 
-The figures below come from `signoff sim signoff/alltap.toml BENCH --corner ...` runs on commit 4862933: the fifth-round delay cell with every MIM plate one 1.22 um unit and a wire estimate on each line stage's X, and the bias with 24.8 pF of gate capacitance on NBC and no NBU replica. The converter decks use the trapezoidal rule and a 20 ps step bound (`doc/cost.md`). `.ci/run` on clean clones of commits 31a7b3f, a8bd98a, d0a3d24 and 0907e71 reproduced every one of these figures, pd_current at tt and ss_cold included.
+The figures below come from `signoff sim signoff/alltap.toml BENCH --corner ...` runs on commit 4862933: the fifth-round delay cell with every MIM plate one 1.22 um unit and a wire estimate on each line stage's X, and the bias with 24.8 pF of gate capacitance on NBC and no NBU replica. The converter decks use the trapezoidal rule and a 20 ps step bound (`doc/cost.md`). `.ci/run` on clean clones of commits 31a7b3f, a8bd98a, d0a3d24, 0907e71 and b80f4f9 reproduced every one of these figures, pd_current at tt and ss_cold included.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|

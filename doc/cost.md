@@ -165,3 +165,5 @@ The landing's CI of commit 56a93ac (documents only since commit a8bd98a) passed 
 The landing's CI of commit 062c9ad (documents only since commit d0a3d24) passed in 4,764 s, 79 min 24 s, 21 minutes under the 100 minutes that every landing must stay under.
 
 `.ci/run` on a clean clone of commit 0907e71 (documents only since commit d0a3d24), with an empty HOME and nothing else on the machine, took 5,424 s, 90 min 24 s, of wall time with `signoff run -j 5` and ended SIGNOFF OPEN with exit 0; its spec group took 5,382 s. The three dc runs took 5,226, 5,381 and 5,285 s at tt, ss_cold and ff_hot, 580 to 597 s of wall time a conversion with one thread each and five runs side by side on eight cores (the CPU time was not read off), against 4,502 s for the whole spec group of commit d0a3d24's clean clone a day earlier, on the same netlist and decks; so the machine ran conversions about 20 % slower on this day. It reproduced the figures of the README: dc 0.5085, 0.7458 and 0.5254 LSB at tt, ss_cold and ff_hot, active_power 391.0 uW, startup at most 1.460 us, pd_current at most 0.283 uA, th_tracking at most 0.057 LSB, bow at most 0.070 LSB, and lsb and stage_mismatch missed as listed. That leaves 9 minutes 36 s under the 100 minutes that every landing must stay under.
+
+`.ci/run` on a clean clone of commit b80f4f9 (the same netlist; since commit 0907e71 only documents, the open list and the title line of bench/stage.sp), with an empty HOME and nothing else on the machine, took 5,667 s, 94 min 27 s, of wall time with `signoff run -j 5` and ended SIGNOFF OPEN with exit 0; its spec group took 5,609 s. The CPU time of each ngspice run, read every 20 s from `ps`, equalled its wall time within 2 s: the three dc runs (nine conversions and an operating point each) took 5,504, 5,605 and 5,464 CPU s at tt, ss_cold and ff_hot, about 610 to 620 CPU s a conversion, and the power run 1,922 CPU s. It reproduced the figures of the README: dc 0.5085, 0.7458 and 0.5254 LSB, active_power 390.97 uW, startup at most 1.460 us, pd_current at most 0.283 uA, th_tracking at most 0.057 LSB, bow at most 0.070 LSB, and lsb and stage_mismatch missed as listed. That leaves 5 min 33 s under the 100 minutes that every landing must stay under; on this day the machine ran the same decks about 25 % slower than for commit d0a3d24's clean clone.
