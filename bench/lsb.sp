@@ -51,34 +51,29 @@ XTGPP TGP TGN VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 p
 CWTGN TGN VSS 40f
 CWTGP TGP VSS 40f
 
-* kicks from VREF once the gates are shut, slow chains up and fast chains down
-XKD1N KD1 TGP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKD1P KD1 TGP VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XKD2N KD2 KD1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKD2P KD2 KD1 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* kick of the slow chains from VREF once the gates are shut
+XKD1N KD1 TGP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKD1P KD1 TGP VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKSN KS KD1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XKSP KS KD1 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-XKFN KF KD2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XKFP KF KD2 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XKSP KS KD1 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 CWKS KS VSS 40f
-CWKF KF VSS 40f
 
 * chain S, slow
 XS1 VDDA VSS INC S1 VREF NB NBC KS RSTB SX1 SB1 TGN TGP alltap_vdc
-XS1U1 SX1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
+XS1U1 SX1 KS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 XS1U2 SX1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 CWS1 S1 VSS 2f
 XS2 VDDA VSS S1 S2 VREF NB NBC KS RSTB SX2 SB2 TGN TGP alltap_vdc
-XS2U1 SX2 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
+XS2U1 SX2 KS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 XS2U2 SX2 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 CWS2 S2 VSS 2f
 
 * chain F, fast
-XF1 VDDA VSS INC F1 VREF NB NBC KF RSTB FX1 FB1 TGN TGP alltap_vdc
+XF1 VDDA VSS INC F1 VREF NB NBC VSS RSTB FX1 FB1 TGN TGP alltap_vdc
 XF1U1 FX1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 XF1U2 FX1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 CWF1 F1 VSS 2f
-XF2 VDDA VSS F1 F2 VREF NB NBC KF RSTB FX2 FB2 TGN TGP alltap_vdc
+XF2 VDDA VSS F1 F2 VREF NB NBC VSS RSTB FX2 FB2 TGN TGP alltap_vdc
 XF2U1 FX2 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 XF2U2 FX2 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 CWF2 F2 VSS 2f

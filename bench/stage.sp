@@ -44,90 +44,85 @@ XTGPP TGP TGN VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 p
 CWTGN TGN VSS 40f
 CWTGP TGP VSS 40f
 
-* kicks from VREF once the gates are shut, slow chains up and fast chains down
-XKD1N KD1 TGP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKD1P KD1 TGP VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XKD2N KD2 KD1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKD2P KD2 KD1 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* kick of the slow chains from VREF once the gates are shut
+XKD1N KD1 TGP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKD1P KD1 TGP VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKSN KS KD1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XKSP KS KD1 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-XKFN KF KD2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XKFP KF KD2 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XKSP KS KD1 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 CWKS KS VSS 40f
-CWKF KF VSS 40f
 
 * chain S, slow
 XS1 VDDA VSS IN S1 VREF NB NBC KS RSTB SX1 SB1 TGN TGP alltap_vdc
-XS1U1 SX1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
+XS1U1 SX1 KS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 XS1U2 SX1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 CWS1 S1 VSS 2f
 XS2 VDDA VSS S1 S2 VREF NB NBC KS RSTB SX2 SB2 TGN TGP alltap_vdc
-XS2U1 SX2 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
+XS2U1 SX2 KS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 XS2U2 SX2 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 CWS2 S2 VSS 2f
 XS3 VDDA VSS S2 S3 VREF NB NBC KS RSTB SX3 SB3 TGN TGP alltap_vdc
-XS3U1 SX3 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
+XS3U1 SX3 KS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 XS3U2 SX3 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 CWS3 S3 VSS 2f
 XS4 VDDA VSS S3 S4 VREF NB NBC KS RSTB SX4 SB4 TGN TGP alltap_vdc
-XS4U1 SX4 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
+XS4U1 SX4 KS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 XS4U2 SX4 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 CWS4 S4 VSS 2f
 XS5 VDDA VSS S4 S5 VREF NB NBC KS RSTB SX5 SB5 TGN TGP alltap_vdc
-XS5U1 SX5 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
+XS5U1 SX5 KS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 XS5U2 SX5 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 CWS5 S5 VSS 2f
 XS6 VDDA VSS S5 S6 VREF NB NBC KS RSTB SX6 SB6 TGN TGP alltap_vdc
-XS6U1 SX6 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
+XS6U1 SX6 KS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 XS6U2 SX6 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 CWS6 S6 VSS 2f
 XS7 VDDA VSS S6 S7 VREF NB NBC KS RSTB SX7 SB7 TGN TGP alltap_vdc
-XS7U1 SX7 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
+XS7U1 SX7 KS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 XS7U2 SX7 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 CWS7 S7 VSS 2f
 XS8 VDDA VSS S7 S8 VREF NB NBC KS RSTB SX8 SB8 TGN TGP alltap_vdc
-XS8U1 SX8 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
+XS8U1 SX8 KS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 XS8U2 SX8 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 CWS8 S8 VSS 2f
 XS9 VDDA VSS S8 S9 VREF NB NBC KS RSTB SX9 SB9 TGN TGP alltap_vdc
-XS9U1 SX9 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
+XS9U1 SX9 KS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 XS9U2 SX9 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 CWS9 S9 VSS 2f
 
 * chain F, fast
-XF1 VDDA VSS IN F1 VREF NB NBC KF RSTB FX1 FB1 TGN TGP alltap_vdc
+XF1 VDDA VSS IN F1 VREF NB NBC VSS RSTB FX1 FB1 TGN TGP alltap_vdc
 XF1U1 FX1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 XF1U2 FX1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 CWF1 F1 VSS 2f
-XF2 VDDA VSS F1 F2 VREF NB NBC KF RSTB FX2 FB2 TGN TGP alltap_vdc
+XF2 VDDA VSS F1 F2 VREF NB NBC VSS RSTB FX2 FB2 TGN TGP alltap_vdc
 XF2U1 FX2 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 XF2U2 FX2 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 CWF2 F2 VSS 2f
-XF3 VDDA VSS F2 F3 VREF NB NBC KF RSTB FX3 FB3 TGN TGP alltap_vdc
+XF3 VDDA VSS F2 F3 VREF NB NBC VSS RSTB FX3 FB3 TGN TGP alltap_vdc
 XF3U1 FX3 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 XF3U2 FX3 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 CWF3 F3 VSS 2f
-XF4 VDDA VSS F3 F4 VREF NB NBC KF RSTB FX4 FB4 TGN TGP alltap_vdc
+XF4 VDDA VSS F3 F4 VREF NB NBC VSS RSTB FX4 FB4 TGN TGP alltap_vdc
 XF4U1 FX4 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 XF4U2 FX4 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 CWF4 F4 VSS 2f
-XF5 VDDA VSS F4 F5 VREF NB NBC KF RSTB FX5 FB5 TGN TGP alltap_vdc
+XF5 VDDA VSS F4 F5 VREF NB NBC VSS RSTB FX5 FB5 TGN TGP alltap_vdc
 XF5U1 FX5 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 XF5U2 FX5 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 CWF5 F5 VSS 2f
-XF6 VDDA VSS F5 F6 VREF NB NBC KF RSTB FX6 FB6 TGN TGP alltap_vdc
+XF6 VDDA VSS F5 F6 VREF NB NBC VSS RSTB FX6 FB6 TGN TGP alltap_vdc
 XF6U1 FX6 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 XF6U2 FX6 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 CWF6 F6 VSS 2f
-XF7 VDDA VSS F6 F7 VREF NB NBC KF RSTB FX7 FB7 TGN TGP alltap_vdc
+XF7 VDDA VSS F6 F7 VREF NB NBC VSS RSTB FX7 FB7 TGN TGP alltap_vdc
 XF7U1 FX7 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 XF7U2 FX7 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 CWF7 F7 VSS 2f
-XF8 VDDA VSS F7 F8 VREF NB NBC KF RSTB FX8 FB8 TGN TGP alltap_vdc
+XF8 VDDA VSS F7 F8 VREF NB NBC VSS RSTB FX8 FB8 TGN TGP alltap_vdc
 XF8U1 FX8 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 XF8U2 FX8 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 CWF8 F8 VSS 2f
-XF9 VDDA VSS F8 F9 VREF NB NBC KF RSTB FX9 FB9 TGN TGP alltap_vdc
+XF9 VDDA VSS F8 F9 VREF NB NBC VSS RSTB FX9 FB9 TGN TGP alltap_vdc
 XF9U1 FX9 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 XF9U2 FX9 VSS sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
 CWF9 F9 VSS 2f

@@ -426,7 +426,8 @@ echo "mean_step_ps = $&mean_step_ps"
 """
 
 
-BOW_END = 40
+# the last slow tap fires about 41 ns into the run at ss_cold
+BOW_END = 50
 
 
 def bow():

@@ -34,12 +34,15 @@ def test_netlist_has_every_arbiter_and_cell():
     assert text.count(" alltap_vdc\n") == 124
 
 
-def test_slow_chains_take_the_rising_kick_and_fast_ones_the_falling_one():
+def test_slow_cells_carry_two_kicked_plates_and_fast_cells_none():
     for name, (_, slow) in tdc_netlist.CHAINS.items():
-        cells = [line.split() for line in tdc_netlist.chain(name, "IN", slow) if line.endswith(" alltap_vdc")]
+        lines = tdc_netlist.chain(name, "IN", slow)
+        cells = [line.split() for line in lines if line.endswith(" alltap_vdc")]
         assert len(cells) == tdc_netlist.STAGES
-        assert {cell[8] for cell in cells} == {"KS" if slow else "KF"}
+        assert {cell[8] for cell in cells} == {"KS" if slow else "VSS"}
         assert {(cell[12], cell[13]) for cell in cells} == {("TGN", "TGP")}
+        kicked = [line for line in lines if "cap_mim" in line and line.split()[2] == "KS"]
+        assert len(kicked) == (tdc_netlist.STAGES if slow else 0)
 
 
 def test_every_chain_cell_carries_its_plates():
@@ -52,8 +55,10 @@ def test_kicks_follow_the_closing_recharge_gate():
     devices = {line.split()[0]: line.split() for line in tdc_netlist.drivers() if line.startswith("X")}
     assert devices["XKD1N"][2] == "TGP"
     assert devices["XKSP"][2] == "KD1" and devices["XKSP"][3] == "VREF"
-    assert devices["XKFP"][2] == "KD2" and devices["XKFP"][3] == "VREF"
     assert devices["XTD1N"][2] == "RSTB"
+    assert not any(name.startswith("XKF") for name in devices)
+
+
 def test_chain_needs_a_stage():
     with pytest.raises(ValueError):
         tdc_netlist.chain("S", "IN", True, 0)

@@ -11,12 +11,12 @@ alltap is a 6-bit, 10 MS/s time-domain ADC hard macro on SKY130 for the built-in
                                              +------------------------> arbiter 32 (A)
  CLK, PD --[alltap_ctl]-- CK, CKB, START, RST       T[63:1] --> capture register --> ones count
  PD --[alltap_bias]-- NB, NBC                       chain cells recharge to VREF, then float;
-                                                    slow chains kicked up, fast chains down
+                                                    slow chains kicked up, fast chains wait at VREF
 ```
 
 ## How it works
 
-A delay cell discharges its node X, charged to its control voltage VC, with a constant, cascoded current I0 until the receiving stage trips. Its delay is CX (VC - VM)/I0 + tr, so the difference of the two line delays is 12 CX (VH - VHR)/I0 and VM and tr cancel between the lines. The chains are built from the same cell at VREF, with less capacitance on X. Every chain cell recharges to VREF while the chain reset is high and then floats. After the reset, one driver from VREF lifts the kick plate CK of every slow-chain cell by VREF and another drops that of every fast-chain cell by VREF, so the two chains of a pair differ by tu = 2 CK VREF/I0 a stage and the LSB rests on VREF and the ratio of CK to the line's CX, both built from one 1.22 um MIM unit. All 150 cells take their starved current from one bias replica on NB, and their cascode gates share NBC, which carries about 28 pF so that the gate charge of the cells that start does not pull the step along the chains. Arbiter 32 + k sets its bit when the input edge trails the reference edge by more than k tu. The code is the number of set bits.
+A delay cell discharges its node X, charged to its control voltage VC, with a constant, cascoded current I0 until the receiving stage trips. Its delay is CX (VC - VM)/I0 + tr, so the difference of the two line delays is 12 CX (VH - VHR)/I0 and VM and tr cancel between the lines. The chains are built from the same cell at VREF, with less capacitance on X. Every chain cell recharges to VREF while the chain reset is high and then floats. After the reset, one driver from VREF lifts the kick plate CK and one more unit plate of every slow-chain cell by VREF, while the fast-chain cells keep all their plates on VSS and wait at VREF. The two chains of a pair therefore differ by tu = 2 CK VREF/I0 a stage and the LSB rests on VREF and the ratio of CK to the line's CX, both built from one 1.22 um MIM unit. All 150 cells take their starved current from one bias replica on NB, and their cascode gates share NBC, which carries about 28 pF so that the gate charge of the cells that start does not pull the step along the chains. Arbiter 32 + k sets its bit when the input edge trails the reference edge by more than k tu. The code is the number of set bits.
 
 Each CLK rising edge captures the previous result, then a track pulse of about 15 ns closes the track-and-hold switches, resets the lines through START and resets the arbiters. The pulse is timed by a long pfet and a poly resistor in series charging a MIM capacitor, and START rises about 1.5 ns after it ends. A line cell is lifted by about 0.2 V through its kick capacitor as it starts, so that X begins well above the receiving threshold (0.60 to 0.65 V), which the kit's lvt nfet does not allow below 0.55 V at a useful speed (`doc/notes.md`).
 

@@ -2,7 +2,7 @@
 
 ## Changes to the plan
 
-alltap_vdc has more ports than planned (VDDA VSS IN OUT VC NB NBC K R X INB TN TP). K is the free plate of the kick capacitor CK, R the chain reset, X the metering node, INB the inverted input, and TN and TP the gates of the recharge gate. X is a port because the metering capacitors differ between the line and the chains. A line stage (`alltap_lstage` in `spice/alltap_line.spice`) adds a second kick plate, its kick driver from VDDA, ten metering plates on X and a wire estimate of 3.4 fF on X, and ties TN to INB and TP to IN, so its cell recharges to VC while its input is low. A chain cell carries two plates on X. Every MIM plate of the lines and the chains is one 1.22 um unit, and the end dummies of the core are whole line stages with their input and VC on VSS. All 124 chain cells recharge to VREF together while the chain reset is high, and then float. Once the reset ends, one driver from VREF lifts the kick node KS of both slow chains from VSS to VREF and another drops KF of both fast chains from VREF to VSS. A slow cell then waits CK VREF of charge above a fast one, and the step is 2 CK VREF/I0 whenever the cell starts. The lines and the chains take NB from one replica, and the bias has no NBU output. The hold capacitor of the track-and-hold is 0.25 pF rather than 1 pF (see the settling note below). The twelve X nodes are still connected when the switch opens, so the noise frozen on VH is kT over about 1 pF, 63 uV.
+alltap_vdc has more ports than planned (VDDA VSS IN OUT VC NB NBC K R X INB TN TP). K is the free plate of the kick capacitor CK, R the chain reset, X the metering node, INB the inverted input, and TN and TP the gates of the recharge gate. X is a port because the metering capacitors differ between the line and the chains. A line stage (`alltap_lstage` in `spice/alltap_line.spice`) adds a second kick plate, its kick driver from VDDA, ten metering plates on X and a wire estimate of 3.4 fF on X, and ties TN to INB and TP to IN, so its cell recharges to VC while its input is low. A chain cell carries two plates on X. Every MIM plate of the lines and the chains is one 1.22 um unit, and the end dummies of the core are whole line stages with their input and VC on VSS. All 124 chain cells recharge to VREF together while the chain reset is high, and then float. Once the reset ends, one driver from VREF lifts the kick node KS of both slow chains from VSS to VREF. A slow cell carries its kick plate and one of its two plates on KS, and a fast cell has all three plates on VSS, so a slow cell waits 2 CK VREF of charge above a fast one, and the step is 2 CK VREF/I0 whenever the cell starts. The lines and the chains take NB from one replica, and the bias has no NBU output. The hold capacitor of the track-and-hold is 0.25 pF rather than 1 pF (see the settling note below). The twelve X nodes are still connected when the switch opens, so the noise frozen on VH is kT over about 1 pF, 63 uV.
 
 alltap_ctl is no longer built from kit cells alone. Its track one-shot is a res_high_po and cap_mim_m3_1 ramp into a long-channel inverter, its reset and start delay is a second, smaller RC, and the CK, CKB and RST drivers are hand-drawn inverters with fingered devices. A 37-stage chain of delay buffers and ten clkbuf_16 cost 736 transistors in every converter run, and their edges set 13 % of the timepoints of a conversion (see the simulation cost note below). The start flop is now a set-reset latch of two kit gates.
 
