@@ -2,8 +2,9 @@
 
 Each run starts from its own operating point with the bench settings of the converter
 decks and prints its captured code and the time by which the input line trails the
-reference line (OUTI - OUTR) with the code position 32 + (OUTI - OUTR)/tu. For the nine inputs of the dc bench, the endpoint-fit
-error of the codes follows.
+reference line (OUTI - OUTR) with the code position 32 + (OUTI - OUTR)/tu. For the nine inputs of the dc bench, the code
+error against the transfer's endpoint line through the end positions follows, and the one against the line through the
+end codes beside it, as in scripts/dcfit.py.
 """
 
 import argparse
@@ -42,8 +43,11 @@ def main(argv=None):
         print(f"centre of code {code}: code {captured}, OUTI - OUTR {lag * 1e12:.1f} ps, position {position:.3f} "
               f"({cpu:.0f} CPU s)")
     if tuple(codes) == dcfit.CODES:
-        errors = dcfit.endpoint_errors(dcfit.CODES, [r[1] for r in results])
-        print(f"err_lsb = {max(abs(e) for e in errors):.4g}")
+        captured = [r[1] for r in results]
+        judged = dcfit.transfer_errors(dcfit.CODES, captured, results[0][3], results[-1][3])
+        errors = dcfit.endpoint_errors(dcfit.CODES, captured)
+        print(f"err_lsb = {max(abs(e) for e in judged):.4g}")
+        print(f"err_lsb_end_codes = {max(abs(e) for e in errors):.4g}")
     return 0
 
 

@@ -10,6 +10,15 @@ A second file holds the two line outputs and the first and last taps of the refe
 pair of chains. The position of a conversion is 32 + (OUTI - OUTR)/tu, with tu the mean
 Vernier step of the same conversion, ((RS31 - RF31) - (RS1 - RF1))/30, and its captured
 code should lie in [code, code + 1).
+
+The judged code error (err_lsb) is taken against the endpoint line of the converter's
+transfer, drawn through the positions of the first and last inputs: the position keeps moving
+where the code clips at 0 or 63, so this line does not carry a clipped end code's error into
+the middle codes. An input's point on that line names its ideal code, and the error is how far
+the point lies outside the captured code's interval, so that it exceeds 1 only where the code
+is more than one code from the ideal one. The largest distance of a position from the line
+(pos_line_lsb) and the error against the line through the first and last captured codes
+(err_lsb_end_codes) are printed beside it.
 """
 
 import argparse
@@ -35,6 +44,36 @@ def endpoint_errors(ideal, measured):
     gain = (measured[-1] - measured[0]) / (ideal[-1] - ideal[0])
     fit = measured[0] + gain * (ideal - ideal[0])
     return measured - fit
+
+
+def transfer_line(ideal, first_place, last_place):
+    """Each input's position on the endpoint line of the transfer, through the end inputs' positions.
+
+    The inputs lie one nominal LSB apart per ideal code, so the line is straight in the ideal codes."""
+    ideal = np.asarray(ideal, dtype=float)
+    if ideal.size < 3:
+        raise ValueError("need at least three codes")
+    if not (np.isfinite(first_place) and np.isfinite(last_place)):
+        raise ValueError("the end positions must be numbers")
+    if not last_place > first_place or not ideal[-1] > ideal[0]:
+        raise ValueError(f"the end positions {first_place:.3f} and {last_place:.3f} do not rise with the input")
+    return first_place + (last_place - first_place) * (ideal - ideal[0]) / (ideal[-1] - ideal[0])
+
+
+def transfer_errors(ideal, codes, first_place, last_place, top=63):
+    """Code errors against the endpoint line of the transfer, through the end inputs' positions.
+
+    An input whose point on the line lies in [c, c + 1) should read code c (code 0 below 1 and code
+    top from top on). The error is how far that point lies outside the captured code's interval:
+    0 for the ideal code, between 0 and 1 for a code one too high (positive) or too low (negative),
+    and more than 1 only for a code more than one away from the ideal one."""
+    codes = np.asarray(codes, dtype=float)
+    line = transfer_line(ideal, first_place, last_place)
+    if codes.shape != line.shape:
+        raise ValueError("need as many captured codes as ideal ones")
+    low = np.where(codes <= 0, -np.inf, codes)
+    high = np.where(codes >= top, np.inf, codes + 1)
+    return np.where(line < low, codes - line, np.where(line >= high, high - line, 0.0))
 
 
 def rising_edges(time, signal, level):
@@ -191,6 +230,8 @@ def main(argv=None):
         steps = [step for _, step, _ in found]
         gap = code_gap(codes, places)
         lsb = converter_lsb_mv(ideal, places)
+        judged = transfer_errors(ideal, codes, places[0], places[-1])
+        line_gap = np.max(np.abs(np.asarray(places) - transfer_line(ideal, places[0], places[-1])))
     except ValueError as error:
         print(f"dcfit: {error}", file=sys.stderr)
         return 1
@@ -200,7 +241,9 @@ def main(argv=None):
         print(f"centre of code {code_in}: code {code}, position {place:.3f}, margins {place - code:.3f} "
               f"and {code + 1 - place:.3f} LSB to the code's edges, OUTI - OUTR {lag * 1e12:.1f} ps, "
               f"tu {step * 1e12:.2f} ps")
-    print(f"err_lsb = {np.max(np.abs(errors)):.4g}")
+    print(f"err_lsb = {np.max(np.abs(judged)):.4g}")
+    print(f"err_lsb_end_codes = {np.max(np.abs(errors)):.4g}")
+    print(f"pos_line_lsb = {line_gap:.4g}")
     print(f"margin_ns = {min(margins) * 1e9:.4g}")
     print(f"therm_min_delay_ns = {min(changes) * 1e9:.4g}")
     for code_in, place in zip(ideal, places):

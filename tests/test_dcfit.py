@@ -45,6 +45,68 @@ def test_bad_inputs_fail():
         dcfit.endpoint_errors([5, 6, 5], [1, 2, 3])
 
 
+def test_transfer_line_of_an_exact_converter_has_no_error():
+    assert np.allclose(dcfit.transfer_line(dcfit.CODES, 2.5, 61.5), np.array(dcfit.CODES) + 0.5)
+    assert np.all(dcfit.transfer_errors(dcfit.CODES, dcfit.CODES, 2.5, 61.5) == 0)
+
+
+def test_transfer_line_keeps_the_sign_and_size_of_a_middle_error():
+    # the centre of code 32 lies at 32.5 on the line: code 34 reads 1.5 high, code 30 1.5 low
+    codes = list(dcfit.CODES)
+    for change, error in ((1, 0.5), (2, 1.5), (-1, -0.5), (-2, -1.5)):
+        codes[4] = 32 + change
+        assert dcfit.transfer_errors(dcfit.CODES, codes, 2.5, 61.5)[4] == pytest.approx(error)
+
+
+def test_transfer_line_runs_through_the_end_positions_and_not_the_clipped_codes():
+    # a converter 10 % steep whose end inputs clip: codes 0 and 63 at positions -0.57 and 64.52
+    codes = [0, 7, 16, 23, 32, 40, 48, 56, 63]
+    assert np.max(np.abs(dcfit.endpoint_errors(dcfit.CODES, codes))) == pytest.approx(1.0169, abs=1e-4)
+    line = dcfit.transfer_line(dcfit.CODES, -0.57, 64.52)
+    # centre of code 46: -0.57 + 65.09 * 44 / 59 = 47.9717, just below code 48's interval
+    assert line[6] == pytest.approx(47.9717, abs=1e-4)
+    errors = dcfit.transfer_errors(dcfit.CODES, codes, -0.57, 64.52)
+    assert errors[0] == 0 and errors[-1] == 0
+    assert errors[6] == pytest.approx(48 - 47.9717, abs=1e-4)
+    assert errors[2] == pytest.approx(16 - 15.9783, abs=1e-4)
+    assert np.max(np.abs(errors)) == pytest.approx(0.0283, abs=1e-4)
+
+
+def test_transfer_line_end_codes_are_open_intervals():
+    ideal = [0, 32, 63]
+    assert dcfit.transfer_errors(ideal, [0, 32, 63], -3.2, 66.1)[[0, 2]].tolist() == [0, 0]
+    # code 0 covers everything below 1 and code 63 everything from 63 on
+    errors = dcfit.transfer_errors(ideal, [0, 32, 63], 1.3, 62.5)
+    assert errors[0] == pytest.approx(1 - 1.3) and errors[2] == pytest.approx(63 - 62.5)
+
+
+def test_transfer_line_follows_a_gain_of_two():
+    # positions twice as far apart put the centre of code 32 at 61.5 on the line
+    errors = dcfit.transfer_errors(dcfit.CODES, dcfit.CODES, 1.5, 119.5, top=200)
+    assert errors[4] == pytest.approx(33 - 61.5)
+
+
+def test_transfer_line_worst_is_taken_in_either_order():
+    for high, low in ((2, 6), (6, 2)):
+        codes = list(dcfit.CODES)
+        codes[high] += 1
+        codes[low] -= 3
+        errors = dcfit.transfer_errors(dcfit.CODES, codes, 2.5, 61.5)
+        assert errors[high] == pytest.approx(0.5) and errors[low] == pytest.approx(-2.5)
+        assert np.max(np.abs(errors)) == pytest.approx(2.5)
+
+
+def test_transfer_line_bad_inputs_fail():
+    with pytest.raises(ValueError):
+        dcfit.transfer_errors([1, 2], [1, 2], 1.5, 2.5)
+    with pytest.raises(ValueError):
+        dcfit.transfer_errors(dcfit.CODES, dcfit.CODES[:-1], 2.5, 61.5)
+    with pytest.raises(ValueError):
+        dcfit.transfer_errors(dcfit.CODES, dcfit.CODES, 61.5, 2.5)
+    with pytest.raises(ValueError):
+        dcfit.transfer_errors(dcfit.CODES, dcfit.CODES, float("nan"), 61.5)
+
+
 def test_rising_edges_are_interpolated_and_falls_ignored():
     t = np.array([0, 1, 2, 3, 4, 5.0])
     v = np.array([0, 0, 2, 2, 0, 1.0])
@@ -293,13 +355,25 @@ def test_main_prints_every_figure(tmp_path, capsys):
         run_files(tmp_path, codes, places, steps)
         assert dcfit.main([str(tmp_path / "dc.txt"), "--vdd", "1.8"]) == 0
         found = figures(capsys.readouterr().out)
-        assert found["err_lsb"] == 0
+        assert found["err_lsb"] == 0 and found["err_lsb_end_codes"] == 0
+        assert found["pos_line_lsb"] == pytest.approx(0.7, abs=1e-4)
         assert {"margin_ns", "therm_min_delay_ns"} <= set(found)
         assert [found[f"pos_{c}"] for c in dcfit.CODES] == pytest.approx(places, abs=1e-4)
         assert found["lsb_mv"] == pytest.approx(9.375, rel=1e-4)
         assert found["pos_code_gap"] == pytest.approx(0.2, abs=1e-4)
         assert found["tu_ps_min"] == pytest.approx(80, rel=1e-4)
         assert found["tu_ps_max"] == pytest.approx(95, rel=1e-4)
+
+
+def test_main_judges_the_transfer_line_and_prints_the_end_code_line(tmp_path, capsys):
+    codes = [0, 7, 16, 23, 32, 40, 48, 56, 63]
+    places = [-0.57, 7.4, 16.3, 23.6, 32.5, 40.2, 48.4, 56.6, 64.52]
+    run_files(tmp_path, codes, places, [90e-12] * 9)
+    assert dcfit.main([str(tmp_path / "dc.txt"), "--vdd", "1.8"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["err_lsb"] == pytest.approx(0.0283, abs=2e-4)
+    assert found["err_lsb_end_codes"] == pytest.approx(1.017, abs=1e-3)
+    assert found["pos_line_lsb"] == pytest.approx(48.4 - 47.9717, abs=2e-4)
 
 
 def test_main_fails_without_the_edges(tmp_path, capsys):
