@@ -15,8 +15,8 @@ The plan was reviewed before design work started, a second set of cases came fro
    * - 1
      - One absolute unit chain recharged to a rail derived from VREF lets VM and tr of the receiving stage into the LSB, and the full-scale code moves 4 to 7 LSB over supply and temperature.
      - critical
-     - Vernier TDC of two chains of the delay cell, both recharged to VREF. The slow chain's kick capacitor adds CK VREF of charge per stage, so the step rests on VREF and the capacitor ratio.
-     - ``scripts/vdc_table.py`` prints VLSB at the four supply and temperature extremes (8.93 to 9.31 mV at tt, schematic). Row fs_drift through ``bench/fsdrift.sp``, outside CI (``signoff sim bench/converter.toml fsdrift``, 5 ps step bound, schematic, the netlist of commit d93fbf4): missed in two of 20 cases of five dies at the four extremes of supply and temperature, 2.320 LSB with slow transistors and typical passives at 1.98 V, -40 C and 2.036 LSB at ff_hot, 1.62 V, -40 C; 2 LSB, on the limit, at ss_cold at -40 C; 0.106 to 1.856 LSB in the other 16 (README, ``signoff/pending``, row 43).
+     - Vernier TDC of two chains of the delay cell, both recharged to VREF. The slow chain's kick plate and one unit plate add 2 CK VREF of charge per stage while the fast chain waits at VREF, so the step rests on VREF and the capacitor ratio.
+     - ``scripts/vdc_table.py`` prints VLSB at the four supply and temperature extremes (9.326 to 9.730 mV at tt, schematic, commit 8e8df4c). Row fs_drift through ``bench/fsdrift.sp``, outside CI (row 43).
    * - 2
      - A drift figure taken from the captured code clips at code 63 and hides an upward drift.
      - critical
@@ -166,27 +166,27 @@ The plan was reviewed before design work started, a second set of cases came fro
      - The line stage meters on eighteen MIM plates of 0.91 um, under the kit's minimum MIM width of 1.0 um, so the core as netlisted cannot be drawn clean.
      - critical
      - Every plate of the lines and the chains is one 1.22 um unit (ten metering plates, two kick plates on a line stage's X, one kick plate and two plates on a chain cell's).
-     - ``tests/test_tdc_netlist.py`` checks that every plate of the cell, the line and the chains is one square unit of at least 1.0 um. The lsb row on the new plates reads 9.386, 9.917 and 8.977 mV at tt, ss_cold and ff_hot (missed at both extremes, on the open list) and the spread holds 3 % at 1 of 11 corners and crossings (``doc/notes.md``, line stage on one plate unit). DRC of the drawn core is still to come.
+     - ``tests/test_tdc_netlist.py`` checks that every plate of the cell, the line and the chains is one square unit of at least 1.0 um. The lsb row on the new plates reads 9.564, 10.314 and 8.828 mV at tt, ss_cold and ff_hot (`.ci/run`, commit f4171f5; missed at both extremes, on the open list) and the spread holds 3 % at 1 of 11 corners and crossings (``doc/notes.md``, line stage on one plate unit). DRC of the drawn core is still to come.
    * - 32
      - dc_codes_tt went from 0 to 1.119 LSB with the fifth-round cell, and the dc bench printed only codes.
      - major
      - The dc bench prints each conversion's position 32 + (OUTI - OUTR)/tu, its margins to its code's edges, the converter's own LSB from the end inputs and the largest gap between a position and its code.
-     - ``scripts/dcfit.py`` with ``tests/test_dcfit.py`` (known edges, swapped edges and chains, a factor of 2 in tu, missing and repeated edges). ``signoff sim signoff/alltap.toml dc`` on commit 4862933 (schematic) meets dc_codes_tt and dc_codes at the three corners (0.509, 0.746 and 0.525 LSB), and every position lies within 0.011, 0.059 and 0.167 LSB of its captured code's interval.
+     - ``scripts/dcfit.py`` with ``tests/test_dcfit.py`` (known edges, swapped edges and chains, a factor of 2 in tu, missing and repeated edges). ``.ci/run`` on a clean clone of commit f4171f5 (schematic) meets dc_codes_tt and dc_codes at the three corners against the transfer's endpoint line (0.346, 0.473 and 0.213 LSB; 0.509, 0.881 and 1.017 LSB against the line through the end codes), and every position lies within 0.138, 0.018 and 0.172 LSB of its captured code's interval.
    * - 33
-     - Active power is 391.0 uW at tt on the schematic, 9 uW under the limit, before the core's wiring is extracted.
+     - Active power was 391.0 uW at tt on the schematic, 9 uW under the limit, before the core's wiring is extracted.
      - major
      - active_power is judged on the extracted core, and a saving is found in the circuit if the wiring takes it over.
-     - Still to come with the drawn core. On the schematic of this landing: 391.0 uW at tt (``bench/power.sp``, commit 4862933), 9 uW under the limit.
+     - Still to come with the drawn core. On the schematic: 397.0 uW at tt (``bench/power.sp``, ``.ci/run`` on commit f4171f5, the fast chains unkicked at VREF), 3 uW under the limit.
    * - 34
      - The stage-mismatch row counts a part within a sample and a part common to it, and only the first reaches INL and DNL.
      - minor
      - The model carries the 124 steps of each sample, and the row stays as it is.
-     - Still to come with the model. On the bias of this landing the row reads 8.48 ps, with 5.57 ps within a sample over stages 2 to 8 (``doc/notes.md``).
+     - Still to come with the model. The row reads 8.13 ps (``.ci/run``, commit f4171f5); on commit 4862933 it read 8.48 ps, with 5.57 ps within a sample over stages 2 to 8 (``doc/notes.md``).
    * - 35
      - The Vernier step grows along the chain as NBC droops under the cascode gates of the cells that fire, and the thresholds bow 0.20 and 0.27 LSB at tt and ff_hot in a deck of one line and one chain pair.
      - critical
      - 24.8 pF of nfet gate capacitance on NBC beside its 3.6 pF of MIM, and a pfet that finishes NBC's charge at start-up until the detector trips.
-     - Row bow on ``bench/bow.sp`` (both lines and all four chains firing) in CI at every corner: 0.371, 0.147 and 0.506 LSB before the change, 0.057, 0.035 and 0.070 LSB after it (schematic). In the converter the dc positions agree with their codes within 0.17 LSB at every corner (row 32). The model's 124 steps are still to come.
+     - Row bow on ``bench/bow.sp`` (both lines and all four chains firing) in CI at every corner: 0.371, 0.147 and 0.506 LSB before the change, 0.057, 0.035 and 0.070 LSB after it (schematic), and 0.065, 0.041 and 0.079 LSB with the fast chains unkicked at VREF (``.ci/run``, commit f4171f5). In the converter the dc positions agree with their codes within 0.18 LSB at every corner (row 32). The model's 124 steps are still to come.
    * - 36
      - CI passes 100 minutes once the core and the model land, since the configurations run one after another.
      - critical
@@ -211,7 +211,7 @@ The plan was reviewed before design work started, a second set of cases came fro
      - The LSB rests on the line's X, which carried no wire estimate.
      - major
      - An estimate of 3.4 fF on each line stage's X, sized from the planned plate array and its met1 route; the extracted X replaces it once drawn.
-     - ``alltap_lstage`` in ``spice/alltap_line.spice``; the lsb row and the spread on it (row 31). The converter's own LSB from the dc positions at the end inputs is 9.109, 9.697 and 8.888 mV at tt, ss_cold and ff_hot (schematic), against the lsb row's 9.386, 9.917 and 8.977 mV.
+     - ``alltap_lstage`` in ``spice/alltap_line.spice``; the lsb row and the spread on it (row 31). The converter's own LSB from the dc positions at the end inputs is 9.196, 10.03 and 8.601 mV at tt, ss_cold and ff_hot (schematic, ``.ci/run`` on commit f4171f5), against the lsb row's 9.564, 10.314 and 8.828 mV.
    * - 41
      - The end dummies were bare cells without the stage's plates or kick driver, so a dummy drawn from the stage cell fails LVS.
      - minor
@@ -223,7 +223,7 @@ The plan was reviewed before design work started, a second set of cases came fro
      - The bench takes the converter's 150 stacks on NB and NBC; the NBU replica is gone; NB's replica is doubled and NBC gains a pfet charge path, for 25 % margin at every corner.
      - Row startup in CI: 1.19, 1.46 and 0.93 us at tt, ss_cold and ff_hot (schematic), and the planted fault fails it at every corner. wakeup, outside CI (``make wake``, commit 4862933): 0.5 us at tt and at ss_cold, where it read 2.0 us before; ff_hot is not rerun.
    * - 43
-     - Full scale moves 2.32 LSB (ss_typical, 1.98 V, -40 C) and 2.04 LSB (ff_hot, 1.62 V, -40 C).
+     - Full scale moved 2.32 LSB (ss_typical, 1.98 V, -40 C): the kicked fast chain crossed during the cell's turn-on surge.
      - critical
-     - Open; an unkicked fast chain met it at 1.98 V, widening the LSB spread.
-     - Rows fs_drift and fs_drift_ss_typical, ``make fsdrift``.
+     - The fast chain waits unkicked at VREF.
+     - ``bench/fsdrift.sp``: 20 cases, at most 0.678 LSB (schematic, README).

@@ -67,7 +67,7 @@ The full-scale position moves with the step bound more than the dc codes do, so 
 
 The 20 ps bound of the other converter decks reads the drift 0.38 LSB low here. The deck uses 5 ps, which holds within 0.023 LSB; 10 ps holds within 0.087 LSB, too close to the 0.1 LSB bar to carry to the next netlist. A run of two conversions at 5 ps costs about 80 CPU minutes with five runs side by side.
 
-On the trial chains of commit c1285b3 (the fast chain unkicked, taken back) the same case read 64.101, 63.618 and 0.483 LSB at the reference (`python3 scripts/accuracy.py --fsdrift ss:typical:1.98:-40 --bounds 2.5p`, 5,528 CPU s) against 64.109, 63.625 and 0.484 LSB from `make fsdrift` at 5 ps, so the bound held within 0.008 LSB there too. The fsdrift runs of that netlist, two conversions at 5 ps with five converter runs side by side, took 69 to 84 minutes of wall time each.
+On the chains of commit c1285b3 (the fast chain unkicked) the same case read 64.101, 63.618 and 0.483 LSB at the reference (`python3 scripts/accuracy.py --fsdrift ss:typical:1.98:-40 --bounds 2.5p`, 5,528 CPU s) against 64.109, 63.625 and 0.484 LSB from `make fsdrift` at 5 ps, so the bound held within 0.008 LSB there too. The fsdrift runs of that netlist, two conversions at 5 ps with five converter runs side by side, took 69 to 84 minutes of wall time each. That netlist is the shipped one again since commit 8e8df4c. The ten cases at 1.62 V ran on it as five runs, one a die, of the deck that `signoff sim` wrote for 1.62 V and -40 C with a conversion at 125 C put before the 1.8 V, 27 C one: three conversions at 5 ps each, five runs side by side and nothing else on the machine, took 5,560 s of CPU and wall time each, about 1,850 CPU s a conversion, and held 3.85 GB each.
 
 ## The wake bench in segments
 
@@ -154,7 +154,7 @@ On commit 4862933 (one plate unit, the bias without NBU and with the gate capaci
 
 `.ci/run` on a clean clone of commit 31a7b3f (the netlist of commit 4862933, with the bow bench in CI), with an empty HOME, took 69 min 39 s of wall time with `signoff run -j 5` and ended SIGNOFF OPEN with exit 0. It reproduced the `signoff sim` figures: dc 0.509, 0.746 and 0.525 LSB at tt, ss_cold and ff_hot, active_power 391.0 uW, startup at most 1.46 us, bow at most 0.070 LSB, lsb and stage_mismatch missed as listed. The spec group took 4,146 s, set by the three dc runs, which ran about 70 minutes from the start. Nothing else ran on the machine. Its CPU time was not recorded. That leaves 30 minutes under the 100 minutes that every landing must stay under.
 
-The landing's CI of commit ce6600f (the trial chains of commit c1285b3, since taken back) took 6,580 s, 110 minutes, and ended SIGNOFF FAIL on dc_codes at ff_hot; its spec group took 6,508 s. That is 10 minutes over the 100 minutes that every landing must stay under. It does not come from the trial chains: one conversion of the centre of code 46 at tt (the deck of `scripts/accuracy.py`, trap, 20 ps bound, five runs side by side) took 620 CPU s on the kicked chains of commit d93fbf4 and 632 CPU s on the trial chains, with the same 6,326 timepoints and 19,520 and 19,732 Newton iterations. On the same machine and day the dc runs of the trial chains, with two fsdrift runs beside them, took 5,294, 5,403 and 5,475 s at tt, ss_cold and ff_hot (`signoff sim signoff/alltap.toml dc --corner C`), against 60 to 71 minutes for the dc runs of commit 4862933's netlist on other days, so on that day the machine ran conversions about 30 % slower than on those days.
+The landing's CI of commit ce6600f (the chains of commit c1285b3, taken back by commit a636b0f and put back by commit 8e8df4c) took 6,580 s, 110 minutes, and ended SIGNOFF FAIL on dc_codes at ff_hot, then judged against the line through the end codes; its spec group took 6,508 s. That is 10 minutes over the 100 minutes that every landing must stay under. It does not come from these chains: one conversion of the centre of code 46 at tt (the deck of `scripts/accuracy.py`, trap, 20 ps bound, five runs side by side) took 620 CPU s on the kicked chains of commit d93fbf4 and 632 CPU s on the unkicked ones, with the same 6,326 timepoints and 19,520 and 19,732 Newton iterations. On the same machine and day the dc runs of the unkicked chains, with two fsdrift runs beside them, took 5,294, 5,403 and 5,475 s at tt, ss_cold and ff_hot (`signoff sim signoff/alltap.toml dc --corner C`), against 60 to 71 minutes for the dc runs of commit 4862933's netlist on other days, so on that day the machine ran conversions about 30 % slower than on those days.
 
 `.ci/run` on a clean clone of commit a8bd98a (the kicked chains again, the netlist of commit 4862933, with the fsdrift bench's own step bound outside CI), with an empty HOME, took 4,936 s, 82 min 16 s, of wall time and ended SIGNOFF OPEN with exit 0; its spec group took 4,891 s. `make jobs` gave 4, since an fsdrift run held one converter's memory when it started, so dc's three runs shared the machine with one slot that ran power, pd, the flow, rtl, lsb, stage, bow, startup and track one after another, and the dc runs set the wall time at about 83 minutes. Beside it ran two fsdrift runs one after the other and, for about 15 minutes, block runs of `scripts/vdc_table.py`. It reproduced the figures of the README: dc 0.509, 0.746 and 0.525 LSB at tt, ss_cold and ff_hot (worst 0.7458), active_power 391.0 uW, startup at most 1.460 us, pd_current at most 0.283 uA, th_tracking at most 0.057 LSB, bow at most 0.070 LSB, and lsb and stage_mismatch missed as listed. That leaves 18 minutes under the 100 minutes that every landing must stay under, on a day when a conversion cost 620 CPU s.
 
@@ -167,3 +167,7 @@ The landing's CI of commit 062c9ad (documents only since commit d0a3d24) passed 
 `.ci/run` on a clean clone of commit 0907e71 (documents only since commit d0a3d24), with an empty HOME and nothing else on the machine, took 5,424 s, 90 min 24 s, of wall time with `signoff run -j 5` and ended SIGNOFF OPEN with exit 0; its spec group took 5,382 s. The three dc runs took 5,226, 5,381 and 5,285 s at tt, ss_cold and ff_hot, 580 to 597 s of wall time a conversion with one thread each and five runs side by side on eight cores (the CPU time was not read off), against 4,502 s for the whole spec group of commit d0a3d24's clean clone a day earlier, on the same netlist and decks; so the machine ran conversions about 20 % slower on this day. It reproduced the figures of the README: dc 0.5085, 0.7458 and 0.5254 LSB at tt, ss_cold and ff_hot, active_power 391.0 uW, startup at most 1.460 us, pd_current at most 0.283 uA, th_tracking at most 0.057 LSB, bow at most 0.070 LSB, and lsb and stage_mismatch missed as listed. That leaves 9 minutes 36 s under the 100 minutes that every landing must stay under.
 
 `.ci/run` on a clean clone of commit b80f4f9 (the same netlist; since commit 0907e71 only documents, the open list and the title line of bench/stage.sp), with an empty HOME and nothing else on the machine, took 5,667 s, 94 min 27 s, of wall time with `signoff run -j 5` and ended SIGNOFF OPEN with exit 0; its spec group took 5,609 s. The CPU time of each ngspice run, read every 20 s from `ps`, equalled its wall time within 2 s: the three dc runs (nine conversions and an operating point each) took 5,504, 5,605 and 5,464 CPU s at tt, ss_cold and ff_hot, about 610 to 620 CPU s a conversion, and the power run 1,922 CPU s. It reproduced the figures of the README: dc 0.5085, 0.7458 and 0.5254 LSB, active_power 390.97 uW, startup at most 1.460 us, pd_current at most 0.283 uA, th_tracking at most 0.057 LSB, bow at most 0.070 LSB, and lsb and stage_mismatch missed as listed. That leaves 5 min 33 s under the 100 minutes that every landing must stay under; on this day the machine ran the same decks about 25 % slower than for commit d0a3d24's clean clone.
+
+The landing's CI of commit ebfc297 (documents only since commit b80f4f9) passed in 6,133 s, 102 minutes, 2 minutes over the 100 minutes that every landing must stay under.
+
+`.ci/run` on a clean clone of commit f4171f5 (the fast chains unkicked at VREF since commit 8e8df4c, and the dc row judged against the transfer's endpoint line), with an empty HOME, took 4,802 s, 80 min 2 s, of wall time with `signoff run -j 5` and ended SIGNOFF OPEN with exit 0; its spec group took 4,755 s. It did not have the machine to itself: an fsdrift run (`signoff sim bench/converter.toml fsdrift --corner ss_typical --at vdd=1.98 --at temp=-40`) ran beside its last 58 minutes and a wake run at ss_cold beside its last 43, so that five converter runs shared the eight cores from the end of the power run on. The CPU time of each ngspice run, read every 20 s from `ps`, equalled its wall time within 30 s: the three dc runs (nine conversions and an operating point each) took 4,620, 4,719 and 4,680 CPU s at tt, ss_cold and ff_hot, about 513 to 524 CPU s a conversion on the new netlist, and the power run 1,621 CPU s. On the kicked chains of commit b80f4f9 the same runs took 5,504 to 5,605 and 1,922 CPU s a day earlier; one conversion of each netlist had cost 620 and 632 CPU s side by side on one day (above), so the difference is again the machine's speed on the day. That leaves 20 minutes under the 100 minutes on this day; the landing of commit ebfc297 shows that a slow day takes the same decks past it.
