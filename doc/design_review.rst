@@ -221,7 +221,7 @@ The plan was reviewed before design work started, a second set of cases came fro
      - The start-up bench loaded the bias as the converter stood before the lines and chains shared one replica, and read 1.13 us at ss_cold where the converter's loads give 1.95 us.
      - critical
      - The bench takes the converter's 150 stacks on NB and NBC; the NBU replica is gone; NB's replica is doubled and NBC gains a pfet charge path, for 25 % margin at every corner.
-     - Row startup in CI: 1.19, 1.46 and 0.93 us at tt, ss_cold and ff_hot (schematic), and the planted fault fails it at every corner. wakeup, outside CI (``make wake``, commit 4862933): 0.5 us at tt and at ss_cold, where it read 2.0 us before; ff_hot is not rerun.
+     - Row startup in CI: 1.19, 1.46 and 0.93 us at tt, ss_cold and ff_hot (schematic), and the planted fault fails it at every corner. wakeup, outside CI (``make wake``, commit f4171f5): 0.5, 0.5 and 0.5 us at tt, ss_cold and ff_hot; ss_cold read 2.0 us before the change.
    * - 43
      - Full scale moved 2.32 LSB (ss_typical, 1.98 V, -40 C): the kicked fast chain crossed during the cell's turn-on surge.
      - critical

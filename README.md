@@ -47,7 +47,7 @@ The figures below come from `.ci/run` on a clean clone of commit f4171f5 (`signo
 | bow (the project's own row) | at most 0.1 LSB | 0.065 LSB tt, 0.041 LSB ss_cold, 0.079 LSB ff_hot (met): the 31 thresholds of the reference's chain pair against their endpoint line, with both lines and all four chains firing | bench/bow.sp |
 | offset | within 2 LSB, 3 sigma about the mean | mean 0.016 LSB, sigma 0.551 LSB, mean minus and plus 3 sigma -1.638 and 1.670 LSB over 30 samples at tt (met); samples from -1.200 to 1.064 LSB | `make offset` (bench/offset.sp, outside CI, commit 76238fe's decks) |
 | fs_drift | full-scale code position within 2 LSB of its own 1.8 V, 27 C value over 1.62 to 1.98 V and -40 to 125 C | met in all 20 cases of five dies at the four extremes of supply and temperature (table below): at most 0.678 LSB, with slow transistors and the kit's typical resistors and capacitors at 1.62 V and -40 C (64.303 against 63.625 at 1.8 V, 27 C), and 0.484 LSB in the case of the project's row fs_drift_ss_typical, the same die at 1.98 V and -40 C (`signoff sim bench/converter.toml fsdrift --corner ss_typical --at vdd=1.98 --at temp=-40`, commit f4171f5); every case is also within the 1 LSB stretch goal; supplies and temperatures between the extremes were not run | `signoff sim bench/converter.toml fsdrift --corner C --at vdd=V --at temp=T` (the bench of `make fsdrift`, 5 ps step bound, outside CI) and a deck of three conversions a die (table below); `doc/attempts.md` |
-| wakeup | at most 2 us from the power-down release to a conversion within 1 LSB of its settled code | 0.5 us at tt and 0.5 us at ss_cold (met) on commit 4862933: input at the centre of code 61, samples 0.5, 1.0, 1.5, 2.0 and 3.0 us after the release gave codes 63 63 62 62 62 at tt (settled 62) and 61 at every sample at ss_cold (settled 61); ff_hot not rerun on this netlist (0.5 us on commit a37937b, clipped at full scale); the true time lies between the figure's sample and the one before it | `make wake CORNER=...` (`scripts/wake.py` through `signoff sim bench/converter.toml wake`, outside CI) |
+| wakeup | at most 2 us from the power-down release to a conversion within 1 LSB of its settled code | 0.5 us at tt, 0.5 us at ss_cold and 0.5 us at ff_hot (met) on commit f4171f5: input at the centre of code 61, samples 0.5, 1.0, 1.5, 2.0 and 3.0 us after the release gave codes 62 62 62 62 62 at tt (settled 62), 59 59 60 60 60 at ss_cold (settled 60) and 63 63 63 63 63 at ff_hot, where the settled code clips at 63 and the figure sees less; the true time lies between the figure's sample and the one before it | `make wake CORNER=...` (`scripts/wake.py` through `signoff sim bench/converter.toml wake`, outside CI) |
 | inl, dnl, sndr, model_match | on the model | model not built yet; inl is missed by the built circuit as well: on the schematic at ss_cold, with no mismatch, the code positions of inputs spread over the whole range (where OUTI - OUTR falls among the Vernier thresholds) lie farther from their endpoint line than the 0.75 LSB limit, in a smooth bow that the line's block nonlinearity (0.40 LSB at ss_cold, below) does not show; no bench of the project measures this yet | `signoff/pending` |
 | rtl_reset | no unknown output after reset | 0 unknown outputs (met) | `tb/reset.py` in Icarus, command bench rtl |
 | flow_violations, flow_setup, flow_hold | routed with no violation, no negative slack at the slow and fast corners with a 5 % derate | 0 violations; worst setup slack 9.18 ns (slow), worst hold slack 0.34 ns (fast) | `flow/enc_flow.py`, the stock OpenROAD flow on sky130hd, command bench flow |

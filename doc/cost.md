@@ -171,3 +171,5 @@ The landing's CI of commit 062c9ad (documents only since commit d0a3d24) passed 
 The landing's CI of commit ebfc297 (documents only since commit b80f4f9) passed in 6,133 s, 102 minutes, 2 minutes over the 100 minutes that every landing must stay under.
 
 `.ci/run` on a clean clone of commit f4171f5 (the fast chains unkicked at VREF since commit 8e8df4c, and the dc row judged against the transfer's endpoint line), with an empty HOME, took 4,802 s, 80 min 2 s, of wall time with `signoff run -j 5` and ended SIGNOFF OPEN with exit 0; its spec group took 4,755 s. It did not have the machine to itself: an fsdrift run (`signoff sim bench/converter.toml fsdrift --corner ss_typical --at vdd=1.98 --at temp=-40`) ran beside its last 58 minutes and a wake run at ss_cold beside its last 43, so that five converter runs shared the eight cores from the end of the power run on. The CPU time of each ngspice run, read every 20 s from `ps`, equalled its wall time within 30 s: the three dc runs (nine conversions and an operating point each) took 4,620, 4,719 and 4,680 CPU s at tt, ss_cold and ff_hot, about 513 to 524 CPU s a conversion on the new netlist, and the power run 1,621 CPU s. On the kicked chains of commit b80f4f9 the same runs took 5,504 to 5,605 and 1,922 CPU s a day earlier; one conversion of each netlist had cost 620 and 632 CPU s side by side on one day (above), so the difference is again the machine's speed on the day. That leaves 20 minutes under the 100 minutes on this day; the landing of commit ebfc297 shows that a slow day takes the same decks past it.
+
+`make wake` on commit f4171f5 (`signoff sim bench/converter.toml wake --corner C`, beside the dc runs of that CI and then side by side with each other) took 4,826, 5,481 and 4,842 CPU s at tt, ss_cold and ff_hot, about 80 to 91 CPU minutes a corner; its sampled conversions took 593 to 768 CPU s each.
