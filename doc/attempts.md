@@ -97,6 +97,6 @@ Figures are the drift of the position 32 + (OUTI - OUTR)/tu at the centre of cod
 | 3 | As 2, with the KS pull-up at 32/0.35 um and its driver KD1 at 1/2 um, since KS sagged 61 mV while the chains fired | met: 0.484 LSB (positions 64.109 and 63.625); the step fell 3.5 %; not kept (below) | `signoff sim bench/converter.toml fsdrift --corner ss_typical --at vdd=1.98 --at temp=-40` on commit c1285b3 |
 | 4 | Attempt 3's chains put back in the shipped netlist (commit 8e8df4c, the netlist of commit c1285b3 unchanged), and the dc row judged against the endpoint line of the converter's transfer, through the end inputs' positions, instead of the line through their clipped codes (commit f4171f5) | met in all 20 cases of five dies at the four extremes of supply and temperature: at most 0.678 LSB (slow transistors, typical passives, 1.62 V and -40 C), 0.484 LSB in the row's case; dc_codes met at 0.346 / 0.473 / 0.213 LSB against the transfer's line, active_power 397.0 uW | the row's case again by `signoff sim bench/converter.toml fsdrift --corner ss_typical --at vdd=1.98 --at temp=-40` on commit f4171f5 (positions 64.109 and 63.625, as in attempt 3); the other 1.98 V cases from attempt 3's runs; the 1.62 V cases from one run a die of the deck that `signoff sim` wrote, with a 125 C conversion added, on commit 8e8df4c (the README, table under Results); dc and power from `.ci/run` on a clean clone of commit f4171f5 |
 
-Attempt 3 held the row at the ten dies and conditions at 1.98 V that were run on its netlist (commit c1285b3, `signoff sim bench/converter.toml fsdrift --corner C --at vdd=1.98 --at temp=T`, 5 ps, schematic): 0.084 to 0.596 LSB. It was taken back (commit a636b0f) because dc_codes read 1.017 LSB at ff_hot (`signoff sim signoff/alltap.toml dc --corner ff_hot`, commit c1285b3), against the line through the codes of the first and last dc inputs. On that netlist at ff_hot both end inputs lie past the converter's first and last transitions (positions -0.57 and 64.52) and read the clipped codes 0 and 63, so that line carried the converter's gain error into the middle codes; against the line through the end positions every code lies within one code of its ideal one. The specification sets no limit on gain error, and the other losses named then, the converter's own LSB at 9.196 / 10.03 / 8.601 mV at tt, ss_cold and ff_hot (from 9.109 / 9.697 / 8.888) and the project's lsb row at 9.564 / 10.314 / 8.828 mV, bind no row of the specification; the lsb row stays open.
+Attempt 3 held the row at the ten dies and conditions at 1.98 V that were run on its netlist (commit c1285b3, `signoff sim bench/converter.toml fsdrift --corner C --at vdd=1.98 --at temp=T`, 5 ps, schematic): 0.084 to 0.596 LSB. It was taken back (commit a636b0f) because dc_codes read 1.017 LSB at ff_hot (`signoff sim signoff/alltap.toml dc --corner ff_hot`, commit c1285b3), against the line through the codes of the first and last dc inputs. On that netlist at ff_hot both end inputs lie past the converter's first and last transitions (positions -0.172 and 64.137 in the dc run of `.ci/run` on commit f4171f5, the same netlist) and read the clipped codes 0 and 63, so that line carried the converter's gain error into the middle codes; against the line through the end positions every code lies within one code of its ideal one. The specification sets no limit on gain error, and the other losses named then, the converter's own LSB at 9.196 / 10.03 / 8.601 mV at tt, ss_cold and ff_hot (from 9.109 / 9.697 / 8.888) and the project's lsb row at 9.564 / 10.314 / 8.828 mV, bind no row of the specification; the lsb row stays open.
 
 Attempt 4 put the chains back and judges the dc row as the requirement asks, against the endpoint line of the transfer (`scripts/dcfit.py`, README, dc row). The ten cases at 1.62 V were run on it; every one of the 20 cases is within the 1 LSB stretch goal as well.

@@ -203,4 +203,4 @@ With slow transistors and the kit's typical resistors and capacitors, the full-s
 
 The fast chain was kicked down from VREF and waited 0.14 to 0.17 V below it, only about 80 mV above the receiving threshold at ss, 1.98 V and -40 C (0.755 V). A cell's current does not start at I0. While the cell is idle its source node S sits at VSS, so when the switch closes the cascode first charges S, and the current out of X peaks at 90 to 115 uA and settles to about 80 uA some 100 to 150 ps later (a deck of one slow and one fast chain cell with the cascode's drain current saved, run during design and not committed). The fast cell crossed the threshold inside this surge, so the step followed the surge, which grows with the supply and at the cold end, rather than the metered charge 2 CK VREF. The line cells carry three times the capacitance on X and cross long after it.
 
-Fix: the fast chain keeps all its plates on VSS and waits at VREF, and the slow chain is kicked through its kick plate and one unit plate on KS, with a pull-up of KS four times wider (32/0.35 um), so both start at least 0.24 V above the threshold and the pair still differs by 2 CK VREF (commit 8e8df4c, first tried as commit c1285b3). The case reads 0.484 LSB, and the 20 cases of five dies at the four extremes of supply and temperature read 0.084 to 0.678 LSB (the table under Results in the README). This chain was first taken back (commit a636b0f) because dc_codes read 1.017 LSB at ff_hot, but that figure came from the line through the clipped end codes: both end inputs lie past the first and last transitions there (positions -0.57 and 64.52). The dc row is now judged against the endpoint line of the transfer, through the end inputs' positions (commit f4171f5). Without the surge in the step the LSB follows the capacitor corner more closely (the converter's own LSB 9.196 / 10.03 / 8.601 mV at tt, ss_cold and ff_hot on commit c1285b3, against 9.109 / 9.697 / 8.888 mV on the kicked chains), so the lsb row, already open, moves further from its band; holding the step to the lines' capacitor corner stays the work of that row (design notes, line stage on one plate unit).
+Fix: the fast chain keeps all its plates on VSS and waits at VREF, and the slow chain is kicked through its kick plate and one unit plate on KS, with a pull-up of KS four times wider (32/0.35 um), so both start at least 0.24 V above the threshold and the pair still differs by 2 CK VREF (commit 8e8df4c, first tried as commit c1285b3). The case reads 0.484 LSB, and the 20 cases of five dies at the four extremes of supply and temperature read 0.084 to 0.678 LSB (the table under Results in the README). This chain was first taken back (commit a636b0f) because dc_codes read 1.017 LSB at ff_hot, but that figure came from the line through the clipped end codes: both end inputs lie past the first and last transitions there (positions -0.172 and 64.137, `.ci/run` on commit f4171f5). The dc row is now judged against the endpoint line of the transfer, through the end inputs' positions (commit f4171f5). Without the surge in the step the LSB follows the capacitor corner more closely (the converter's own LSB 9.196 / 10.03 / 8.601 mV at tt, ss_cold and ff_hot on commit c1285b3, against 9.109 / 9.697 / 8.888 mV on the kicked chains), so the lsb row, already open, moves further from its band; holding the step to the lines' capacitor corner stays the work of that row (design notes, line stage on one plate unit).
